@@ -1,0 +1,77 @@
+# pucram build.
+#   make          (all) the calibration controller synthesised to sky130_fd_sc_hd: build/pucram_cal.spice
+#   make sim-cal  the controller's self-checking Icarus bench, with the kit's Verilog model of dlclkp_1
+#   make test     the Python tests
+#   make clean    removes what this Makefile builds (not build/scratch or signoff's results)
+# Nothing under build/ is committed.
+
+PDK_ROOT ?= /opt/pdk
+HD       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIB      := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
+KIT_BB   := $(HD)/verilog/sky130_fd_sc_hd__blackbox.v
+KIT_V    := $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v
+
+YOSYS    ?= yosys
+IVERILOG ?= iverilog
+VVP      ?= vvp
+PYTHON   ?= python3
+
+B := build
+CAL_RTL := rtl/pucram_cal.sv
+CAL_TB  := tb/pucram_cal_tb.sv
+
+# Synthesis. abc and dfflibmap map to the kit's cells (no lpflow cells: other supplies); remaining
+# constants go to conb_1; the techmap ties each cell's VPWR/VPB to 1 and VGND/VNB to 0, which
+# write_spice names vdd and vss; splitnets, hiding internal names and opt_clean -purge leave no
+# aliased nets, so write_spice needs no jumper sources. The cell modules read first
+# (hd_cells_bb.v) give every instance its pins in the kit SPICE order.
+SYNTH := read_verilog -lib $(B)/hd/hd_cells_bb.v; \
+	read_slang $(CAL_RTL) --top pucram_cal; \
+	hierarchy -check -top pucram_cal; \
+	synth -flatten -top pucram_cal; \
+	dfflibmap -liberty $(LIB) -dont_use *lpflow*; \
+	abc -liberty $(LIB) -dont_use *lpflow*; \
+	setundef -zero; \
+	hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	techmap -max_iter 1 -map $(B)/hd/hd_cells_pwr.v; \
+	splitnets; \
+	rename -hide w:* i:* o:* %u %d; \
+	opt_clean -purge; \
+	check -assert; \
+	tee -o $(B)/pucram_cal_stat.txt stat -liberty $(LIB); \
+	setattr -mod -unset top pucram_cal; \
+	write_spice -pos vdd -neg vss $(B)/hd/pucram_cal_yosys.spice
+
+.PHONY: all sim-cal test clean
+
+all: $(B)/pucram_cal.spice
+
+$(B)/hd/hd_cells_bb.v $(B)/hd/hd_cells_pwr.v &: scripts/hd_cells.py $(KIT_SPICE) $(KIT_BB)
+	$(PYTHON) scripts/hd_cells.py $(KIT_SPICE) $(KIT_BB) $(B)/hd
+
+$(B)/hd/pucram_cal_yosys.spice: $(CAL_RTL) $(B)/hd/hd_cells_bb.v $(B)/hd/hd_cells_pwr.v
+	TMPDIR=/tmp $(YOSYS) -q -l $(B)/pucram_cal_synth.log -p "$(SYNTH)"
+
+$(B)/pucram_cal.spice: $(B)/hd/pucram_cal_yosys.spice scripts/spice_ports.py
+	$(PYTHON) scripts/spice_ports.py $< $(KIT_SPICE) $@
+
+$(B)/pucram_cal_tb.vvp: $(CAL_RTL) $(CAL_TB)
+	@mkdir -p $(B)
+	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s pucram_cal_tb -o $@ $(KIT_V) $(CAL_RTL) $(CAL_TB)
+
+# Fails on any FAIL line or unless the bench reports failures = 0.
+sim-cal: $(B)/pucram_cal_tb.vvp
+	$(VVP) -n $< | tee $(B)/pucram_cal_tb.log
+	@! grep -q '^FAIL' $(B)/pucram_cal_tb.log
+	@grep -q '^failures = 0$$' $(B)/pucram_cal_tb.log
+
+# pytest exits 5 when it collects nothing: a failure only if tests/ holds test files.
+test:
+	@$(PYTHON) -m pytest -q tests; status=$$?; \
+	if [ $$status -eq 5 ] && ! ls tests/test_*.py tests/*_test.py >/dev/null 2>&1; then status=0; fi; \
+	exit $$status
+
+clean:
+	rm -rf $(B)/hd $(B)/pucram_cal.spice $(B)/pucram_cal_stat.txt $(B)/pucram_cal_synth.log \
+		$(B)/pucram_cal_tb.vvp $(B)/pucram_cal_tb.log

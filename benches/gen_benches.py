@@ -1,0 +1,317 @@
+#!/usr/bin/env python3
+"""Types out the whole-macro benches (macro.sp, access.sp, leak.sp) from the cycle patterns below.
+
+Every input pin is driven from a sky130_fd_sc_hd__buf_2 on its own supply, fed by a PWL source with
+100 ps edges; each dout is loaded with a sky130_fd_sc_hd__dfxtp_1 D pin and 20 fF of wire.
+"""
+
+import sys
+from pathlib import Path
+
+PERIOD = 10.0  # ns
+RISE = 5.0  # clock rise inside a cycle, ns
+EDGE = 0.1  # ns
+CAL_CYCLES = 30  # reset release to the first access, with margin over the 23 the controller needs
+RESET_RELEASE = 20.0  # ns, at a clock fall
+STANDBY_CYCLES = 8  # cycles of stopped clock before the standby current is averaged
+HEAD_CELLS = ["pucram_halfcell", "pucram_bitcell", "pucram_array", "pucram_rowdec", "pucram_coldec",
+              "pucram_precharge", "pucram_colmux", "pucram_wdrv", "pucram_sa", "pucram_trim", "pucram_slice",
+              "pucram_dout", "pucram_saedly", "pucram_ctrl", "pucram_dff", "pucram_top"]
+PINS = ["clk", "rst_n", "ce", "we"] + [f"addr{i}" for i in range(6)] + [f"din{g}" for g in range(4)]
+STATIC = ["tm_en"] + [f"tm_code{i}" for i in range(5)]
+
+
+def address(row, column):
+    return row << 2 | column
+
+
+def write_pattern():
+    """64 (address, data) writes: the row and the data change every cycle, and every column holds both values."""
+    writes = []
+    for index in range(64):
+        row, column = index % 16, index // 16
+        data = (index * 7 + column * 3) & 0xF
+        if index % 2:
+            data ^= 0x2
+        writes.append((address(row, column), data))
+    for first, second in zip(writes, writes[1:]):
+        assert first[0] >> 2 != second[0] >> 2 and first[1] != second[1]
+    for group in range(4):
+        for column in range(4):
+            bits = {data >> group & 1 for addr, data in writes if addr & 3 == column}
+            assert bits == {0, 1}, (group, column)
+    assert len({addr for addr, _ in writes}) == 64
+    return writes
+
+
+def read_order(writes):
+    """Every word once, in another order, with the row changing every cycle."""
+    order = [writes[(63 - index) ^ 16][0] for index in range(64)]
+    assert len(set(order)) == 64
+    for first, second in zip(order, order[1:]):
+        assert first >> 2 != second >> 2
+    return order
+
+
+class Pattern:
+    """Cycle-by-cycle pin levels; cycle k's inputs change at k * PERIOD and are captured at k * PERIOD + RISE."""
+
+    def __init__(self):
+        self.cycles = []  # dicts of pin levels
+
+    def add(self, **levels):
+        self.cycles.append(levels)
+        return len(self.cycles) - 1
+
+    def idle(self, count):
+        for _ in range(count):
+            self.add(ce=0)
+
+    def pwl(self, pin):
+        points, level = [(0.0, 0)], 0
+        if pin == "clk":
+            # each cycle is a low half then a high half; a stopped clock holds one level through both
+            halves = []
+            for levels in self.cycles:
+                clock = levels.get("clock", "run")
+                halves += {"run": [0, 1], "low": [0, 0], "high": [1, 1]}[clock]
+            for index, value in enumerate(halves):
+                if value != level:
+                    start = index * PERIOD / 2
+                    points += [(start, level), (start + EDGE, value)]
+                    level = value
+            return points
+        if pin == "rst_n":
+            return [(0.0, 0), (RESET_RELEASE, 0), (RESET_RELEASE + EDGE, 1)]
+        for cycle, levels in enumerate(self.cycles):
+            value = levels.get(pin, level)
+            if pin in ("ce", "we"):
+                value = levels.get(pin, 0)
+            if value != level:
+                start = cycle * PERIOD
+                points += [(start, level), (start + EDGE, value)]
+                level = value
+        return points
+
+
+def pwl_text(points):
+    words = " ".join(f"{time:g}n {{vdd*{level}}}" if level else f"{time:g}n 0" for time, level in points)
+    return f"pwl({words})"
+
+
+def head(title, pattern):
+    lines = [title,
+             ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt",
+             ".include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+             *[f".include ../cells/{cell}.spice" for cell in HEAD_CELLS],
+             ".include ../build/pucram_cal.spice",
+             ".param vdd=1.8",
+             "",
+             "* supplies: the macro's, and the bench drivers' own",
+             "vdd vdd 0 {vdd}",
+             "vss vss 0 0",
+             "vddb vddb 0 {vdd}",
+             "",
+             "* macro",
+             "xdut clk rst_n ce we " + " ".join(f"addr{i}" for i in range(6)) + " " + " ".join(f"din{g}" for g in range(4))
+             + " " + " ".join(f"dout{g}" for g in range(4)) + " cal_done tm_en " + " ".join(f"tm_code{i}" for i in range(5))
+             + " vdd vss pucram_top",
+             "",
+             "* drivers: hd buffers on their own supply, 100 ps edges at their inputs"]
+    for pin in PINS + STATIC:
+        source = pwl_text(pattern.pwl(pin)) if pin in PINS else "0"
+        lines += [f"v{pin} {pin}_in 0 {source}", f"xbuf_{pin} {pin}_in 0 0 vddb vddb {pin} sky130_fd_sc_hd__buf_2"]
+    lines += ["", "* loads: a flop's D pin and 20 fF of wire on each dout, an inverter on cal_done"]
+    for group in range(4):
+        lines += [f"xload{group} 0 dout{group} 0 0 vddb vddb load_q{group} sky130_fd_sc_hd__dfxtp_1",
+                  f"cload{group} dout{group} 0 20f"]
+    lines += ["xload_done cal_done 0 0 vddb vddb load_done sky130_fd_sc_hd__inv_1", "cload_done cal_done 0 10f", ""]
+    return lines + cell_pattern_ic() + [""]
+
+
+def read_check(reads, expected):
+    """Control lines that count the reads whose four dout bits all match, sampled 8 ns after the clock rise."""
+    times = " ".join(f"{cycle * PERIOD + RISE + 8.0:g}n" for cycle in reads)
+    lines = ["linearize v(dout0) v(dout1) v(dout2) v(dout3) v(vdd)",
+             f"compose read_at values {times}"]
+    for group in range(4):
+        lines.append(f"compose expect{group} values " + " ".join(str(word >> group & 1) for word in expected))
+    lines += ["let half = v(vdd)[0] / 2",
+              "let words_ok = 0",
+              "let step = 50p",
+              "let k = 0",
+              f"while k < {len(reads)}",
+              "  let at = floor(read_at[k] / step + 0.5)",
+              "  let good = ((v(dout0)[at] gt half) eq expect0[k]) * ((v(dout1)[at] gt half) eq expect1[k])"
+              " * ((v(dout2)[at] gt half) eq expect2[k]) * ((v(dout3)[at] gt half) eq expect3[k])",
+              "  let words_ok = words_ok + good",
+              "  let k = k + 1",
+              "end"]
+    return lines
+
+
+def macro():
+    writes = write_pattern()
+    order = read_order(writes)
+    memory = dict(writes)
+    pattern = Pattern()
+    pattern.idle(CAL_CYCLES + 3)
+    for addr, data in writes:
+        pattern.add(ce=1, we=1, **bits("addr", addr, 6), **bits("din", data, 4))
+    reads = []
+    for addr in order:
+        reads.append(pattern.add(ce=1, we=0, **bits("addr", addr, 6)))
+    power_from = len(pattern.cycles)
+    for index in range(8):
+        read_addr, write_addr = order[(index * 9) % 64], writes[(index * 13 + 5) % 64][0]
+        pattern.add(ce=1, we=0, **bits("addr", read_addr, 6))
+        pattern.add(ce=1, we=1, **bits("addr", write_addr, 6), **bits("din", (index * 5 + 9) & 0xF ^ 0x5, 4))
+    power_to = len(pattern.cycles)
+    pattern.idle(1)
+    stop = len(pattern.cycles) * PERIOD
+    lines = head("pucram macro bench: calibration from reset, 64 writes, 64 checked reads, alternating read and write", pattern)
+    lines += [f".tran 50p {stop:g}n",
+              f".save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(cal_done) v(vdd) i(vdd) {cell_saves()}",
+              f".meas tran i_rw avg i(vdd) from={power_from * PERIOD + RISE:g}n to={power_to * PERIOD + RISE:g}n",
+              ".meas tran cal_done_s when v(cal_done)='vdd/2' rise=1",
+              ".control",
+              "run",
+              "let p_rw_uw = -i_rw * v(vdd)[0] * 1e6",
+              "let cal_done_ns = cal_done_s * 1e9",
+              "print p_rw_uw cal_done_ns",
+              *mid_rail_check(),
+              *read_check(reads, [memory[addr] for addr in order]),
+              "print words_ok",
+              ".endc",
+              ".end"]
+    return lines
+
+
+def bits(name, value, width):
+    return {f"{name}{i}": value >> i & 1 for i in range(width)}
+
+
+def cell_nodes():
+    """The storage nodes of every bitcell, as instanced by cells/gen_array.py."""
+    return [(f"xdut.xarray.xc{row}_{column}.q", f"xdut.xarray.xc{row}_{column}.qb") for row in range(16) for column in range(16)]
+
+
+def mid_rail_check():
+    """Control lines that count the bitcells whose two nodes differ by less than half the supply at the run's last point."""
+    lines = ["let at_mid = length(v(vdd)) - 1", "let half_supply = v(vdd)[0] / 2", "let cells_mid_rail = 0"]
+    for q, qb in cell_nodes():
+        lines.append(f"let cells_mid_rail = cells_mid_rail + (abs(v({q})[at_mid] - v({qb})[at_mid]) lt half_supply)")
+    return lines + ["print cells_mid_rail"]
+
+
+def cell_saves():
+    return " ".join(f"v({q}) v({qb})" for q, qb in cell_nodes())
+
+
+def access():
+    """Calibration, writes of opposite words to far rows and columns, then reads that move every dout both ways."""
+    words = [(address(0, 0), 0x0), (address(15, 3), 0xF), (address(10, 2), 0x0), (address(5, 1), 0xF)]
+    pattern = Pattern()
+    pattern.idle(CAL_CYCLES + 3)
+    for addr, data in words:
+        pattern.add(ce=1, we=1, **bits("addr", addr, 6), **bits("din", data, 4))
+    order = [words[index % 4] for index in range(6)]
+    reads = [pattern.add(ce=1, we=0, **bits("addr", addr, 6)) for addr, _ in order]
+    pattern.idle(1)
+    stop = len(pattern.cycles) * PERIOD
+    nodes = " ".join(f"v(xdut.xslice{g}.na) v(xdut.xslice{g}.nb)" for g in range(4))
+    lines = head("pucram access bench: calibration, opposite words, reads that move every dout both ways", pattern)
+    lines += [f".tran 50p {stop:g}n",
+              f".save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(vdd) v(xdut.sae) {nodes} {cell_saves()}",
+              ".control",
+              "run",
+              "let level_high = 0.9 * v(vdd)[0]",
+              "let level_low = 0.1 * v(vdd)[0]",
+              "let level_sae = 0.1 * v(vdd)[0]",
+              "let level_clk = 0.5 * v(vdd)[0]",
+              "let t_access_ns = 0",
+              "let sae_split_mv = 1e6",
+              *mid_rail_check()]
+    # the first read follows calibration, whose last fire left dout at no known word: it is checked, not timed
+    for index, cycle in enumerate(reads):
+        rise = cycle * PERIOD + RISE
+        expected = order[index][1]
+        lines += [f"meas tran t_clk when v(clk)=$&level_clk rise=1 td={rise - 1:g}n",
+                  f"meas tran t_sae when v(xdut.sae)=$&level_sae rise=1 td={rise:g}n"]
+        for group in range(4):
+            sign = 1 if expected >> group & 1 else -1
+            lines += [f"meas tran split find v(xdut.xslice{group}.na,xdut.xslice{group}.nb) at=$&t_sae",
+                      f"let value = {sign} * split * 1000",
+                      "let sae_split_mv = sae_split_mv - (sae_split_mv - value) * (value lt sae_split_mv)"]
+        if index:
+            edge, level = ("rise", "level_high") if expected else ("fall", "level_low")
+            for group in range(4):
+                lines += [f"meas tran t_dout when v(dout{group})=$&{level} {edge}=1 td={rise:g}n",
+                          "let value = (t_dout - t_clk) * 1e9",
+                          "let t_access_ns = t_access_ns + (value - t_access_ns) * (value gt t_access_ns)"]
+    lines += [*read_check(reads, [data for _, data in order]),
+              "let access_words_ok = words_ok",
+              "print t_access_ns sae_split_mv access_words_ok",
+              ".endc",
+              ".end"]
+    return lines
+
+
+def cell_pattern_ic():
+    """A stated starting pattern for every bitcell (checkerboard: q = 1 where row + column is odd)."""
+    lines = ["* every bitcell starts from a stated pattern: checkerboard, q = 1 where row + column is odd"]
+    for row in range(16):
+        for column in range(16):
+            q, qb = cell_nodes()[row * 16 + column]
+            one = (row + column) % 2
+            lines.append(f".ic v({q})={'{vdd}' if one else 0} v({qb})={0 if one else '{vdd}'}")
+    return lines
+
+
+def leak():
+    """Every word written, calibrated; standby with the clock stopped low and high, after reading 0000 and 1111."""
+    writes = write_pattern()
+    pattern = Pattern()
+    pattern.idle(CAL_CYCLES + 3)
+    for addr, data in writes:
+        pattern.add(ce=1, we=1, **bits("addr", addr, 6), **bits("din", data, 4))
+    zero, ones = address(3, 1), address(12, 2)
+    pattern.add(ce=1, we=1, **bits("addr", zero, 6), **bits("din", 0x0, 4))
+    pattern.add(ce=1, we=1, **bits("addr", ones, 6), **bits("din", 0xF, 4))
+    windows, reads = [], []
+    for addr, name in ((zero, "0000"), (ones, "1111")):
+        reads.append(pattern.add(ce=1, we=0, **bits("addr", addr, 6)))
+        for clock in ("low", "high"):
+            first = len(pattern.cycles)
+            for _ in range(STANDBY_CYCLES):
+                pattern.add(ce=0, clock=clock)
+            windows.append((clock, name, (first + STANDBY_CYCLES - 3) * PERIOD, (first + STANDBY_CYCLES) * PERIOD))
+        pattern.idle(1)
+    stop = len(pattern.cycles) * PERIOD
+    lines = head("pucram leak bench: all words written, calibrated, clock stopped low and high with dout 0000 and 1111", pattern)
+    lines += [f".tran 50p {stop:g}n",
+              f".save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(vdd) i(vdd) {cell_saves()}"]
+    for index, (clock, name, start, end) in enumerate(windows):
+        lines.append(f"* standby {index}: clock stopped {clock}, dout {name}, averaged over the last 30 ns of {STANDBY_CYCLES * PERIOD:g} ns")
+        lines.append(f".meas tran i_standby{index} avg i(vdd) from={start:g}n to={end:g}n")
+    lines += [".control",
+              "run",
+              *[f"let i_standby_ua = -i_standby{index} * 1e6\nprint i_standby_ua" for index in range(len(windows))],
+              *mid_rail_check(),
+              *read_check(reads, [0x0, 0xF]),
+              "let leak_reads_ok = words_ok",
+              "print leak_reads_ok",
+              ".endc",
+              ".end"]
+    return lines
+
+
+def main(folder):
+    folder = Path(folder)
+    (folder / "macro.sp").write_text("\n".join(macro()) + "\n")
+    (folder / "access.sp").write_text("\n".join(access()) + "\n")
+    (folder / "leak.sp").write_text("\n".join(leak()) + "\n")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).parent)

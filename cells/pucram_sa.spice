@@ -1,0 +1,28 @@
+* pucram_sa: isolated-bitline latch sense amplifier
+.subckt pucram_sa dl dlb sae pre_b cal calb q qb na nb vdd vss
+* data-line precharge and equalize
+XMPDL dl pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores dl (colmux junctions, stub) in the low clock half; L 0.25 for standby leakage
+XMPDLB dlb pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twin of XMPDL
+XMEDL dl pre_b dlb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equalizes dl/dlb to well under the offset
+* calibration short
+XMCALN dl cal dlb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least size: carries no current, only shorts the inputs
+XMCALP dl calb dlb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes levels near vdd where the nfet is weak; L 0.25 for standby leakage
+* input pass gates, open while sae = 0
+XMPA dl sae na vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ settles na to dl within the split phase; small to keep its charge kick low
+XMPB dlb sae nb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twin of XMPA
+* latch-node precharge and equalize
+XMPNA na pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores the fired node within the low clock half
+XMPNB nb pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twin of XMPNA
+XMENA na pre_b nb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equalizes na/nb
+* cross-coupled latch
+XMNA na nb tail vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ area 1.5 um2 for the offset sigma budget
+XMNB nb na tail vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twin of XMNA
+XMLA na nb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the winning node; off until the loser falls
+XMLB nb na vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twin of XMLA
+XMT tail sae vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fires the pair; sets the resolve time at ss
+* output buffers: low before a fire, q = 1 when dl won
+XMQN q nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the dout latch gate; least load on nb
+XMQP q nb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ raises q fast; L 0.25 for standby leakage
+XMQBN qb na vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ twin of XMQN
+XMQBP qb na vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twin of XMQP
+.ends pucram_sa
