@@ -1,8 +1,10 @@
 # pucram build.
-#   make          (all) the calibration controller synthesised to sky130_fd_sc_hd: build/pucram_cal.spice
+#   make          (all) the generated netlists and decks, and the controller synthesised to
+#                 sky130_fd_sc_hd (build/pucram_cal.spice)
+#   make macro    the main job: the whole-macro bench at tt through signoff
 #   make sim-cal  the controller's self-checking Icarus bench, with the kit's Verilog model of dlclkp_1
-#   make test     the Python tests
-#   make clean    removes what this Makefile builds (not build/scratch or signoff's results)
+#   make test     the Python tests, in a venv of the build (pytest, numpy, scipy, matplotlib from PyPI)
+#   make clean    removes what this Makefile builds
 # Nothing under build/ is committed.
 
 PDK_ROOT ?= /opt/pdk
@@ -16,6 +18,7 @@ YOSYS    ?= yosys
 IVERILOG ?= iverilog
 VVP      ?= vvp
 PYTHON   ?= python3
+SIGNOFF  ?= signoff
 
 B := build
 CAL_RTL := rtl/pucram_cal.sv
@@ -43,9 +46,25 @@ SYNTH := read_verilog -lib $(B)/hd/hd_cells_bb.v; \
 	setattr -mod -unset top pucram_cal; \
 	write_spice -pos vdd -neg vss $(B)/hd/pucram_cal_yosys.spice
 
-.PHONY: all sim-cal test clean
+VENV := $(B)/venv
+GENERATED := cells/pucram_array.spice cells/pucram_top.spice benches/macro.sp benches/access.sp benches/leak.sp
 
-all: $(B)/pucram_cal.spice
+.PHONY: all macro sim-cal test clean
+
+all: $(GENERATED) $(B)/pucram_cal.spice
+
+# Typed-out netlists and decks are committed; these rules keep them in step with their scripts.
+cells/pucram_array.spice: cells/gen_array.py
+	$(PYTHON) $<
+
+cells/pucram_top.spice: cells/gen_top.py
+	$(PYTHON) $<
+
+benches/macro.sp benches/access.sp benches/leak.sp &: benches/gen_benches.py
+	$(PYTHON) $<
+
+macro: all
+	$(SIGNOFF) sim signoff/pucram.toml macro --corner tt
 
 $(B)/hd/hd_cells_bb.v $(B)/hd/hd_cells_pwr.v &: scripts/hd_cells.py $(KIT_SPICE) $(KIT_BB)
 	$(PYTHON) scripts/hd_cells.py $(KIT_SPICE) $(KIT_BB) $(B)/hd
@@ -66,12 +85,13 @@ sim-cal: $(B)/pucram_cal_tb.vvp
 	@! grep -q '^FAIL' $(B)/pucram_cal_tb.log
 	@grep -q '^failures = 0$$' $(B)/pucram_cal_tb.log
 
-# pytest exits 5 when it collects nothing: a failure only if tests/ holds test files.
-test:
-	@$(PYTHON) -m pytest -q tests; status=$$?; \
-	if [ $$status -eq 5 ] && ! ls tests/test_*.py tests/*_test.py >/dev/null 2>&1; then status=0; fi; \
-	exit $$status
+$(VENV)/bin/python:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check pytest numpy scipy matplotlib
+
+test: $(VENV)/bin/python
+	$(VENV)/bin/python -m pytest -q tests
 
 clean:
-	rm -rf $(B)/hd $(B)/pucram_cal.spice $(B)/pucram_cal_stat.txt $(B)/pucram_cal_synth.log \
+	rm -rf $(VENV) $(B)/hd $(B)/pucram_cal.spice $(B)/pucram_cal_stat.txt $(B)/pucram_cal_synth.log \
 		$(B)/pucram_cal_tb.vvp $(B)/pucram_cal_tb.log

@@ -94,6 +94,13 @@ class Pattern:
         return points
 
 
+def tran(stop):
+    # uic: the whole macro's operating point did not converge at -40 C (gmin stepping ran for minutes),
+    # so the run starts from the stated cell pattern with every other node at 0 and the circuit's own
+    # reset; a 0.5 ns largest step keeps the quiet halves cheap
+    return f".tran 50p {stop:g}n 0 0.5n uic"
+
+
 def pwl_text(points):
     words = " ".join(f"{time:g}n {{vdd*{level}}}" if level else f"{time:g}n 0" for time, level in points)
     return f"pwl({words})"
@@ -106,6 +113,8 @@ def head(title, pattern):
              *[f".include ../cells/{cell}.spice" for cell in HEAD_CELLS],
              ".include ../build/pucram_cal.spice",
              ".param vdd=1.8",
+             "* KLU and device bypass: about three times faster on this macro than the defaults",
+             ".option klu bypass=1",
              "",
              "* supplies: the macro's, and the bench drivers' own",
              "vdd vdd 0 {vdd}",
@@ -170,7 +179,7 @@ def macro():
     pattern.idle(1)
     stop = len(pattern.cycles) * PERIOD
     lines = head("pucram macro bench: calibration from reset, 64 writes, 64 checked reads, alternating read and write", pattern)
-    lines += [f".tran 50p {stop:g}n",
+    lines += [tran(stop),
               f".save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(cal_done) v(vdd) i(vdd) {cell_saves()}",
               f".meas tran i_rw avg i(vdd) from={power_from * PERIOD + RISE:g}n to={power_to * PERIOD + RISE:g}n",
               ".meas tran cal_done_s when v(cal_done)='vdd/2' rise=1",
@@ -193,7 +202,7 @@ def bits(name, value, width):
 
 def cell_nodes():
     """The storage nodes of every bitcell, as instanced by cells/gen_array.py."""
-    return [(f"xdut.xarray.xc{row}_{column}.q", f"xdut.xarray.xc{row}_{column}.qb") for row in range(16) for column in range(16)]
+    return [(f"xdut.xarray.x_r{row}_c{column}.q", f"xdut.xarray.x_r{row}_c{column}.qb") for row in range(16) for column in range(16)]
 
 
 def mid_rail_check():
@@ -221,7 +230,7 @@ def access():
     stop = len(pattern.cycles) * PERIOD
     nodes = " ".join(f"v(xdut.xslice{g}.na) v(xdut.xslice{g}.nb)" for g in range(4))
     lines = head("pucram access bench: calibration, opposite words, reads that move every dout both ways", pattern)
-    lines += [f".tran 50p {stop:g}n",
+    lines += [tran(stop),
               f".save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(vdd) v(xdut.sae) {nodes} {cell_saves()}",
               ".control",
               "run",
@@ -231,6 +240,7 @@ def access():
               "let level_clk = 0.5 * v(vdd)[0]",
               "let t_access_ns = 0",
               "let sae_split_mv = 1e6",
+              *[f"let latch_split{g} = v(xdut.xslice{g}.na) - v(xdut.xslice{g}.nb)" for g in range(4)],
               *mid_rail_check()]
     # the first read follows calibration, whose last fire left dout at no known word: it is checked, not timed
     for index, cycle in enumerate(reads):
@@ -240,7 +250,7 @@ def access():
                   f"meas tran t_sae when v(xdut.sae)=$&level_sae rise=1 td={rise:g}n"]
         for group in range(4):
             sign = 1 if expected >> group & 1 else -1
-            lines += [f"meas tran split find v(xdut.xslice{group}.na,xdut.xslice{group}.nb) at=$&t_sae",
+            lines += [f"meas tran split find latch_split{group} at=$&t_sae",
                       f"let value = {sign} * split * 1000",
                       "let sae_split_mv = sae_split_mv - (sae_split_mv - value) * (value lt sae_split_mv)"]
         if index:
@@ -249,9 +259,11 @@ def access():
                 lines += [f"meas tran t_dout when v(dout{group})=$&{level} {edge}=1 td={rise:g}n",
                           "let value = (t_dout - t_clk) * 1e9",
                           "let t_access_ns = t_access_ns + (value - t_access_ns) * (value gt t_access_ns)"]
-    lines += [*read_check(reads, [data for _, data in order]),
+    # read_check linearizes into a new plot, so the timing figures are printed first
+    lines += ["print t_access_ns sae_split_mv",
+              *read_check(reads, [data for _, data in order]),
               "let access_words_ok = words_ok",
-              "print t_access_ns sae_split_mv access_words_ok",
+              "print access_words_ok",
               ".endc",
               ".end"]
     return lines
@@ -289,7 +301,7 @@ def leak():
         pattern.idle(1)
     stop = len(pattern.cycles) * PERIOD
     lines = head("pucram leak bench: all words written, calibrated, clock stopped low and high with dout 0000 and 1111", pattern)
-    lines += [f".tran 50p {stop:g}n",
+    lines += [tran(stop),
               f".save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(vdd) i(vdd) {cell_saves()}"]
     for index, (clock, name, start, end) in enumerate(windows):
         lines.append(f"* standby {index}: clock stopped {clock}, dout {name}, averaged over the last 30 ns of {STANDBY_CYCLES * PERIOD:g} ns")

@@ -12,6 +12,6 @@ XMKSP s sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=
 XMKBN sb s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width; holds sb low
 XMKBP sb s vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ raises sb (dout falls) after a clear; weak against the set stack; L 0.25 for standby leakage
 * output: dout = not sb, into a flop D pin, 20 fF of wire and the controller's sa_q input
-XMON dout sb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 30 fF to 10 % within 0.15 ns at ss
-XMOP dout sb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ about 30 fF to 90 % within 0.15 ns at ss; L 0.25 for standby leakage
+XMON dout sb vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 50 fF (flop pin, 40 fF of wire, controller input) to 10 % within 0.15 ns at tt
+XMOP dout sb vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the same load to 90 % within 0.15 ns at tt; L 0.25 for standby leakage
 .ends pucram_dout

@@ -1,0 +1,100 @@
+# pucram
+
+pucram is a 256-bit single-port synchronous SRAM hard macro in SKY130, organised as 64 words of
+4 bits, for industrial and under-hood controller chips. It reads and writes at 100 MHz from
+-40 to 125 C on a 1.62 to 1.98 V supply. After reset, a successive-approximation controller
+shorts the inputs of each of the four sense amplifiers and trims its offset with a signed 5-bit
+bank of MIM capacitors on the latch nodes, so the sense enable can fire on a small bitline split.
+Every circuit is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8 (the array and the top
+level are typed out by short scripts beside them), and the controller is SystemVerilog
+synthesised to sky130_fd_sc_hd cells.
+
+This is the first transistor cut. Every block works at the typical corner; corners, mismatch,
+the drawn slice, the model, the logic bench and the controller's flow are still open and stand
+in `signoff/pending`.
+
+## Block diagram
+
+```
+ addr,we,ce,din --> [pucram_dff x12] --+--> [rowdec] --> wl[15:0] --> [array 16 x 16 bitcells]
+                                       +--> [coldec] --> rsel/wsel[3:0]            | bl/blb[15:0]
+ clk --> [ctrl] --> pre_b, wlen, wen, dlat, calb                                    v
+          |  `--> fire --> [saedly: replica word-line path + 2 stages] --> sae   [slice x4:
+          |                                                                 precharge x4, colmux,
+ rst_n, tm --> [pucram_cal: SAR, hd cells] --> code[4][4:0], cal, cal_done    sa, trim]
+                 ^ sa_q[3:0] = dout[3:0] <-- [dout latch x4] <-- sa q/qb        [wdrv x4]
+```
+
+## Ports
+
+| port | dir | meaning |
+|---|---|---|
+| clk | in | rising edge starts a cycle; the low half precharges |
+| rst_n | in | low resets the controller; its release is synchronised, then calibration runs |
+| ce | in | 1 accesses this cycle; ignored until cal_done. Standby is ce = 0 with clk stopped low or high |
+| we | in | 1 writes din at addr, 0 reads |
+| addr[5:0] | in | addr[5:2] row, addr[1:0] column within each group |
+| din[3:0] | in | write data, bit i to column group i |
+| dout[3:0] | out | read data, held until the next read |
+| cal_done | out | 1 once all four trim codes are held |
+| tm_en, tm_code[4:0] | in | test mode: every trim takes tm_code and no calibration runs (tie to 0 in use) |
+| vdd, vss | | one supply, 1.62 to 1.98 V |
+
+Inputs are captured by edge-triggered flops at the rising edge.
+
+## Blocks
+
+One file each in `cells/`. Ports are in `.subckt` order. pucram_ctrl has two ports more than in
+the first plan: `fire` starts the sense-enable chain, and `calb` drives the amplifiers' short
+switches.
+
+| block | ports | job |
+|---|---|---|
+| pucram_halfcell | q qb bl wl vdd vss | one inverter of the cell and its access device (pull-up 0.42/0.25, pull-down 1.0/0.15, access 0.42/0.15) |
+| pucram_bitcell | bl blb wl vdd vss | two half-cells |
+| pucram_array | bl[15:0] blb[15:0] wl[15:0] vdd vss | 16 x 16 cells and their wire, typed out by `cells/gen_array.py` |
+| pucram_rowdec | a[3:0] wlen wl[15:0] vdd vss | 2:4 predecoders (the high one gated by wlen), NAND2 and a word-line driver a row |
+| pucram_coldec | a0 a1 we cal rsel[3:0] wsel[3:0] vdd vss | read selects (active low) and write selects; all off while cal = 1 |
+| pucram_precharge | bl blb pre_b vdd | bitline precharge and equalize |
+| pucram_colmux | bl[3:0] blb[3:0] rsel[3:0] wsel[3:0] dl dlb wdl wdlb vdd vss | PMOS read mux, NMOS write mux |
+| pucram_wdrv | din wen wdl wdlb vdd vss | pulls one write line low while wen = 1 |
+| pucram_sa | dl dlb sae pre_b cal calb q qb na nb vdd vss | isolated-bitline latch; PMOS pass gates close as sae fires the latch |
+| pucram_trim | na nb code[4:0] cal vdd vss | offset-binary 5-bit MIM trim on na (16 fixed units on nb), half-step bias on nb while cal = 1 |
+| pucram_slice | bl[3:0] blb[3:0] rsel[3:0] wsel[3:0] wdl wdlb pre_b sae cal calb code[4:0] q qb vdd vss | one column group |
+| pucram_saedly | in out vdd vss | sense-enable chain: a replica of the decoder path from wlen to a word line, two inverters, and an AND with its input |
+| pucram_ctrl | clk ce we cal_done cal sae fire pre_b wlen wen dlat calb vdd vss | cycle timing from a delayed clk |
+| pucram_dff | d clk q vdd vss | master-slave input flop |
+| pucram_dout | q qb dlat dout vdd vss | output latch, which is also the controller's sa_q |
+| pucram_cal | clk rst_n sa_q[3:0] tm_en tm_code[4:0] code0..3[4:0] cal cal_done vdd vss | SAR controller, `rtl/pucram_cal.sv` |
+| pucram_top | the ports above | the macro, typed out by `cells/gen_top.py` with the estimated wire of each net |
+
+Offset is os = v(dl) - v(dlb) at which sa_q flips, and sa_q = 1 means dl won. Codes are offset
+binary (16 is no trim) and raising the code lowers os. With inputs shorted the controller keeps a
+trial bit when sa_q = 0.
+
+## Results
+
+RESULTS_TABLE
+
+## Build and test
+
+The project needs ngspice, Yosys (with read_slang), Icarus Verilog, the sky130A kit under
+`PDK_ROOT`, and `signoff`, the sign-off tool that judges every row of the specification. Only a
+run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
+failed stands in `signoff/pending`.
+
+```
+make macro      # the main job: builds, then runs the whole-macro bench at tt
+make test       # the Python tests (installs pytest, numpy, scipy, matplotlib into build/venv)
+```
+
+`make` alone builds the typed-out netlists and decks and synthesises the controller to
+`build/pucram_cal.spice`; `make sim-cal` runs the controller's Icarus bench. `.ci/run` does all
+of it and then `signoff run` on each configuration in `signoff/`, and prints the pending list.
+
+## Documents
+
+- `doc/design_review.rst`: the reviews of the plan, their failing cases and fixes
+- `docs/review.md`: which bench or run shows each review case, and its state
+- `docs/failures.md`: design failures met, with cause and fix
+- `docs/bench-minutes.md`: measured minutes of each bench

@@ -1,0 +1,66 @@
+# Design failures
+
+Each failure met while building pucram, with its cause and the fix. Figures are from the
+schematic unless said otherwise, and name the run that showed them.
+
+## Whole-macro operating point at -40 C
+
+Symptom: the access bench at tt, -40 C sat in ngspice's dynamic gmin stepping for more than
+six minutes without reaching a transient (first `signoff sim ... access --corner tt` run).
+
+Cause: the operating point of the whole macro holds many bistable nodes (flops, dout latches,
+the sense amplifiers, the controller's cells) besides the bitcells set by `.ic`, and at -40 C
+the solver wandered between their solutions.
+
+Fix: the whole-macro benches start with `uic` from the stated cell pattern, every other node at
+0 V, and let the circuit's own reset and first clock edges settle the rest. Standby current is
+taken from the transient, long after start-up.
+
+## Whole-macro run time
+
+Symptom: the 440 ns access bench took more than 20 minutes at 125 C with ngspice's defaults.
+A 30 ns slice took 49 s of analysis, 38 s of it loading the 4,600 MOSFETs of the macro and the
+2,100 of the synthesised controller.
+
+Cause: the 50 ps print step also capped the internal step, and every device was evaluated at
+every iteration.
+
+Fix: KLU, device bypass and a 0.5 ns largest step (`.option klu bypass=1`, `.tran 50p T 0 0.5n`):
+the same slice took 17 s, and 120 ns of calibration 90 s. Gear integration was slower (110 s).
+
+## Sense enable far behind the split
+
+Symptom: in test mode at tt, 27 C (hand run of the read path, code 16), sae fired 1.77 ns after
+clk with 650 mV on the data lines, and dout came 2.8 ns after clk.
+
+Cause: the first chain was six long-channel inverters with no relation to the word-line path,
+and the dout latch enable came from a least-size inverter into 64 fF.
+
+Fix: the chain now begins with a replica of the row decoder's path from wlen to a word line
+(same gates, dummy gate loads for the predecode and word-line wires) and two inverters for the
+split; the dlat buffer was made three times larger. Split on the latch nodes at sae became 88 to
+216 mV at tt, 80 to 182 mV at sf 125 C, 93 to 143 mV at fs -40 C (same hand runs, no mismatch).
+
+## Chain ahead of the word line at the slow corner
+
+Symptom: with a plain four-inverter chain, at ss, -40 C, 1.62 V, sae fired with 0 to 0.1 mV
+on the latch nodes for three reads of four (the reads passed only because the run had no
+mismatch).
+
+Cause: the word line there rose 0.93 ns after wlen, while the chain took 0.94 ns from fire, and
+the chain's long-channel inverters did not follow the decoder's pfet-heavy rising path.
+
+Fix: the replica chain above; at ss, -40 C the split became 150 to 180 mV.
+
+## Input flop slower than the delayed clock at ss, cold
+
+Symptom: at ss, -40 C, 1.62 V the address flops switched 0.93 to 0.98 ns after clk, while the
+delayed clock that gates wlen rose at 0.61 ns; the new high predecode could rise while the old
+low predecode was still high, the same hazard as in the design review's case R3.
+
+Cause: least-size clock inverters and master inverter in pucram_dff drove four switch gates and
+a 3 um output inverter through a least-size slave switch.
+
+Fix: clock inverters, master inverter and slave switch doubled. The flop now switches 0.58 to
+0.83 ns after clk at ss, -40 C, and the predecode settles before wlen arrives in every read of
+that run.
