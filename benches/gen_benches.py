@@ -11,7 +11,7 @@ from pathlib import Path
 PERIOD = 10.0  # ns
 RISE = 5.0  # clock rise inside a cycle, ns
 EDGE = 0.1  # ns
-CAL_CYCLES = 30  # reset release to the first access, with margin over the 23 the controller needs
+CAL_CYCLES = 26  # reset release to the first access, with margin over the 23 the controller counts
 RESET_RELEASE = 20.0  # ns, at a clock fall
 STANDBY_CYCLES = 8  # cycles of stopped clock before the standby current is averaged
 HEAD_CELLS = ["pucram_halfcell", "pucram_bitcell", "pucram_array", "pucram_rowdec", "pucram_coldec",
