@@ -181,10 +181,11 @@ def macro():
     lines = head("pucram macro bench: calibration from reset, 64 writes, 64 checked reads, alternating read and write", pattern)
     lines += [tran(stop),
               f".save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(cal_done) v(vdd) i(vdd) {cell_saves()}",
-              f".meas tran i_rw avg i(vdd) from={power_from * PERIOD + RISE:g}n to={power_to * PERIOD + RISE:g}n",
-              ".meas tran cal_done_s when v(cal_done)='vdd/2' rise=1",
               ".control",
               "run",
+              f"meas tran i_rw avg i(vdd) from={power_from * PERIOD + RISE:g}n to={power_to * PERIOD + RISE:g}n",
+              "let level_done = v(vdd)[0] / 2",
+              "meas tran cal_done_s when v(cal_done)=$&level_done rise=1",
               "let p_rw_uw = -i_rw * v(vdd)[0] * 1e6",
               "let cal_done_ns = cal_done_s * 1e9",
               "print p_rw_uw cal_done_ns",
@@ -305,9 +306,9 @@ def leak():
               f".save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(vdd) i(vdd) {cell_saves()}"]
     for index, (clock, name, start, end) in enumerate(windows):
         lines.append(f"* standby {index}: clock stopped {clock}, dout {name}, averaged over the last 30 ns of {STANDBY_CYCLES * PERIOD:g} ns")
-        lines.append(f".meas tran i_standby{index} avg i(vdd) from={start:g}n to={end:g}n")
     lines += [".control",
               "run",
+              *[f"meas tran i_standby{index} avg i(vdd) from={start:g}n to={end:g}n" for index, (_, _, start, end) in enumerate(windows)],
               *[f"let i_standby_ua = -i_standby{index} * 1e6\nprint i_standby_ua" for index in range(len(windows))],
               *mid_rail_check(),
               *read_check(reads, [0x0, 0xF]),
