@@ -47,7 +47,8 @@ SYNTH := read_verilog -lib $(B)/hd/hd_cells_bb.v; \
 	write_spice -pos vdd -neg vss $(B)/hd/pucram_cal_yosys.spice
 
 VENV := $(B)/venv
-GENERATED := cells/pucram_array.spice cells/pucram_top.spice benches/macro.sp benches/access.sp benches/leak.sp
+GENERATED := cells/pucram_array.spice cells/pucram_top.spice benches/macro.sp benches/access.sp benches/leak.sp \
+	benches/offset.sp
 
 .PHONY: all macro sim-cal test clean
 
@@ -61,6 +62,9 @@ cells/pucram_top.spice: cells/gen_top.py
 	$(PYTHON) $<
 
 benches/macro.sp benches/access.sp benches/leak.sp &: benches/gen_benches.py
+	$(PYTHON) $<
+
+benches/offset.sp: benches/gen_offset.py cells/gen_top.py
 	$(PYTHON) $<
 
 macro: all

@@ -64,3 +64,30 @@ a 3 um output inverter through a least-size slave switch.
 Fix: clock inverters, master inverter and slave switch doubled. The flop now switches 0.58 to
 0.83 ns after clk at ss, -40 C, and the predecode settles before wlen arrives in every read of
 that run.
+
+## Dot measures ran the whole deck twice
+
+Symptom: the macro bench at tt ran past signoff's 30 minutes; its log showed a second "Doing
+analysis" after the control block had finished, and the measures of the first pass (`.meas`)
+were not visible as vectors to the control block, so `p_rw_uw` failed.
+
+Cause: in batch mode ngspice ran the netlist's analysis again for the dot measures after the
+control block's own `run`.
+
+Fix: every measure of the whole-macro benches moved into the control block (`meas tran ...`
+after `run`). The leak bench, which had four dot measures, dropped from 20 minutes to about half.
+
+## Power under alternating read and write
+
+Symptom: the macro bench at tt (first complete pass, `signoff sim ... macro --corner tt`) drew
+313 uA from vdd over its 16 alternating read and write cycles, 564 uW against the specification's
+250 uW; 64 of 64 words were right.
+
+Cause, estimated from the nets' loads (not yet measured block by block): every read and every
+write swings all 16 bitlines fully, because a bitline of 16 cells holds only about 15 fF and the
+cell empties it in 0.3 ns, long before sae ends the word line; pre_b drives about 300 fF of
+precharge gates and wire every cycle (about 1 pJ); sae, dlat and the latch nodes add about 1 pJ.
+
+Fix: not made in the first cut. The row is pending with its figure. The candidates are smaller
+precharge devices (the bitline is small), a self-timed end of the write word line so the twelve
+half-selected bitlines of a write do not empty, and a narrower sense-enable and dlat load.
