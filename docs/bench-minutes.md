@@ -11,7 +11,7 @@ Every whole-macro run holds about 3.5 GB, which is what limits how many run at o
 | access | `signoff sim signoff/pucram.toml access --corner tt -j 2` | 5.3 | 10 | 3 |
 | snm | `signoff sim signoff/pucram.toml snm -j 2` (300 runs in 2.8 minutes) | 0.02 | 300 | 0.1 |
 | leak | `signoff sim signoff/pucram.toml leak --corner ff` (with the double run) | 20, about 10 without | 1 | 6 |
-| offset | one tt sample, no mismatch, while designing the bench | 7.5 | 40 | 2 |
+| offset | the CI run of this tree, tt and ss samples | 5.7 to 7.9 | 40 | 2 |
 
 The whole-macro benches are over their budget by about two times: the macro carries about 4,600
 MOSFETs of its own and 2,100 in the synthesised controller, and ngspice spends most of its time

@@ -91,3 +91,41 @@ precharge gates and wire every cycle (about 1 pJ); sae, dlat and the latch nodes
 Fix: not made in the first cut. The row is pending with its figure. The candidates are smaller
 precharge devices (the bitline is small), a self-timed end of the write word line so the twelve
 half-selected bitlines of a write do not empty, and a narrower sense-enable and dlat load.
+
+## Trim steps far from binary, half-step bias of no effect
+
+Symptom: the small-signal capacitance that each trim bit adds at na (ac at 1 GHz, na = nb = vdd,
+tt, a scratch run of the trim alone) was 0.19, 0.71, 1.65, 3.35 and 6.66 fF against a binary
+1:2:4:8:16; the 15 to 16 carry added four least steps, and the half-step bias 6 % of a least step.
+
+Cause: each middle node of a series stack carries a junction to an ac ground, so a long stack
+(four units for bit 0, eight for the half step) is a ladder whose far end barely reaches na.
+
+Fix: stacks of 4, 3 and 2 units for bits 0 to 2, bits 3 and 4 as strings of two units, the half
+step as a stack of five, with switch widths scaled to match. The same ac run gave 0.203, 0.414,
+0.779, 1.583 and 3.191 fF (1 : 2.04 : 3.84 : 7.81 : 15.7), a carry of 1.05 least steps and a half
+step of 0.50, with na at about 37 fF in all (limit 70).
+
+## An open trim bit left its plate at 0 V
+
+Symptom: in a diagnostic offset run with a fixed split, the plate of bit 3 stayed between -0.07
+and 0 V for twelve reads after its switch opened, and only reads that na lost pumped it up. The
+open nfet conducted again whenever na's fall took the plate below ground, so the load of an open
+bit depended on earlier decisions. How much offset this moved was not measured on its own.
+
+Cause: plates switched to vss float when open, at the level of their last closed state.
+
+Fix: the far plates switch to vdd through pfets, each bit with its own inverter. An opened plate
+rests at vdd with na and follows na's dips capacitively, away from its switch's threshold.
+
+## Offset bench run time
+
+Symptom: one offset run at tt takes 6 to 8 minutes on one thread (`signoff sim` runs while the
+bench was written), against 2 minutes in the plan.
+
+Cause: the bench holds 3,139 MOSFETs, 2,080 of them in the synthesised controller, and a run
+needs about 100 cycles (calibration 24, searches 71, held-code reads 5) at about 75 time points
+a cycle.
+
+Fix so far: one transient with stops and resumes in place of a transient a search step,
+brackets sized per code, KLU. The budget is not met; see the bench minutes.
