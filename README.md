@@ -74,12 +74,10 @@ trial bit when sa_q = 0.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet). Most come from one CI run
-of this tree in a clean clone (`signoff run -j 5 signoff/pucram.toml`), read from its run logs
-while it ran: the macro and access benches at every corner, and the offset bench at tt and ss
-with 8 mismatch samples each (its ff, sf and fs samples had not finished). The bitcell rows come
-from `signoff sim signoff/pucram.toml snm` at every corner, and the standby figures from an earlier `signoff sim signoff/pucram.toml leak --corner ff`, made before the trim's
-last change. `signoff/pending` lists every row not met.
+Every figure below comes from the schematic (no block is drawn yet), from the CI run of commit
+f51419e in a clean clone (`signoff run -j 5 signoff/pucram.toml`, 99 minutes), which ended
+SIGNOFF FAIL because its pending list did not yet hold the offset and trim rows; the list now
+does. `signoff/pending` lists every row not met.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
@@ -89,12 +87,12 @@ last change. `signoff/pending` lists every row not met.
 | read_access_3ns (stretch) | at most 3.0 ns | 3.50 ns | ss, -40 C | missed (stretch) |
 | read_snm, mean - 3 sigma of 30 | at least 90 mV | 231 mV | sf, 125 C | met |
 | hold_snm, mean - 3 sigma (reported) | none | 506 mV | least over the corners | reported |
-| offset_calibrated, every sample | at most 3.0 mV | 3.41 mV, and searches that failed | tt | missed, pending |
-| offset_untrimmed (reported) | none | 13.1 mV | tt | reported |
-| trim_step | at most 4.0 mV | 5.22 mV | ss | missed, pending |
-| trim_range (margin over the untrimmed offset) | at least 0 | 20.4 mV | ss (tt and ss only) | met so far |
-| cal_cycles_transistors | at most 48 | 23 cycles | tt, ss | met so far |
-| standby_leakage, clk low and high, dout 0000 and 1111 | at most 6.0 uA | 0.44 uA | ff, 125 C, 1.98 V | met (earlier run) |
+| offset_calibrated, every sample | at most 3.0 mV | 21 of 131 values over, some searches failed (999) | every corner | missed, pending |
+| offset_untrimmed (reported) | none | up to 13.1 mV where the search ended | | reported |
+| trim_step | at most 4.0 mV | 29 of 157 values over (5.17 mV at ff), one failed search at ss | | missed, pending |
+| trim_range (margin over the untrimmed offset) | at least 0 | 4 of 157 values failed searches; otherwise 13.6 mV and more | | missed, pending |
+| cal_cycles_transistors | at most 48 | 23 cycles | every sample | met |
+| standby_leakage, clk low and high, dout 0000 and 1111 | at most 6.0 uA | 0.45 uA | ff, 125 C, 1.98 V | met |
 | power_rw, alternating read and write | at most 250 uW | 560 uW | tt | missed, pending |
 | logic, flow and model rows | | | | benches not built, pending |
 | write_margin (project), mean - 3 sigma of 30 | at least 0 | 340 mV | fs, 125 C | met |
@@ -103,7 +101,7 @@ last change. `signoff/pending` lists every row not met.
 | access_reads (project) | at least 6 words | 6 | every corner | met |
 
 Read access is 2.06 to 2.12 ns at tt and 1.41 to 1.50 ns at ff. Calibration takes 23 cycles
-from the release of reset on every run that finished.
+from the release of reset in every run.
 
 ## Build and test
 
