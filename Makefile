@@ -1,5 +1,5 @@
 # pucram build.
-#   make          (all) the generated netlists and decks, and the controller synthesised to
+#   make          (all) the generated netlists and decks, the controller synthesised to
 #                 sky130_fd_sc_hd (build/pucram_cal.spice)
 #   make macro    the main job: the whole-macro bench at tt through signoff
 #   make sim-cal  the controller's self-checking Icarus bench, with the kit's Verilog model of dlclkp_1
@@ -52,7 +52,7 @@ GENERATED := cells/pucram_array.spice cells/pucram_top.spice benches/macro.sp be
 
 .PHONY: all macro sim-cal test clean
 
-all: $(GENERATED) $(B)/pucram_cal.spice
+all: $(GENERATED) $(B)/pucram_cal.spice $(B)/pucram_cal_cosim.vvp
 
 # Typed-out netlists and decks are committed; these rules keep them in step with their scripts.
 cells/pucram_array.spice: cells/gen_array.py
@@ -83,6 +83,12 @@ $(B)/pucram_cal_tb.vvp: $(CAL_RTL) $(CAL_TB)
 	@mkdir -p $(B)
 	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s pucram_cal_tb -o $@ $(KIT_V) $(CAL_RTL) $(CAL_TB)
 
+# The controller's RTL for the offset bench, which runs it in Icarus through ngspice's d_cosim.
+# UNIT_DELAY is empty: the bench's bridge sets the controller's output delay.
+$(B)/pucram_cal_cosim.vvp: $(CAL_RTL) benches/pucram_cal_cosim.sv
+	@mkdir -p $(B)
+	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s pucram_cal_cosim -o $@ $(KIT_V) $(CAL_RTL) benches/pucram_cal_cosim.sv
+
 # Fails on any FAIL line or unless the bench reports failures = 0.
 sim-cal: $(B)/pucram_cal_tb.vvp
 	$(VVP) -n $< | tee $(B)/pucram_cal_tb.log
@@ -98,4 +104,4 @@ test: $(VENV)/bin/python
 
 clean:
 	rm -rf $(VENV) $(B)/hd $(B)/pucram_cal.spice $(B)/pucram_cal_stat.txt $(B)/pucram_cal_synth.log \
-		$(B)/pucram_cal_tb.vvp $(B)/pucram_cal_tb.log
+		$(B)/pucram_cal_tb.vvp $(B)/pucram_cal_tb.log $(B)/pucram_cal_cosim.vvp

@@ -11,8 +11,11 @@ from pathlib import Path
 PERIOD = 10.0  # ns
 RISE = 5.0  # clock rise inside a cycle, ns
 EDGE = 0.1  # ns
-CAL_CYCLES = 26  # reset release to the first access, with margin over the 23 the controller counts
 RESET_RELEASE = 20.0  # ns, at a clock fall
+# cal_done rises at the clock fall that starts cycle 25 (23 edges after the release at cycle 2);
+# the first access is cycle 26, one spare cycle for a slow corner
+FIRST_ACCESS = 26
+CAL_EDGES = 60  # rising edges after the release that the cycle count looks at (the limit is 48)
 STANDBY_CYCLES = 8  # cycles of stopped clock before the standby current is averaged
 HEAD_CELLS = ["pucram_halfcell", "pucram_bitcell", "pucram_array", "pucram_rowdec", "pucram_coldec",
               "pucram_precharge", "pucram_colmux", "pucram_wdrv", "pucram_sa", "pucram_trim", "pucram_slice",
@@ -164,7 +167,7 @@ def macro():
     order = read_order(writes)
     memory = dict(writes)
     pattern = Pattern()
-    pattern.idle(CAL_CYCLES + 3)
+    pattern.idle(FIRST_ACCESS)
     for addr, data in writes:
         pattern.add(ce=1, we=1, **bits("addr", addr, 6), **bits("din", data, 4))
     reads = []
@@ -180,21 +183,35 @@ def macro():
     stop = len(pattern.cycles) * PERIOD
     lines = head("pucram macro bench: calibration from reset, 64 writes, 64 checked reads, alternating read and write", pattern)
     lines += [tran(stop),
-              f".save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(cal_done) v(vdd) i(vdd) {cell_saves()}",
+              f".save v(clk) v(rst_n) v(dout0) v(dout1) v(dout2) v(dout3) v(cal_done) v(vdd) i(vdd) {cell_saves()}",
               ".control",
               "run",
               f"meas tran i_rw avg i(vdd) from={power_from * PERIOD + RISE:g}n to={power_to * PERIOD + RISE:g}n",
-              "let level_done = v(vdd)[0] / 2",
-              "meas tran cal_done_s when v(cal_done)=$&level_done rise=1",
               "let p_rw_uw = -i_rw * v(vdd)[0] * 1e6",
-              "let cal_done_ns = cal_done_s * 1e9",
-              "print p_rw_uw cal_done_ns",
+              "print p_rw_uw",
+              *cal_cycles(),
               *mid_rail_check(),
               *read_check(reads, [memory[addr] for addr in order]),
               "print words_ok",
               ".endc",
               ".end"]
     return lines
+
+
+def cal_cycles():
+    """Control lines that count the rising clock edges from the release of rst_n to the rise of cal_done."""
+    return ["let level_half = v(vdd)[0] / 2",
+            "meas tran t_release when v(rst_n)=$&level_half rise=1",
+            "meas tran t_done when v(cal_done)=$&level_half rise=1",
+            "let cal_cycles = 0",
+            "let k = 1",
+            f"while k le {CAL_EDGES}",
+            "  meas tran t_edge when v(clk)=$&level_half rise=$&k td=$&t_release",
+            "  let cal_cycles = cal_cycles + (t_edge lt t_done)",
+            "  let k = k + 1",
+            "end",
+            "let cal_done_ns = t_done * 1e9",
+            "print cal_done_ns cal_cycles"]
 
 
 def bits(name, value, width):
@@ -222,7 +239,7 @@ def access():
     """Calibration, writes of opposite words to far rows and columns, then reads that move every dout both ways."""
     words = [(address(0, 0), 0x0), (address(15, 3), 0xF), (address(10, 2), 0x0), (address(5, 1), 0xF)]
     pattern = Pattern()
-    pattern.idle(CAL_CYCLES + 3)
+    pattern.idle(FIRST_ACCESS)
     for addr, data in words:
         pattern.add(ce=1, we=1, **bits("addr", addr, 6), **bits("din", data, 4))
     order = [words[index % 4] for index in range(6)]
@@ -282,12 +299,13 @@ def cell_pattern_ic():
 
 
 def leak():
-    """Every word written, calibrated; standby with the clock stopped low and high, after reading 0000 and 1111."""
-    writes = write_pattern()
+    """Calibrated; standby with the clock stopped low and high, after reading 0000 and 1111.
+
+    The 64 writes of the whole-macro pattern are left out: every cell already holds a full level from
+    the stated starting pattern (cells_mid_rail checks it), and standby current needs no written data.
+    """
     pattern = Pattern()
-    pattern.idle(CAL_CYCLES + 3)
-    for addr, data in writes:
-        pattern.add(ce=1, we=1, **bits("addr", addr, 6), **bits("din", data, 4))
+    pattern.idle(FIRST_ACCESS)
     zero, ones = address(3, 1), address(12, 2)
     pattern.add(ce=1, we=1, **bits("addr", zero, 6), **bits("din", 0x0, 4))
     pattern.add(ce=1, we=1, **bits("addr", ones, 6), **bits("din", 0xF, 4))
@@ -301,7 +319,8 @@ def leak():
             windows.append((clock, name, (first + STANDBY_CYCLES - 3) * PERIOD, (first + STANDBY_CYCLES) * PERIOD))
         pattern.idle(1)
     stop = len(pattern.cycles) * PERIOD
-    lines = head("pucram leak bench: all words written, calibrated, clock stopped low and high with dout 0000 and 1111", pattern)
+    lines = head("pucram leak bench: calibrated, clock stopped low and high with dout 0000 and 1111", pattern)
+    lines += ["* no 64-word write pattern: the cells hold the stated starting pattern, two words are written for dout"]
     lines += [tran(stop),
               f".save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(vdd) i(vdd) {cell_saves()}"]
     for index, (clock, name, start, end) in enumerate(windows):

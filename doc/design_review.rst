@@ -3,8 +3,8 @@ Design review
 
 The plan of pucram was reviewed twice before and during the first transistor cut. Each
 reviewer worked concrete cases through the plan and reported only faults they could show.
-This page keeps the result. The project's own table of which bench or row shows each case,
-and its state, is the review table in the docs folder.
+This page keeps the result, and the table at its end says which bench, row or run of the
+project shows each case and its state.
 
 First review
 ------------
@@ -121,3 +121,158 @@ Second review
      - Drift defined over calibration at one supply and temperature end and reading at the
        other ends; the drift run uses samples with large codes
      - drift run (not built yet, on the pending list)
+
+Review of the first cut
+-----------------------
+
+A reviewer read the netlists, benches and RTL of the first whole-macro cut and ran its benches
+with ``signoff sim`` at the corners named. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - With no mismatch at tt the calibrated offset (2.27 mV) exceeds half the step (1.6 mV), so
+       the amplifier that is calibrated is not the one that reads
+     - serious
+     - Find and remove the systematic error (pass-gate kick, trim node state, bench source)
+     - offset bench at tt with no mismatch: cal_offset_mv at most half the step
+   * - F2
+     - The tail and the pass gates switch on the same sae edge
+     - serious
+     - Break before make: the tail turns on only after the pass gates are off
+     - block bench of the pass-gate current at tail turn-on, ff 1.98 V and ss 1.62 V
+   * - F3
+     - The delayed clock can open wlen on the old address at ss, cold; the low predecode and the
+       write selects are not gated
+     - serious
+     - Replica flop or a proved margin; gate the low predecode and wsel; ordered cycle end
+     - macro bench with a same-column write then read and an all-address flip, word-line
+       excursion row
+   * - F4
+     - Trim ratios are set by junctions and floating series nodes
+     - serious
+     - Every trim node defined, ratios set by MIM units; step at most 3 mV
+     - 32-code curve at five corners; op and uic runs agree
+   * - F5
+     - Power 560 uW at tt against 250
+     - serious
+     - Per-block supplies, precharge sized to its bitline, self-timed write word line
+     - power-by-block make target; p_rw_uw at most 200 uW at tt
+   * - F6
+     - Offset searches bracket in applied millivolts, and some never see both answers
+     - serious
+     - Widen each search in the figure's units until both answers are seen, then bisect; cut
+       the split source off before sae
+     - offset bench at all corners with no 999 figure
+   * - F7
+     - CI at 99 of the 120 minutes a landing allows
+     - serious
+     - Controller as its RTL in the offset bench (d_cosim); cal_cycles from the macro bench;
+       benches cut to what their figures need
+     - CI wall time from a clean clone, bench minutes recorded
+   * - F8
+     - 63 of 64 words at sf, 125 C, 1.62 V with the cause unknown
+     - serious
+     - Save the failing cell's nodes and fix the cause
+     - macro bench at sf, 125 C with the word printed
+   * - F9
+     - sae fires on 170 mV at ss, -40 C, far later than a calibrated amplifier needs
+     - moderate
+     - Time sae for the split a calibrated amplifier needs at the weakest corner
+     - access at most 3.0 ns at every corner; row sae_split
+
+Where each case stands
+----------------------
+
+"Shown" means the named run was made and passed. "Pending" means the case is on
+signoff/pending with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Case
+     - Test or run
+     - State
+   * - R1 sampled after equalize
+     - offset bench: dout latches capture every calibration fire and feed sa_q; held codes and cal_offset_mv per amplifier
+     - shown at tt without mismatch (cal_cycles 23, cal_offset_mv 2.27 for each amplifier, run while the bench was written); corners and samples in the results table
+   * - R2 column selects, sae to ctrl
+     - macro bench at tt: reads go through pucram_coldec's rsel; row function_tt
+     - shown: 64 of 64 words at tt (`signoff sim ... macro --corner tt`)
+   * - R3 write end against input latches
+     - input flops are pucram_dff (edge-triggered); macro bench pattern changes row and data every cycle (asserted by benches/gen_benches.py)
+     - shown at ff and fs: 64 of 64 words (`signoff sim ... macro --corner ss,ff,sf,fs`); the next row's word line was not probed
+   * - R4 open-loop SNM
+     - snm bench opens the loop with two pucram_halfcell instances; a pull-down resize run
+     - bench built; resize run not made yet (pending)
+   * - R5 cells in a defined state
+     - every whole-macro bench starts the array from a stated checkerboard (.ic), writes what it reads and prints cells_mid_rail (rows cells_defined, cells_defined_access, cells_defined_leak); access checks each read (row access_reads)
+     - rows built; a flipped-expectation access run not made yet (pending)
+   * - L1 calibrate cold, read hot
+     - drift run with test mode
+     - not built yet (pending)
+   * - L2 standby in every clock state
+     - leak bench prints i_standby_ua for clk low and high with dout 0000 and 1111
+     - built; see standby_leakage
+   * - L3 cap corner against MOS corner
+     - crossings make target
+     - not built yet (pending)
+   * - L4 write margin under mismatch
+     - snm bench write_margin_mv, project row write_margin (30 samples, both temperature ends, every corner)
+     - built; see write_margin
+   * - L5 samples at every corner
+     - every row with samples lists five corners (the lock)
+     - signoff run reports them
+   * - B1 latch node size
+     - trim least unit of four series 1 x 1 um MIM units; offset bench trim_step_mv; macro p_rw_uw
+     - see trim_step and power_rw
+   * - B2 step window against range
+     - half-step bias while cal = 1; offset bench cal_offset_mv
+     - see offset_calibrated
+   * - B3 controller clock
+     - dlclkp_1 gate in rtl/pucram_cal.sv; macro p_rw_uw
+     - see power_rw
+   * - B4 CI time
+     - bench minutes in the bench minutes (doc folder)
+     - over budget: whole-macro runs take about twice their minutes and the offset bench about four times
+   * - second review 1: split at sae
+     - access bench sae_split_mv, project row sae_split (>= 25 mV, both temperature ends, every corner)
+     - shown: 61 mV at the least (ff, -40 C), every corner and both ends (`signoff sim ... access`)
+   * - second review 2: supply drift
+     - drift run over both supply ends with both temperature ends
+     - not built yet (pending)
+   * - F1 calibrated offset over half a step
+     - offset bench at tt with no mismatch
+     - pending (offset_calibrated)
+   * - F2 break before make
+     - sense amplifier block bench
+     - not built yet (pending)
+   * - F3 timing order
+     - macro bench cases and the word-line excursion row
+     - not built yet (pending)
+   * - F4 trim node state
+     - 32-code curve make target
+     - not built yet (pending)
+   * - F5 power
+     - power-by-block make target; row power_rw
+     - pending (power_rw)
+   * - F6 search brackets
+     - offset bench at every corner
+     - pending (offset and trim rows)
+   * - F7 CI time
+     - CI from a clean clone; the bench minutes
+     - see the bench minutes
+   * - F8 word lost at sf, 125 C
+     - macro bench at sf
+     - pending (write_read_64)
+   * - F9 late sae
+     - access bench, row sae_split
+     - not repaired yet (pending)

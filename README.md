@@ -121,7 +121,7 @@ of it and then `signoff run` on each configuration in `signoff/`, and prints the
 
 ## Documents
 
-- `doc/design_review.rst`: the reviews of the plan, their failing cases and fixes
-- `docs/review.md`: which bench or run shows each review case, and its state
-- `docs/failures.md`: design failures met, with cause and fix
-- `docs/bench-minutes.md`: measured minutes of each bench
+- `doc/design_review.rst`: the reviews of the plan and of the first cut, their failing cases and
+  fixes, and which bench or run shows each case, with its state
+- `doc/failures.md`: design failures met, with cause and fix
+- `doc/bench-minutes.md`: measured minutes of each bench

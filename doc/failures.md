@@ -129,3 +129,20 @@ a cycle.
 
 Fix so far: one transient with stops and resumes in place of a transient a search step,
 brackets sized per code, KLU. The budget is not met; see the bench minutes.
+
+## Controller output edges lost in the co-simulated offset bench
+
+Symptom: with the controller as its RTL (d_cosim) and `.option xtrtol=7` with trapezoidal
+integration, a trial offset run at tt read code 0 or 8 on the code nets of slots that asked for
+15, 24 or 31, so most searches ran on the wrong code and printed 999. With ngspice's own
+choice (trtol lowered to 1 for XSPICE devices) the codes were right, but the run took 3.9
+minutes against 1.6.
+
+Cause: not found. A small deck with the same bridges, stops and resumes kept every edge, so it
+needs the whole bench to show. The offset bench checks the code nets of every slot and voids
+the figures of a slot whose code did not arrive, so a lost edge fails its row rather than
+passing it.
+
+Fix: gear integration with xtrtol = 7 kept every code in the same trial (152 s at tt run alone,
+about 4 minutes with five other runs). Its offsets lay within 0.4 mV of the trtol = 1 run. The
+run time is still over the plan's 1.5 minutes; see the bench minutes.
