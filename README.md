@@ -7,7 +7,8 @@ shorts the inputs of each of the four sense amplifiers and trims its offset with
 bank of MIM capacitors on the latch nodes, so the sense enable can fire on a small bitline split.
 Every circuit is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8 (the array and the top
 level are typed out by short scripts beside them), and the controller is SystemVerilog
-synthesised to sky130_fd_sc_hd cells.
+synthesised to sky130_fd_sc_hd cells. The offset bench runs the controller as its RTL in Icarus
+through ngspice's d_cosim, with its outputs driving the blocks through hd buffers.
 
 This is the first transistor cut. Every block works at the typical corner; corners, mismatch,
 the drawn slice, the model, the logic bench and the controller's flow are still open and stand

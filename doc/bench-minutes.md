@@ -1,19 +1,20 @@
 # Bench minutes
 
-Wall minutes of one run (one corner, one sample, one ngspice thread), as measured on this
-machine (8 cores, 24 GB) while other runs shared it. The plan's budget is in the last column.
-Every whole-macro run holds about 3.5 GB, which is what limits how many run at once.
+Wall minutes of one run (one corner, one sample, one ngspice thread), read from the run folders'
+file times of the clean-clone CI run of commit e2ca3fa (`signoff run -j 6`, six runs at a time,
+about 21 GB of the machine's 24 in use while whole-macro runs overlapped). The plan's budget is in
+the last column.
 
-| bench | run that measured it | minutes a run | runs in CI | budget a run |
-|---|---|---|---|---|
-| macro | `signoff sim signoff/pucram.toml macro --corner ss,ff,sf,fs -j 4` | 22 to 24 | 5 | 12 |
-| macro | `signoff sim ... macro --corner tt` (before the double run was removed: 19 for the first pass) | 19 | | |
-| access | `signoff sim signoff/pucram.toml access --corner tt -j 2` | 5.3 | 10 | 3 |
-| snm | `signoff sim signoff/pucram.toml snm -j 2` (300 runs in 2.8 minutes) | 0.02 | 300 | 0.1 |
-| leak | `signoff sim signoff/pucram.toml leak --corner ff` (with the double run) | 20, about 10 without | 1 | 6 |
-| offset | the CI run of this tree, tt and ss samples | 5.7 to 7.9 | 40 | 2 |
+| bench | minutes a run in that CI run | runs in CI | budget a run |
+|---|---|---|---|
+| macro | 20.5 (ff) to 24.0 (ss) | 5 | 20 |
+| access | 4.2 to 9.7 (ff, -40 C, while five macro runs shared the machine) | 10 | 2.5 |
+| offset | 3.6 to 5.6 | 40 | 1.5 |
+| snm | under 0.1 | 300 | 0.1 |
 
-The whole-macro benches are over their budget by about two times: the macro carries about 4,600
-MOSFETs of its own and 2,100 in the synthesised controller, and ngspice spends most of its time
-loading devices (see the design failures). CI therefore runs over its 30-minute aim; its measured
-wall time is printed at the end of `.ci/run`.
+Run alone at tt (`signoff sim ... --corner tt`, with four other runs on the machine): offset
+3.9 minutes, leak at ff 4.7 minutes, access 5.6 minutes at ss. The offset bench no longer holds
+the synthesised controller, but ngspice lowers trtol to 1 when XSPICE devices are present, and
+each cycle still costs about 1.1 s at gear with xtrtol = 7. The whole-macro benches spend most of
+their time loading 6,700 device instances every iteration. None of the run budgets is met yet,
+and CI takes about an hour (listed as ci_time).
