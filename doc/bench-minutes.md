@@ -17,4 +17,4 @@ Run alone at tt (`signoff sim ... --corner tt`, with four other runs on the mach
 the synthesised controller, but ngspice lowers trtol to 1 when XSPICE devices are present, and
 each cycle still costs about 1.1 s at gear with xtrtol = 7. The whole-macro benches spend most of
 their time loading 6,700 device instances every iteration. None of the run budgets is met yet,
-and CI takes about an hour (listed as ci_time).
+and the CI run took 62 minutes (listed as ci_time).
