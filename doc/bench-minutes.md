@@ -12,9 +12,10 @@ the last column.
 | offset | 3.6 to 5.6 | 40 | 1.5 |
 | snm | under 0.1 | 300 | 0.1 |
 
-Run alone at tt (`signoff sim ... --corner tt`, with four other runs on the machine): offset
-3.9 minutes, leak at ff 4.7 minutes, access 5.6 minutes at ss. The offset bench no longer holds
-the synthesised controller, but ngspice lowers trtol to 1 when XSPICE devices are present, and
-each cycle still costs about 1.1 s at gear with xtrtol = 7. The whole-macro benches spend most of
+The leak bench is not in that table's source: `signoff sim ... leak --corner ff`, run while four
+other runs shared the machine, took 4.7 minutes (offset at tt 3.9 and access at ss 5.6 in the same
+batch). The offset bench no longer holds the synthesised controller, but ngspice lowers trtol to 1
+when XSPICE devices are present. A trial of the offset deck at tt on a quiet machine, with gear and
+xtrtol = 7, took 152 s for its 134 cycles, about 1.1 s a cycle. The whole-macro benches spend most of
 their time loading 6,700 device instances every iteration. None of the run budgets is met yet,
 and the CI run took 62 minutes (listed as ci_time).
