@@ -15,6 +15,9 @@ RESET_RELEASE = 20.0  # ns, at a clock fall
 # cal_done rises at the clock fall that starts cycle 25 (23 edges after the release at cycle 2);
 # the first access is cycle 26, one spare cycle for a slow corner
 FIRST_ACCESS = 26
+# in test mode cal_done rises at the clock fall after the second edge from the release (40 ns): the
+# first access is cycle 5, one spare cycle
+FIRST_TEST_ACCESS = 5
 CAL_EDGES = 60  # rising edges after the release that the cycle count looks at (the limit is 48)
 STANDBY_CYCLES = 8  # cycles of stopped clock before the standby current is averaged
 HEAD_CELLS = ["pucram_halfcell", "pucram_bitcell", "pucram_array", "pucram_rowdec", "pucram_coldec",
@@ -109,7 +112,7 @@ def pwl_text(points):
     return f"pwl({words})"
 
 
-def head(title, pattern):
+def head(title, pattern, test_code=None):
     lines = [title,
              ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt",
              ".include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
@@ -130,8 +133,11 @@ def head(title, pattern):
              + " vdd vss pucram_top",
              "",
              "* drivers: hd buffers on their own supply, 100 ps edges at their inputs"]
+    static = {pin: "0" for pin in STATIC}
+    if test_code is not None:
+        static = {"tm_en": "{vdd}", **{f"tm_code{bit}": "{vdd}" if test_code >> bit & 1 else "0" for bit in range(5)}}
     for pin in PINS + STATIC:
-        source = pwl_text(pattern.pwl(pin)) if pin in PINS else "0"
+        source = pwl_text(pattern.pwl(pin)) if pin in PINS else static[pin]
         lines += [f"v{pin} {pin}_in 0 {source}", f"xbuf_{pin} {pin}_in 0 0 vddb vddb {pin} sky130_fd_sc_hd__buf_2"]
     lines += ["", "* loads: a flop's D pin and 20 fF of wire on each dout, an inverter on cal_done"]
     for group in range(4):
@@ -236,10 +242,16 @@ def cell_saves():
 
 
 def access():
-    """Calibration, writes of opposite words to far rows and columns, then reads that move every dout both ways."""
+    """Writes of opposite words to far rows and columns, then reads that move every dout both ways.
+
+    The bench holds the trims at code 16 in test mode instead of calibrating: its runs have no mismatch,
+    where calibration holds 15 or 16 (offset bench, tt), and its reads fire on splits far above any
+    trimmed offset, so its figures need no calibration; cutting it saves 21 of 37 cycles. The
+    whole-macro bench calibrates from reset at every corner and checks 64 reads after it.
+    """
     words = [(address(0, 0), 0x0), (address(15, 3), 0xF), (address(10, 2), 0x0), (address(5, 1), 0xF)]
     pattern = Pattern()
-    pattern.idle(FIRST_ACCESS)
+    pattern.idle(FIRST_TEST_ACCESS)
     for addr, data in words:
         pattern.add(ce=1, we=1, **bits("addr", addr, 6), **bits("din", data, 4))
     order = [words[index % 4] for index in range(6)]
@@ -247,7 +259,7 @@ def access():
     pattern.idle(1)
     stop = len(pattern.cycles) * PERIOD
     nodes = " ".join(f"v(xdut.xslice{g}.na) v(xdut.xslice{g}.nb)" for g in range(4))
-    lines = head("pucram access bench: calibration, opposite words, reads that move every dout both ways", pattern)
+    lines = head("pucram access bench: test mode at code 16, opposite words, reads that move every dout both ways", pattern, test_code=16)
     lines += [tran(stop),
               f".save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(vdd) v(xdut.sae) {nodes} {cell_saves()}",
               ".control",

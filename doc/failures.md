@@ -146,3 +146,57 @@ passing it.
 Fix: gear integration with xtrtol = 7 kept every code in the same trial (152 s at tt run alone,
 about 4 minutes with five other runs). Its offsets lay within 0.4 mV of the trtol = 1 run. The
 run time is still over the plan's 1.5 minutes; see the bench minutes.
+
+Later finding: the clean-clone CI run of commit e2ca3fa (gear, xtrtol = 7) still lost edges. In
+12 of its 40 offset runs some slots read another code on their nets (for example 12 for 15, 4
+for 7 or 23, 8 for 24), always losing the same bits in all four groups, so the RTL did not see
+those tm_code bits change. Those slots were voided and printed 999; most of the 999 figures of
+that run came from this, not from the amplifiers.
+
+Fix since (offset bench): each altered source reaches its hd buffer through 2 kOhm and 50 fF, so a
+change is a 0.1 ns edge rather than a step inside one long time step; the bench reads the code
+nets after each change and, if a group differs, sends the code again (its complement for a
+cycle, then the code) up to twice before it voids the slot. A slot voided after that still fails
+its rows.
+
+## Split source cut off before sae: figures depend on the integration method
+
+Symptom: with a PMOS switch cutting each split source off when the sense-enable chain's replica
+word line rises (so the pair floats at sae, as the review asks), the split at sae fell to about
+0.46 of the applied one at tt, the step at the 15/16 carry to 1.2 mV against 2.8 to 2.9 at the
+other carries, and the same deck gave offsets 5 to 9 mV apart at codes 24 and 31 under gear and
+trapezoidal integration (`signoff sim ... offset --corner tt`, gear, against the same deck run with
+trap; both with xtrtol = 7).
+
+Cause (reading of the runs, not proven): once the pair floats, the split at sae is a difference of
+a few mV between nodes that have swung by volts, held only by charge; ngspice's Newton tolerance
+there is reltol x 1.8 V = 1.8 mV, so the result follows the time steps.
+
+Fix so far: the cut-off is left out and the split source holds the pair through sae, as before;
+the F6 item stays pending. Tighter tolerances for that bench cost run time the plan does not have.
+
+## Looser transient tolerances break the whole-macro reads
+
+Symptom: trials on the access bench at tt, 125 C, to shorten whole-macro runs: `chgtol=1e-13`
+(default 1e-14) cut the time points by 35 % but read 1 word of 6 right with 12 ns access;
+`chgtol=3e-14` read all 6 but its smallest latch split at sae was 11 mV against 131 mV.
+
+Cause: the latch decision and the split on the latch nodes are mV-level differences; a charge
+tolerance of 30 to 100 fC is several mV on nodes of a few fF.
+
+Fix: none taken; the whole-macro benches keep ngspice's tolerances. `reltol=2e-3` had already
+been rejected for the same reason.
+
+## Trim nodes reset while precharging: untrimmed offset moved
+
+Symptom: a trial trim with every node between series units and every open far plate reset to vdd
+by a pre_b-gated PMOS (the review's F4 repair) moved the untrimmed offset at tt, no mismatch, from
+about 0.1 mV to about -0.9 mV (`signoff sim ... offset --corner tt --samples 0`), and gear against
+trapezoidal integration still gave different offsets at code 24 (-19.3 against -25.3 mV).
+
+Cause: the reset devices sat only on na's switched far plates (nb's dummies took pre_b on their
+own gates), so na carried five more junctions than nb; the integration-method spread is the one
+noted above for floating mV splits.
+
+Fix so far: the trial is not kept; the trim is as before and F4 stays pending. A repair needs the
+reset junctions matched on both nodes.
