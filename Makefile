@@ -2,6 +2,8 @@
 #   make          (all) the generated netlists and decks, the controller synthesised to
 #                 sky130_fd_sc_hd (build/pucram_cal.spice)
 #   make macro    the main job: the whole-macro bench at tt through signoff
+#   make power    supply power by block at tt (outside CI)
+#   make curve    the trim's 32-code offset curve at five corners (outside CI)
 #   make sim-cal  the controller's self-checking Icarus bench, with the kit's Verilog model of dlclkp_1
 #   make test     the Python tests, in a venv of the build (pytest, numpy, scipy, matplotlib from PyPI)
 #   make clean    removes what this Makefile builds
@@ -48,9 +50,9 @@ SYNTH := read_verilog -lib $(B)/hd/hd_cells_bb.v; \
 
 VENV := $(B)/venv
 GENERATED := cells/pucram_array.spice cells/pucram_top.spice benches/macro.sp benches/access.sp benches/leak.sp \
-	benches/offset.sp
+	benches/power.sp benches/offset.sp benches/curve.sp
 
-.PHONY: all macro sim-cal test clean
+.PHONY: all macro power curve sim-cal test clean
 
 all: $(GENERATED) $(B)/pucram_cal.spice $(B)/pucram_cal_cosim.vvp
 
@@ -61,14 +63,23 @@ cells/pucram_array.spice: cells/gen_array.py
 cells/pucram_top.spice: cells/gen_top.py
 	$(PYTHON) $<
 
-benches/macro.sp benches/access.sp benches/leak.sp &: benches/gen_benches.py
+benches/macro.sp benches/access.sp benches/leak.sp benches/power.sp &: benches/gen_benches.py cells/gen_top.py
 	$(PYTHON) $<
 
-benches/offset.sp: benches/gen_offset.py cells/gen_top.py
+benches/offset.sp benches/curve.sp &: benches/gen_offset.py cells/gen_top.py
 	$(PYTHON) $<
 
 macro: all
 	$(SIGNOFF) sim signoff/pucram.toml macro --corner tt
+
+# Outside CI: supply power by block over the alternating window at tt (no row judges it; the
+# figures are recorded in doc/power.md)
+power: all
+	$(SIGNOFF) sim signoff/pucram.toml power --corner tt --out $(B)/power
+
+# Outside CI: offsets at all 32 codes at the five corners with no mismatch (recorded in doc/trim-curve.md)
+curve: all
+	$(SIGNOFF) sim signoff/pucram.toml curve --corner tt,ss,ff,sf,fs --samples 0 -j 5 --out $(B)/curve
 
 $(B)/hd/hd_cells_bb.v $(B)/hd/hd_cells_pwr.v &: scripts/hd_cells.py $(KIT_SPICE) $(KIT_BB)
 	$(PYTHON) scripts/hd_cells.py $(KIT_SPICE) $(KIT_BB) $(B)/hd

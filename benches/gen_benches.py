@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Types out the whole-macro benches (macro.sp, access.sp, leak.sp) from the cycle patterns below.
+"""Types out the whole-macro benches (macro.sp, access.sp, leak.sp, power.sp) from the cycle patterns below.
 
 Every input pin is driven from a sky130_fd_sc_hd__buf_2 on its own supply, fed by a PWL source with
 100 ps edges; each dout is loaded with a sky130_fd_sc_hd__dfxtp_1 D pin and 20 fF of wire.
 """
 
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -73,6 +74,10 @@ class Pattern:
         for _ in range(count):
             self.add(ce=0)
 
+    def free_running(self):
+        """True when the clock runs through every cycle (a pulse source then drives it)."""
+        return all(levels.get("clock", "run") == "run" for levels in self.cycles)
+
     def pwl(self, pin):
         points, level = [(0.0, 0)], 0
         if pin == "clk":
@@ -112,7 +117,7 @@ def pwl_text(points):
     return f"pwl({words})"
 
 
-def head(title, pattern, test_code=None):
+def head(title, pattern, test_code=None, top="pucram_top"):
     lines = [title,
              ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt",
              ".include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
@@ -130,7 +135,7 @@ def head(title, pattern, test_code=None):
              "* macro",
              "xdut clk rst_n ce we " + " ".join(f"addr{i}" for i in range(6)) + " " + " ".join(f"din{g}" for g in range(4))
              + " " + " ".join(f"dout{g}" for g in range(4)) + " cal_done tm_en " + " ".join(f"tm_code{i}" for i in range(5))
-             + " vdd vss pucram_top",
+             + f" vdd vss {top}",
              "",
              "* drivers: hd buffers on their own supply, 100 ps edges at their inputs"]
     static = {pin: "0" for pin in STATIC}
@@ -138,6 +143,8 @@ def head(title, pattern, test_code=None):
         static = {"tm_en": "{vdd}", **{f"tm_code{bit}": "{vdd}" if test_code >> bit & 1 else "0" for bit in range(5)}}
     for pin in PINS + STATIC:
         source = pwl_text(pattern.pwl(pin)) if pin in PINS else static[pin]
+        if pin == "clk" and pattern.free_running():
+            source = f"pulse(0 {{vdd}} {PERIOD / 2:g}n {EDGE:g}n {EDGE:g}n {PERIOD / 2 - EDGE:g}n {PERIOD:g}n)"
         lines += [f"v{pin} {pin}_in 0 {source}", f"xbuf_{pin} {pin}_in 0 0 vddb vddb {pin} sky130_fd_sc_hd__buf_2"]
     lines += ["", "* loads: a flop's D pin and 20 fF of wire on each dout, an inverter on cal_done"]
     for group in range(4):
@@ -147,11 +154,19 @@ def head(title, pattern, test_code=None):
     return lines + cell_pattern_ic() + [""]
 
 
-def read_check(reads, expected):
-    """Control lines that count the reads whose four dout bits all match, sampled 8 ns after the clock rise."""
+def read_check(reads, expected, addresses=None):
+    """Control lines that count the reads whose four dout bits all match, sampled 8 ns after the clock rise.
+
+    Each read that does not match is echoed with its cycle, address (when given), the word expected and
+    the word read, so a failing corner names its word.
+    """
     times = " ".join(f"{cycle * PERIOD + RISE + 8.0:g}n" for cycle in reads)
+    addresses = addresses or [64] * len(reads)  # 64: no address given (compose reads "-1 -1" as one sum)
     lines = ["linearize v(dout0) v(dout1) v(dout2) v(dout3) v(vdd)",
-             f"compose read_at values {times}"]
+             f"compose read_at values {times}",
+             "compose read_cycle values " + " ".join(str(cycle) for cycle in reads),
+             "compose read_addr values " + " ".join(str(addr) for addr in addresses),
+             "compose expect_word values " + " ".join(str(word) for word in expected)]
     for group in range(4):
         lines.append(f"compose expect{group} values " + " ".join(str(word >> group & 1) for word in expected))
     lines += ["let half = v(vdd)[0] / 2",
@@ -163,6 +178,13 @@ def read_check(reads, expected):
               "  let good = ((v(dout0)[at] gt half) eq expect0[k]) * ((v(dout1)[at] gt half) eq expect1[k])"
               " * ((v(dout2)[at] gt half) eq expect2[k]) * ((v(dout3)[at] gt half) eq expect3[k])",
               "  let words_ok = words_ok + good",
+              "  if good lt 1",
+              "    let got = (v(dout0)[at] gt half) + 2 * (v(dout1)[at] gt half) + 4 * (v(dout2)[at] gt half) + 8 * (v(dout3)[at] gt half)",
+              "    let e1 = read_cycle[k]",
+              "    let e2 = read_addr[k]",
+              "    let e3 = expect_word[k]",
+              "    echo \"wrong read: cycle $&e1, address $&e2, expected $&e3, read $&got\"",
+              "  end",
               "  let k = k + 1",
               "end"]
     return lines
@@ -179,6 +201,14 @@ def macro():
     reads = []
     for addr in order:
         reads.append(pattern.add(ce=1, we=0, **bits("addr", addr, 6)))
+    # timing-order cases: a write, then a read of the same column holding the opposite word, then the
+    # written word read back; a read, then a read at the address with every bit flipped
+    held = address(9, 1)
+    flipped_word = ~memory[held] & 0xF
+    memory[address(3, 1)] = flipped_word
+    pattern.add(ce=1, we=1, **bits("addr", address(3, 1), 6), **bits("din", flipped_word, 4))
+    order_reads = [held, address(3, 1), 0b010101, 0b101010]
+    order_cycles = [pattern.add(ce=1, we=0, **bits("addr", addr, 6)) for addr in order_reads]
     power_from = len(pattern.cycles)
     for index in range(8):
         read_addr, write_addr = order[(index * 9) % 64], writes[(index * 13 + 5) % 64][0]
@@ -189,7 +219,7 @@ def macro():
     stop = len(pattern.cycles) * PERIOD
     lines = head("pucram macro bench: calibration from reset, 64 writes, 64 checked reads, alternating read and write", pattern)
     lines += [tran(stop),
-              f".save v(clk) v(rst_n) v(dout0) v(dout1) v(dout2) v(dout3) v(cal_done) v(vdd) i(vdd) {cell_saves()}",
+              f".save v(clk) v(rst_n) v(dout0) v(dout1) v(dout2) v(dout3) v(cal_done) v(vdd) i(vdd) {word_line_saves()} {cell_saves()}",
               ".control",
               "run",
               f"meas tran i_rw avg i(vdd) from={power_from * PERIOD + RISE:g}n to={power_to * PERIOD + RISE:g}n",
@@ -197,11 +227,37 @@ def macro():
               "print p_rw_uw",
               *cal_cycles(),
               *mid_rail_check(),
-              *read_check(reads, [memory[addr] for addr in order]),
+              *unselected_word_lines(pattern, FIRST_ACCESS),
+              *read_check(order_cycles, [memory[addr] for addr in order_reads], order_reads),
+              "let order_reads_ok = words_ok",
+              "print order_reads_ok",
+              *read_check(reads, [dict(writes)[addr] for addr in order], order),
               "print words_ok",
               ".endc",
               ".end"]
     return lines
+
+
+def word_line_saves():
+    return " ".join(f"v(xdut.wl{row})" for row in range(16))
+
+
+def unselected_word_lines(pattern, first):
+    """Control lines that print the highest level, in mV, of any word line in the high half of a cycle
+    that accesses another row (or none), from the cycle given to the last."""
+    rows = [levels["addr5"] << 3 | levels["addr4"] << 2 | levels["addr3"] << 1 | levels["addr2"]
+            if levels.get("ce") else 16 for levels in pattern.cycles]  # 16: no row (compose reads "-1 -1" as one sum)
+    lines = ["compose row_of values " + " ".join(str(row) for row in rows),
+             "let wl_unselected_mv = 0",
+             f"let k = {first}",
+             f"while k lt {len(rows)}",
+             f"  let from = k * {PERIOD:g}n + {RISE:g}n",
+             f"  let to = (k + 1) * {PERIOD:g}n"]
+    for row in range(16):
+        lines += [f"  meas tran top max v(xdut.wl{row}) from=$&from to=$&to",
+                  f"  let value = top * 1000 * (row_of[k] ne {row})",
+                  "  let wl_unselected_mv = wl_unselected_mv + (value - wl_unselected_mv) * (value gt wl_unselected_mv)"]
+    return lines + ["  let k = k + 1", "end", "print wl_unselected_mv"]
 
 
 def cal_cycles():
@@ -291,7 +347,7 @@ def access():
                           "let t_access_ns = t_access_ns + (value - t_access_ns) * (value gt t_access_ns)"]
     # read_check linearizes into a new plot, so the timing figures are printed first
     lines += ["print t_access_ns sae_split_mv",
-              *read_check(reads, [data for _, data in order]),
+              *read_check(reads, [data for _, data in order], [addr for addr, _ in order]),
               "let access_words_ok = words_ok",
               "print access_words_ok",
               ".endc",
@@ -350,8 +406,81 @@ def leak():
     return lines
 
 
+# supply of each block in the power bench: instance-name prefix of cells/gen_top.py, and the block
+SUPPLIES = [("xff_", "flops"), ("xrowdec", "rowdec"), ("xcoldec", "coldec"), ("xctrl", "ctrl"), ("xsaedly", "saedly"),
+            ("xarray", "array"), ("xslice", "slices"), ("xwdrv", "wdrv"), ("xdout", "dout"), ("xcal", "controller")]
+
+
+def top_with_supplies():
+    """cells/gen_top.py's macro with each block's vdd pin on a net of its own, fed through a 0 V source (an ammeter)."""
+    spec = importlib.util.spec_from_file_location("gen_top", Path(__file__).resolve().parent.parent / "cells" / "gen_top.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    lines = []
+    for line in module.netlist().splitlines():
+        if line.startswith(".subckt pucram_top "):
+            line = line.replace("pucram_top", "pucram_top_supplies", 1)
+            lines += [line, "* 0 V sources: the supply current of each block, for the power bench only"]
+            lines += [f"v_{block} vdd vdd_{block} 0" for _, block in SUPPLIES]
+            continue
+        if line.startswith(".ends"):
+            line = ".ends pucram_top_supplies"
+        elif line.startswith("x"):
+            block = next(block for prefix, block in SUPPLIES if line.startswith(prefix))
+            words = line.split()
+            words[words.index("vdd")] = f"vdd_{block}"
+            line = " ".join(words)
+        elif line.startswith("*"):
+            line = line.replace("typed out by cells/gen_top.py; edit that script, not this file",
+                                "cells/gen_top.py's netlist with a supply net a block, typed out by benches/gen_benches.py")
+        lines.append(line)
+    return lines
+
+
+def power():
+    """Supply power of each block over the macro bench's alternating read/write window, at one corner.
+
+    Test mode at code 16 in place of calibration (this figure needs held codes, not the search), then the
+    macro bench's 16 alternating cycles on the stated cell pattern. Each block's vdd pin is fed through
+    its own 0 V source; the total is the macro's supply, as p_rw_uw in the macro bench.
+    """
+    writes = write_pattern()
+    order = read_order(writes)
+    pattern = Pattern()
+    pattern.idle(FIRST_TEST_ACCESS)
+    power_from = len(pattern.cycles)
+    for index in range(8):
+        read_addr, write_addr = order[(index * 9) % 64], writes[(index * 13 + 5) % 64][0]
+        pattern.add(ce=1, we=0, **bits("addr", read_addr, 6))
+        pattern.add(ce=1, we=1, **bits("addr", write_addr, 6), **bits("din", (index * 5 + 9) & 0xF ^ 0x5, 4))
+    power_to = len(pattern.cycles)
+    pattern.idle(1)
+    stop = len(pattern.cycles) * PERIOD
+    lines = head("pucram power bench: supply power by block over alternating reads and writes", pattern, 16, "pucram_top_supplies")
+    lines += top_with_supplies()
+    window = f"from={power_from * PERIOD + RISE:g}n to={power_to * PERIOD + RISE:g}n"
+    lines += [tran(stop),
+              ".save v(vdd) i(vdd) " + " ".join(f"i(v.xdut.v_{block})" for _, block in SUPPLIES) + f" {cell_saves()}",
+              ".control",
+              "run",
+              f"meas tran i_rw avg i(vdd) {window}",
+              "let p_rw_uw = -i_rw * v(vdd)[0] * 1e6",
+              "print p_rw_uw"]
+    for _, block in SUPPLIES:
+        lines += [f"meas tran i_{block} avg i(v.xdut.v_{block}) {window}",
+                  f"let p_{block}_uw = i_{block} * v(vdd)[0] * 1e6",
+                  f"print p_{block}_uw"]
+    lines += ["let p_blocks_uw = " + " + ".join(f"p_{block}_uw" for _, block in SUPPLIES),
+              "print p_blocks_uw",
+              *mid_rail_check(),
+              ".endc",
+              ".end"]
+    return lines
+
+
 def main(folder):
     folder = Path(folder)
+    (folder / "power.sp").write_text("\n".join(power()) + "\n")
     (folder / "macro.sp").write_text("\n".join(macro()) + "\n")
     (folder / "access.sp").write_text("\n".join(access()) + "\n")
     (folder / "leak.sp").write_text("\n".join(leak()) + "\n")

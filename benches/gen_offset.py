@@ -87,7 +87,7 @@ def controller():
     return lines
 
 
-def netlist():
+def netlist(control_lines=None):
     vdd = "{vdd}"
     lines = [
         "pucram offset bench: untrimmed offset and trim steps in test mode, calibration from reset, offset at the held codes",
@@ -120,9 +120,12 @@ def netlist():
     ]
     for bit in range(5):
         lines.append(f"vtm_code{bit} tm_code{bit}_src 0 dc {vdd if SLOTS[0][0] >> bit & 1 else 0}")
-    lines.append("* each altered source reaches its buffer through 2 kOhm and 50 fF (0.1 ns), so a change is an edge")
-    for net in ["rst_n", "tm_en", *[f"tm_code{bit}" for bit in range(5)]]:
-        lines += [f"xr_{net} {net}_src {net}_in sky130_fd_pr__res_generic_po w=1 l={SOURCE_L}",
+    lines += ["* each altered source reaches its buffer through a poly resistor and 50 fF, so a change is an edge;",
+              "* the tm_code bits take 2, 6, 10, 14 and 18 kOhm (0.1 to 0.9 ns), so that bits that change together",
+              "* reach the controller about 0.14 ns apart (a code whose bits all arrived in one time step lost some",
+              "* of them at fs, -40 C)"]
+    for net, length in [("rst_n", SOURCE_L), ("tm_en", SOURCE_L), *[(f"tm_code{bit}", SOURCE_L * (1 + 2 * bit)) for bit in range(5)]]:
+        lines += [f"xr_{net} {net}_src {net}_in sky130_fd_pr__res_generic_po w=1 l={length}",
                   f"xc_{net} {net}_in vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5"]
     driven = {"clk": "clk_in", "rst_n": "rst_n_in", "tm_en": "tm_en_in", "ce": "ce_in", "we": "low_in",
               "addr0": "low_in", "addr1": "low_in", **{f"tm_code{bit}": f"tm_code{bit}_in" for bit in range(5)}}
@@ -165,7 +168,7 @@ def netlist():
              *[f"v(xslice{g}.dl) v(xslice{g}.dlb)" for g in range(GROUPS)],
              *[f"v(code{g}_{b})" for g in range(GROUPS) for b in range(5)]]
     lines += [".save " + " ".join(saves), ""]
-    return lines + control() + [".end"]
+    return lines + (control_lines or control()) + [".end"]
 
 
 def run_on(indent, cycles=1):
@@ -250,8 +253,12 @@ def search(indent, label, first, extra):
     return lines
 
 
-def slots(indent):
-    """Control lines that run the test-mode slots in turn: set the code, a settle read, the code check, the search."""
+def slots(indent, table=SLOTS, every=False):
+    """Control lines that run the test-mode slots in turn: set the code, a settle read, the code check, the search.
+
+    Unless every is set, an end code is searched only where an amplifier's untrimmed offset lies on its side.
+    """
+    SLOTS = table  # noqa: N806 (the slot table of this deck)
     codes = [code for code, *_ in SLOTS]
 
     def index(code):
@@ -275,7 +282,8 @@ def slots(indent):
               f"{inner}let code = slot_code[si]",
               "* an end code is searched only if an amplifier's untrimmed offset (slot 0) lies on its side",
               f"{inner}let positive = " + " + ".join(f"(os[{g}] gt 0)" for g in range(GROUPS)),
-              f"{inner}let needed = (code ne 31) * (code ne 0) + (code eq 31) * (positive gt 0) + (code eq 0) * (positive lt {GROUPS})",
+              f"{inner}let needed = (code ne 31) * (code ne 0) + (code eq 31) * (positive gt 0) + (code eq 0) * (positive lt {GROUPS})"
+              + " + 1" * every,
               f"{inner}if needed gt 0",
               *set_code(inner + "  ", "code"), *run_on(inner + "  ", SETTLE_READS),
               *check_code(inner + "  ", "code", cycle_time("(cyc - 1)", RISE)),
@@ -387,6 +395,52 @@ def control():
     return lines
 
 
+# The 32-code curve (make curve, outside CI): every code from 16 down to 0, then 17 up to 31, each
+# search starting one local step beyond the code before it
+CURVE = [(16, None, 0, None, 2.0), (15, 16, 1, None, 1.0),
+         *[(code, code + 1, 1, (code + 1, code + 2), 1.0) for code in range(14, -1, -1)],
+         (17, 16, 1, (16, 15), 1.0),
+         *[(code, code - 1, 1, (code - 1, code - 2), 1.0) for code in range(18, 32)]]
+
+
+def curve_control():
+    """Test-mode offsets at all 32 codes, and each amplifier's smallest and largest adjacent step over the mean."""
+    last = 400 * PERIOD
+    slot_of = {code: index for index, (code, *_) in enumerate(CURVE)}
+    lines = [".control",
+             "set num_threads=1",
+             f"let cyc = {FIRST_SLOT_CYCLE}",
+             f"stop when time > {FIRST_SLOT_CYCLE * PERIOD + CHANGE_AT:g}n",
+             f"tran 0.5n {last:g}n",
+             "let vsup = v(vdd)[0]",
+             "let half = vsup / 2",
+             "let level_sae = 0.1 * vsup",
+             *slots("", CURVE, every=True),
+             f"* figures; a search that did not end gives {FAIL:g}"]
+    for g in range(GROUPS):
+        at = [f"os[{slot_of[code] * GROUPS + g}]" for code in range(32)]
+        ok = " * ".join(f"valid[{slot_of[code] * GROUPS + g}]" for code in range(32))
+        lines += [f"* amplifier {g}",
+                  f"let good = {ok}",
+                  *[f"let c{code} = {at[code]}" for code in range(32)],
+                  "echo \"offset mV from code 0 to 31, amplifier " + str(g) + ": " + " ".join(f"$&c{code}" for code in range(32)) + "\"",
+                  f"let mean_step = ({at[0]} - {at[31]}) / 31",
+                  "let step_min_ratio = 1e6",
+                  "let step_max_ratio = 0"]
+        for code in range(31):
+            lines += [f"let value = ({at[code]} - {at[code + 1]}) / mean_step",
+                      "let step_min_ratio = step_min_ratio + (value - step_min_ratio) * (value lt step_min_ratio)",
+                      "let step_max_ratio = step_max_ratio + (value - step_max_ratio) * (value gt step_max_ratio)"]
+        lines += [f"let mean_step_mv = mean_step * good + {FAIL:g} * (1 - good)",
+                  f"let step_min_ratio = step_min_ratio * good + {FAIL:g} * (1 - good)",
+                  f"let step_max_ratio = step_max_ratio * good + {FAIL:g} * (1 - good)",
+                  "print mean_step_mv step_min_ratio step_max_ratio"]
+    return lines + [".endc"]
+
+
 if __name__ == "__main__":
-    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("offset.sp")
-    target.write_text("\n".join(netlist()) + "\n")
+    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).parent
+    (folder / "offset.sp").write_text("\n".join(netlist()) + "\n")
+    curve = netlist(curve_control())
+    curve[0] = "pucram trim curve: offsets at all 32 codes in test mode, no calibration"
+    (folder / "curve.sp").write_text("\n".join(curve) + "\n")

@@ -257,22 +257,29 @@ signoff/pending with its reason.
      - not built yet (pending)
    * - F3 timing order
      - macro bench cases and the word-line excursion row
-     - not built yet (pending)
+     - cases built (order_reads_ok, 4 of 4 at tt); wl_unselected_mv printed, 1863 mV at tt (a full
+       word line in a deselected cycle, failures page); repair and row not built yet (pending
+       timing_order)
    * - F4 trim node state
      - 32-code curve make target
-     - not built yet (pending)
+     - curve made at five corners (trim curve page): steps 0.22 to 2.96 of the mean; two reset
+       attempts not kept (failures page); pending (trim_nodes)
    * - F5 power
      - power-by-block make target; row power_rw
-     - pending (power_rw)
+     - target built and run at tt (power page: 564 uW, slices 31 %, ctrl 26 %); pending (power_rw)
    * - F6 search brackets
      - offset bench at every corner
-     - pending (offset and trim rows)
+     - searches widen until both answers are seen, then bisect to 0.25 mV at sae; the split source
+       is not cut off before sae (that made offsets follow the integration method, failures
+       page); pending (search_brackets)
    * - F7 CI time
      - CI from a clean clone; the bench minutes
      - see the bench minutes
    * - F8 word lost at sf, 125 C
      - macro bench at sf
-     - pending (write_read_64)
+     - found: the write of the next column in the same row also wrote the old column, because wen
+       rose before the column decoder had deselected it (failures page); wen now starts six
+       inverters later
    * - F9 late sae
      - access bench, row sae_split
-     - not repaired yet (pending)
+     - one attempt not kept (failures page); pending (late_sae)

@@ -8,7 +8,11 @@ bank of MIM capacitors on the latch nodes, so the sense enable can fire on a sma
 Every circuit is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8 (the array and the top
 level are typed out by short scripts beside them), and the controller is SystemVerilog
 synthesised to sky130_fd_sc_hd cells. The offset bench runs the controller as its RTL in Icarus
-through ngspice's d_cosim, with its outputs driving the blocks through hd buffers.
+through ngspice's d_cosim, with its outputs driving the blocks through hd buffers. The access
+bench holds the trims at code 16 in test mode, since its runs have no mismatch and its reads fire
+on splits far above any trimmed offset (schematic, tt, 125 C: access 2.1170 ns in test mode,
+`signoff sim ... access --corner tt`, against 2.1172 ns from the calibrating deck of commit e2ca3fa
+run alone); the whole-macro bench calibrates from reset at every corner.
 
 This is the first transistor cut. Every block works at the typical corner; corners, mismatch,
 the drawn slice, the model, the logic bench and the controller's flow are still open and stand
@@ -63,7 +67,7 @@ switches.
 | pucram_trim | na nb code[4:0] cal vdd vss | offset-binary 5-bit MIM trim on na (16 fixed units on nb), half-step bias on nb while cal = 1 |
 | pucram_slice | bl[3:0] blb[3:0] rsel[3:0] wsel[3:0] wdl wdlb pre_b sae cal calb code[4:0] q qb vdd vss | one column group |
 | pucram_saedly | in out vdd vss | sense-enable chain: a replica of the decoder path from wlen to a word line, two inverters, and an AND with its input |
-| pucram_ctrl | clk ce we cal_done cal sae fire pre_b wlen wen dlat calb vdd vss | cycle timing from a delayed clk |
+| pucram_ctrl | clk ce we cal_done cal sae fire pre_b wlen wen dlat calb vdd vss | cycle timing from a delayed clk; wen starts six inverters later, once the column decoder has settled |
 | pucram_dff | d clk q vdd vss | master-slave input flop |
 | pucram_dout | q qb dlat dout vdd vss | output latch, which is also the controller's sa_q |
 | pucram_cal | clk rst_n sa_q[3:0] tm_en tm_code[4:0] code0..3[4:0] cal cal_done vdd vss | SAR controller, `rtl/pucram_cal.sv` |
@@ -119,6 +123,8 @@ make test       # the Python tests (installs pytest, numpy, scipy, matplotlib in
 `make` alone builds the typed-out netlists and decks and synthesises the controller to
 `build/pucram_cal.spice`; `make sim-cal` runs the controller's Icarus bench. `.ci/run` does all
 of it and then `signoff run` on each configuration in `signoff/`, and prints the pending list.
+Outside CI, `make power` gives the supply power of each block at tt, and `make curve` the trim's
+offset at all 32 codes at the five corners.
 
 ## Documents
 
@@ -126,3 +132,5 @@ of it and then `signoff run` on each configuration in `signoff/`, and prints the
   fixes, and which bench or run shows each case, with its state
 - `doc/failures.md`: design failures met, with cause and fix
 - `doc/bench-minutes.md`: measured minutes of each bench
+- `doc/power.md`: supply power by block (`make power`)
+- `doc/trim-curve.md`: the trim's 32-code offset curve at five corners (`make curve`)

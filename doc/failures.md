@@ -200,3 +200,90 @@ noted above for floating mV splits.
 
 Fix so far: the trial is not kept; the trim is as before and F4 stays pending. A repair needs the
 reset junctions matched on both nodes.
+
+Second attempt (matched): one reset device on every far plate of both nodes, and the middle-node
+holders' gates moved from vdd to pre_b. The untrimmed offset at tt came back to about 0 mV, but the
+offset at code 15 lay 10.5 mV from the one at code 16 (a step of one unit; about 1.4 mV without
+the reset), and gear against trapezoidal integration still differed by 5 to 6 mV at codes 24 and 8.
+Cause (reading of the runs): the reset devices turn off with pre_b, at the moment the bitline
+precharge releases na and nb, and each one's gate overlap kicks its floating node; the number of
+kicked nodes coupled to na against nb follows the code. A reset has to end while na and nb are
+still held, which needs a timing signal the trim does not have. Not kept; F4 stays pending.
+
+## Offset bench: integration method and tolerances
+
+Symptom: the same offset deck gave offsets 4 to 5 mV apart at codes 24 and 8 under trapezoidal
+and gear integration (both with xtrtol = 7); trapezoidal would have cut the run by about a third.
+
+Cause and choice: a convergence trial on the first three slots at tt, no mismatch (codes 16, 24, 8;
+offsets at sae of amplifier 0, in mV; each deck run alone with signoff's start-up file):
+
+| integration | reltol | trtol | code 24 | code 8 | run |
+|---|---|---|---|---|---|
+| gear | 1e-3 | 7 | -20.45 | 20.19 | 60 s |
+| gear | 1e-4 | 7 | -20.83 | 20.17 | 117 s |
+| gear | 1e-3 | 1 (XSPICE default) | -20.81 | 20.13 | 109 s |
+| trap | 1e-4 | 7 | -21.01 | 20.15 | 99 s |
+| trap | 1e-3 | 7 | -24.87 | 24.03 | 39 s |
+
+The tight runs agree within 0.2 mV; gear at the default tolerances lies within 0.4 mV of them, and
+trapezoidal at the default tolerances 4 mV away. The bench keeps gear with xtrtol = 7, which is
+also why its run time stays near 3 minutes a run.
+
+## Sense enable without its split-time inverters (review F9, first attempt)
+
+Symptom: with the two split-time inverters taken out of pucram_saedly (the gate fed straight from
+the replica word line), read access at ss, -40 C fell from 3.50 to 3.26 ns, but the smallest
+latch split at sae fell to 11.9 mV there and to 0.7 mV at ff, -40 C (access bench, test mode, one
+run each), against the 25 mV the amplifier needs. All reads were still right, since these runs
+have no mismatch.
+
+Cause: the replica word line rises with the real one, so nearly all of the split grows during
+those two inverters; their delay does not follow the cell current across corners (61 mV at ff,
+-40 C against 171 mV at ss, -40 C with them).
+
+Fix so far: not kept. Firing on 25 mV everywhere needs a chain whose delay follows the cell current
+(a replica bitline), which the plan leaves for later; late_sae stays pending.
+
+## Word lost at sf, 125 C, 1.62 V (review F8): a write landed in two columns
+
+Symptom: the macro bench at sf read 63 of 64 words; the word at address 2 (row 0, column 2) read
+2 in place of 6, bit 2 wrong (`signoff sim ... macro --corner sf`, which now names the wrong read).
+
+Cause: the write at address 2 (cycle 58) was right, and the cell held it until cycle 74, the write
+of address 3 (row 0, column 3, bit 2 = 0), 1.9 ns after whose clock rise it flipped. A rerun of the
+same deck saving the selects showed why: wen rose 0.67 ns after the clock rise, while the column
+decoder, an input flop and four gates after the clock, still held wsel2 (the last cycle's column)
+on until 0.48 ns later; the new row's word line was already up, so the driver wrote bit 2 into
+column 2 as well as column 3. The write, not the read, failed.
+
+Fix: wen now starts six inverters after the delayed clock (two of least size, four with L = 0.35,
+as in the sense-enable chain) and still ends with it. A short bench of two writes and a read
+(test mode, not committed) put wen 0.19 ns after the old wsel falls at sf, 125 C, 1.62 V (was
+-0.48) and 0.22 ns after at ss, -40 C, 1.62 V, where both writes still landed. The macro bench's
+write pattern, which moves to the next column at every sixteenth write, holds the case at every
+corner.
+
+## A word line rises in a deselected cycle (review F3)
+
+Symptom: the macro bench now prints wl_unselected_mv, the highest level of any word line during
+the high half of a cycle that accesses another row or none. At tt it was 1863 mV
+(`signoff sim ... macro --corner tt`): in the idle cycle after the last write, a full word line
+rose at 1.757 us, 2 ns after that cycle's clock rise.
+
+Cause (reading of the run and of pucram_ctrl): wlen and wen start from the delayed clock ckd, four
+gates after clk, and are gated by acc and we taken from the input flops; at the clock edge that
+captures ce = 0 the flop outputs still hold the last cycle's 1 when ckd rises, so the old row is
+opened (and, after a write, written again with the flops' din of that moment).
+
+Fix: not made yet. The review's repair is a delayed clock that trails the slowest input flop's
+output by at least one gate at every corner (a replica flop), with a project row on
+wl_unselected_mv; timing_order stays pending until then.
+
+Later still: the curve bench at fs, -40 C (`make curve`) lost tm_code bits again in six codes, each
+reached by several bits rising together, and two re-sends did not bring them (the code nets read 0
+for 15). The bits had identical sources and filters, so they crossed the bridge threshold in the
+same time step. With 2, 6, 10, 14 and 18 kOhm on bits 0 to 4 (about 0.14 ns apart) the offset bench
+at fs, -40 C, no mismatch, reached every code on the first try, 15 included
+(`signoff sim ... offset --corner fs --samples 0`). The cause inside d_cosim is still not known;
+the bench keeps the check and the re-sends.
