@@ -14,9 +14,9 @@ on splits far above any trimmed offset (schematic, tt, 125 C: access 2.1170 ns i
 `signoff sim ... access --corner tt`, against 2.1172 ns from the calibrating deck of commit e2ca3fa
 run alone); the whole-macro bench calibrates from reset at every corner.
 
-This is the first transistor cut. Every block works at the typical corner; corners, mismatch,
-the drawn slice, the model, the logic bench and the controller's flow are still open and stand
-in `signoff/pending`.
+This is the first transistor cut, on the schematic. The whole macro writes and reads all 64 words
+at every corner; the calibrated offset, the trim step, power, the drawn slice, the model, the logic
+bench and the controller's flow are still open and stand in `signoff/pending`.
 
 ## Block diagram
 
@@ -80,33 +80,38 @@ trial bit when sa_q = 0.
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet), from the CI run of commit
-f51419e in a clean clone (`signoff run -j 5 signoff/pucram.toml`, 99 minutes), which ended
-SIGNOFF FAIL because its pending list did not yet hold the offset and trim rows; the list now
-does. `signoff/pending` lists every row not met.
+d8381d3 in a clean clone (`signoff run -j 6 signoff/pucram.toml`, 54 minutes in all), which ended
+SIGNOFF OPEN: everything that failed stands in `signoff/pending`.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
 | function_tt: 64 words from reset at tt | at least 64 | 64 words | tt | met |
-| write_read_64: 64 words at every corner | at least 64 | 63 words | sf, 125 C, 1.62 V | missed, pending |
-| read_access | at most 4.0 ns | 3.50 ns | ss, -40 C | met |
-| read_access_3ns (stretch) | at most 3.0 ns | 3.50 ns | ss, -40 C | missed (stretch) |
+| write_read_64: 64 words at every corner | at least 64 | 64 words | every corner | met |
+| read_access | at most 4.0 ns | 3.67 ns | ss, -40 C | met |
+| read_access_3ns (stretch) | at most 3.0 ns | 3.67 ns | ss, -40 C | missed (stretch) |
 | read_snm, mean - 3 sigma of 30 | at least 90 mV | 231 mV | sf, 125 C | met |
 | hold_snm, mean - 3 sigma (reported) | none | 506 mV | least over the corners | reported |
-| offset_calibrated, every sample | at most 3.0 mV | 21 of 131 values over, some searches failed (999) | every corner | missed, pending |
-| offset_untrimmed (reported) | none | up to 13.1 mV where the search ended | | reported |
-| trim_step | at most 4.0 mV | 29 of 157 values over (5.17 mV at ff), one failed search at ss | | missed, pending |
-| trim_range (margin over the untrimmed offset) | at least 0 | 4 of 157 values failed searches; otherwise 13.6 mV and more | | missed, pending |
-| cal_cycles_transistors | at most 48 | 23 cycles | every sample | met |
+| offset_calibrated, every sample | at most 3.0 mV | 3.18 mV, 3 of 160 values over | ff, sample 1 | missed, pending |
+| offset_calibrated_1p5 (stretch) | at most 1.5 mV | 49 of 160 values over | | missed (stretch) |
+| offset_untrimmed (reported) | none | 12.3 mV the largest | | reported |
+| trim_step | at most 4.0 mV | 4.70 mV, 3 of 160 values over | ss, sample 4 | missed, pending |
+| trim_range (margin over the untrimmed offset) | at least 0 | 16.4 mV | fs, sample 3 | met |
+| cal_cycles_transistors | at most 48 | 23 cycles | every corner | met |
 | standby_leakage, clk low and high, dout 0000 and 1111 | at most 6.0 uA | 0.45 uA | ff, 125 C, 1.98 V | met |
-| power_rw, alternating read and write | at most 250 uW | 560 uW | tt | missed, pending |
+| power_rw, alternating read and write | at most 250 uW | 581 uW | tt | missed, pending |
 | logic, flow and model rows | | | | benches not built, pending |
 | write_margin (project), mean - 3 sigma of 30 | at least 0 | 340 mV | fs, 125 C | met |
-| sae_split (project), latch split at sae | at least 25 mV | 61 mV | ff, -40 C | met |
-| cells_defined, cells_defined_access (project) | at most 0 cells mid-rail | 0 | every corner | met |
-| access_reads (project) | at least 6 words | 6 | every corner | met |
+| sae_split (project), latch split at sae | at least 25 mV | 62 mV | ff, -40 C | met |
+| cells_defined, cells_defined_access, cells_defined_leak (project) | at most 0 cells mid-rail | 0 | every run | met |
+| access_reads, leak_state (project) | all reads right | 6 and 2 | every run | met |
 
-Read access is 2.06 to 2.12 ns at tt and 1.41 to 1.50 ns at ff. Calibration takes 23 cycles
-from the release of reset in every run.
+Read access is 2.11 to 2.19 ns at tt and 1.42 to 1.53 ns at ff. Calibration takes 23 cycles from
+the release of reset at every corner. The macro bench also prints, without a row yet,
+order_reads_ok (4 of 4 at every corner: a write then a read of the same column holding the
+opposite word, and a read then one at the address with every bit flipped) and wl_unselected_mv,
+the highest level of any word line in the high half of a cycle that accesses another row or none:
+1655 to 2033 mV, a full word line in the deselected cycle after an access (the review's F3, still
+open). No search of the offset bench failed (no 999 figure in any run).
 
 ## Build and test
 

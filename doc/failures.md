@@ -287,3 +287,17 @@ same time step. With 2, 6, 10, 14 and 18 kOhm on bits 0 to 4 (about 0.14 ns apar
 at fs, -40 C, no mismatch, reached every code on the first try, 15 included
 (`signoff sim ... offset --corner fs --samples 0`). The cause inside d_cosim is still not known;
 the bench keeps the check and the re-sends.
+
+## Read access at -40 C rose after the wen change
+
+Symptom: in the CI run of commit d8381d3 read access at ss, -40 C was 3.67 ns (3.50 in the CI run
+of e2ca3fa) and at tt, -40 C 2.19 ns (2.06 in a test-mode access run on the earlier ctrl, 2.06 in
+the e2ca3fa run); at 125 C it did not move (tt: 2.112 against 2.117). Power at tt rose from 560 to
+581 uW.
+
+Cause: not isolated. Between those runs the access bench went to test mode (which moved nothing at
+tt, 125 C) and ctrl gained the six-inverter wen delay, which adds a NAND4 input and an inverter (about
+3 fF) on ckd and toggles six inverters every cycle (the 21 uW). The read path starts from ckd.
+
+Fix: none yet; read_access (4.0 ns) is still met, the 3.0 ns stretch was already missed. A run
+with the wen chain fed from its own buffer of clk is the next trial.

@@ -23,8 +23,10 @@ that adds this page; averages over the alternating window:
 | controller (hd cells, clock gated) | 1.2 | 0 % |
 | total (sum of the blocks; the macro's own supply gives the same) | 564.0 | |
 
-The macro bench's p_rw_uw at tt was 560 uW in the clean-clone CI run of commit e2ca3fa, so the
-test-mode start does not move the figure. The limit is 250 uW and the plan's budget 160 uW; the
+The macro bench's p_rw_uw at tt was 560 uW in the clean-clone CI run of commit e2ca3fa, on the
+same ctrl as this table, so the test-mode start does not move the figure. The wen delay added to
+ctrl afterwards (six inverters toggling every cycle) raised it to 581 uW in the CI run of commit
+d8381d3; this table was not rerun. The limit is 250 uW and the plan's budget 160 uW; the
 bitlines and pre_b (slices and ctrl, 57 % together) are where the repairs of the review's F5
 start: precharge sized for the bitline it has, a word line ended early in reads and writes, and
 fewer gates on pre_b.
