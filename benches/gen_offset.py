@@ -30,7 +30,7 @@ SLOTS = [
     (31, 24, 7 / 8, (24, 16), 2.0),
     (0, 8, 1, (8, 16), 2.0),
 ]
-NOMINAL_STEP_MV = 4.4  # applied split that one code step moves the flip by at tt (3.3 mV at sae)
+NOMINAL_STEP_MV = 4.4  # applied split of the first guess for one code step; the trim curve gives 2.5 mV at sae at tt (about 3.3 applied), and a search widens from any guess
 # the split at sae is about three quarters of the applied one (tt), and it wanders by about 0.1 mV
 # from read to read at the same applied split; a search also ends once its applied bracket is
 # 0.3 mV, which is 0.25 mV at sae for any ratio up to 0.83
