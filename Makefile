@@ -4,6 +4,9 @@
 #   make macro    the main job: the whole-macro bench at tt through signoff
 #   make power    supply power by block at tt (outside CI)
 #   make curve    the trim's 32-code offset curve at five corners (outside CI)
+#   make review-runs  the review's two checker runs: deliberate test bugs on a copy of the tree (outside CI)
+#   make other-end    the 64-word whole-macro test at the other temperature end of every corner (outside CI)
+#   make crossings    each block's shortest bench at the crossing corners of benches/crossings.toml (outside CI)
 #   make sim-cal  the controller's self-checking Icarus bench, with the kit's Verilog model of dlclkp_1
 #   make test     the Python tests, in a venv of the build (pytest, numpy, scipy, matplotlib from PyPI)
 #   make clean    removes what this Makefile builds
@@ -52,7 +55,7 @@ VENV := $(B)/venv
 GENERATED := cells/pucram_array.spice cells/pucram_top.spice benches/macro.sp benches/access.sp benches/leak.sp \
 	benches/power.sp benches/offset.sp benches/curve.sp
 
-.PHONY: all macro power curve sim-cal test clean
+.PHONY: all macro power curve review-runs other-end crossings sim-cal test clean
 
 all: $(GENERATED) $(B)/pucram_cal.spice $(B)/pucram_cal_cosim.vvp
 
@@ -80,6 +83,27 @@ power: all
 # Outside CI: offsets at all 32 codes at the five corners with no mismatch (recorded in doc/trim-curve.md)
 curve: all
 	$(SIGNOFF) sim signoff/pucram.toml curve --corner tt,ss,ff,sf,fs --samples 0 -j 5 --out $(B)/curve
+
+# Outside CI: a pull-down resize that must move read_snm_mv and an access run with a flipped expected
+# word that must fail, each a patch from tests/cases/review/ on a copy of the tree (recorded in
+# doc/review-runs.md)
+review-runs: all
+	$(PYTHON) scripts/review_runs.py
+
+# Outside CI: the whole-macro bench (calibration from reset, 64 writes, 64 checked reads) at the
+# temperature end each corner's row does not run: ff and sf cold, ss and fs hot, tt at both ends,
+# no mismatch; six runs of about 3.6 GB each (recorded in doc/other-end.md)
+other-end: all
+	$(SIGNOFF) sim signoff/pucram.toml macro --corner ff,sf --at temp=-40 --samples 0 -j 2 --out $(B)/other-end/cold
+	$(SIGNOFF) sim signoff/pucram.toml macro --corner ss,fs --at temp=125 --samples 0 -j 2 --out $(B)/other-end/hot
+	$(SIGNOFF) sim signoff/pucram.toml macro --corner tt --at temp=-40,125 --samples 0 -j 2 --out $(B)/other-end/tt
+
+# Outside CI: the shortest bench of each block (sa: amplifier, trim, chain, dout latch; snm: the
+# cell; access: decoders, ctrl, flops, column path; offset: trim and controller) at fast and hot with
+# 1.62 V and at each MOS corner against the opposite passive corner, no mismatch (recorded in
+# doc/crossings.md); slow and cold is the ss corner of every row
+crossings: all
+	$(SIGNOFF) sim benches/crossings.toml sa snm access offset --corner ff_hot_low,ss_cap_low,ff_cap_high --samples 0 -j 4 --out $(B)/crossings
 
 $(B)/hd/hd_cells_bb.v $(B)/hd/hd_cells_pwr.v &: scripts/hd_cells.py $(KIT_SPICE) $(KIT_BB)
 	$(PYTHON) scripts/hd_cells.py $(KIT_SPICE) $(KIT_BB) $(B)/hd

@@ -105,11 +105,13 @@ class Pattern:
         return points
 
 
-def tran(stop):
+def tran(stop, largest=0.5):
     # uic: the whole macro's operating point did not converge at -40 C (gmin stepping ran for minutes),
     # so the run starts from the stated cell pattern with every other node at 0 and the circuit's own
-    # reset; a 0.5 ns largest step keeps the quiet halves cheap
-    return f".tran 50p {stop:g}n 0 0.5n uic"
+    # reset. A 0.5 ns largest step keeps the long whole-macro runs cheap (0.1 ns cost 25 % more
+    # iterations over their first 400 ns); the access bench, whose figures are times and splits, takes
+    # 0.1 ns (see access())
+    return f".tran 50p {stop:g}n 0 {largest:g}n uic"
 
 
 def pwl_text(points):
@@ -262,8 +264,10 @@ def unselected_word_lines(pattern, first):
 
 def cal_cycles():
     """Control lines that count the rising clock edges from the release of rst_n to the rise of cal_done."""
+    # the release is looked for after half the reset time: with uic every node starts at 0 V, and at
+    # fs, 125 C the rst_n buffer's output crossed mid-rail at 5 ps before settling low
     return ["let level_half = v(vdd)[0] / 2",
-            "meas tran t_release when v(rst_n)=$&level_half rise=1",
+            f"meas tran t_release when v(rst_n)=$&level_half rise=1 td={RESET_RELEASE / 2:g}n",
             "meas tran t_done when v(cal_done)=$&level_half rise=1",
             "let cal_cycles = 0",
             "let k = 1",
@@ -316,7 +320,10 @@ def access():
     stop = len(pattern.cycles) * PERIOD
     nodes = " ".join(f"v(xdut.xslice{g}.na) v(xdut.xslice{g}.nb)" for g in range(4))
     lines = head("pucram access bench: test mode at code 16, opposite words, reads that move every dout both ways", pattern, test_code=16)
-    lines += [tran(stop),
+    # largest step 0.1 ns: at 0.5 ns the four-inverter delayed clock came out 0.13 ns early in one
+    # cycle at sf, -40 C, and that read's split at sae was 22 mV against 154 mV at 0.1 ns (160 mV at
+    # 0.2 ns), in no more run time (iterations 12127 at 0.5 ns, 10545 at 0.1 ns)
+    lines += [tran(stop, largest=0.1),
               f".save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(vdd) v(xdut.sae) {nodes} {cell_saves()}",
               ".control",
               "run",

@@ -19,7 +19,14 @@ XMNA na nb tail vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.87 as=0.87 pd=6.58 
 XMNB nb na tail vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twin of XMNA
 XMLA na nb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the winning node; off until the loser falls
 XMLB nb na vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twin of XMLA
-XMT tail sae vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fires the pair; sets the resolve time at ss
+* break before make: the tail's gate follows sae through two inverters of its own, so the pass gates
+* (off once sae is within a pfet threshold of vdd) are off before the tail conducts, in reads and in
+* calibration alike; the latch then resolves from the charge held on na/nb alone
+XMTD1N saeb sae vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width: a weak pull-down against the wide pull-up, so saeb falls late in the sae rise
+XMTD1P saeb sae vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4 x n: trips high on the sae rise, near where the pass gates turn off; L 0.25 off in standby
+XMTD2N saet saeb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the 4 um tail gate only; ends the fire with sae
+XMTD2P saet saeb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2 x n: raises the tail gate about 0.09 ns (ff) to 0.26 ns (ss) after sae crosses mid-rail; L 0.25 off in standby
+XMT tail saet vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fires the pair; sets the resolve time at ss
 * output buffers: low before a fire, q = 1 when dl won
 XMQN q nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the dout latch gate; least load on nb
 XMQP q nb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ raises q fast; L 0.25 for standby leakage

@@ -212,10 +212,12 @@ signoff/pending with its reason.
      - shown at ff and fs: 64 of 64 words (`signoff sim ... macro --corner ss,ff,sf,fs`); the next row's word line was not probed
    * - R4 open-loop SNM
      - snm bench opens the loop with two pucram_halfcell instances; a pull-down resize run
-     - bench built; resize run not made yet (pending)
+     - shown: `make review-runs` with the pull-down halved moved read_snm_mv at tt from 424 to 304 mV
+       (review runs page)
    * - R5 cells in a defined state
      - every whole-macro bench starts the array from a stated checkerboard (.ic), writes what it reads and prints cells_mid_rail (rows cells_defined, cells_defined_access, cells_defined_leak); access checks each read (row access_reads)
-     - rows built; a flipped-expectation access run not made yet (pending)
+     - shown: `make review-runs` with one expected word flipped gave access_words_ok 5 of 6 (the
+       row fails) against 6 of 6 (review runs page)
    * - L1 calibrate cold, read hot
      - drift run with test mode
      - not built yet (pending)
@@ -251,15 +253,19 @@ signoff/pending with its reason.
      - not built yet (pending)
    * - F1 calibrated offset over half a step
      - offset bench at tt with no mismatch
-     - pending (offset_calibrated)
+     - cause read from the trim curve: with unequal steps at the 15/16 and 16/17 carries the
+       half-step bias rounds to code 15 (failures page); follows F4; pending (offset_calibrated)
    * - F2 break before make
-     - sense amplifier block bench
-     - not built yet (pending)
+     - sense amplifier block bench (benches/blocks/sa.sp), project row break_before_make
+     - repaired: the tail's gate follows sae through two inverters in pucram_sa; pass-gate current
+       at tail turn-on at most 0.128 uA (ff, 125 C) against 3.75 uA on the first cut
+       (`signoff sim ... sa`, every corner and both ends; failures page); see break_before_make
    * - F3 timing order
      - macro bench cases and the word-line excursion row
      - cases built (order_reads_ok, 4 of 4 at tt); wl_unselected_mv printed, 1863 mV at tt (a full
-       word line in a deselected cycle, failures page); repair and row not built yet (pending
-       timing_order)
+       word line in the deselected cycle after an access: acc falls two gates after ce_q, wlen
+       starts two gates after ckd; reads that change every address bit open no other row, failures
+       page); repair and row not built yet (pending timing_order)
    * - F4 trim node state
      - 32-code curve make target
      - curve made at five corners (trim curve page): steps 0.22 to 2.96 of the mean; two reset
@@ -282,4 +288,6 @@ signoff/pending with its reason.
        inverters later
    * - F9 late sae
      - access bench, row sae_split
-     - one attempt not kept (failures page); pending (late_sae)
+     - chain's second inverter made faster after runs at a 0.1 ns largest step (93 mV at ff,
+       125 C; 3.55 ns at ss, -40 C); without split-time inverters 18.3 mV at ff, 125 C, not kept
+       (failures page); pending (late_sae)

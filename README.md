@@ -63,7 +63,7 @@ switches.
 | pucram_precharge | bl blb pre_b vdd | bitline precharge and equalize |
 | pucram_colmux | bl[3:0] blb[3:0] rsel[3:0] wsel[3:0] dl dlb wdl wdlb vdd vss | PMOS read mux, NMOS write mux |
 | pucram_wdrv | din wen wdl wdlb vdd vss | pulls one write line low while wen = 1 |
-| pucram_sa | dl dlb sae pre_b cal calb q qb na nb vdd vss | isolated-bitline latch; PMOS pass gates close as sae fires the latch |
+| pucram_sa | dl dlb sae pre_b cal calb q qb na nb vdd vss | isolated-bitline latch; PMOS pass gates close as sae rises, and the tail fires through two inverters of its own once they are off |
 | pucram_trim | na nb code[4:0] cal vdd vss | offset-binary 5-bit MIM trim on na (16 fixed units on nb), half-step bias on nb while cal = 1 |
 | pucram_slice | bl[3:0] blb[3:0] rsel[3:0] wsel[3:0] wdl wdlb pre_b sae cal calb code[4:0] q qb vdd vss | one column group |
 | pucram_saedly | in out vdd vss | sense-enable chain: a replica of the decoder path from wlen to a word line, two inverters, and an AND with its input |
@@ -128,8 +128,10 @@ make test       # the Python tests (installs pytest, numpy, scipy, matplotlib in
 `make` alone builds the typed-out netlists and decks and synthesises the controller to
 `build/pucram_cal.spice`; `make sim-cal` runs the controller's Icarus bench. `.ci/run` does all
 of it and then `signoff run` on each configuration in `signoff/`, and prints the pending list.
-Outside CI, `make power` gives the supply power of each block at tt, and `make curve` the trim's
-offset at all 32 codes at the five corners.
+Outside CI, `make power` gives the supply power of each block at tt, `make curve` the trim's
+offset at all 32 codes at the five corners, `make review-runs` the two checker runs (a deliberate
+test bug each, on a copy of the tree), and `make other-end` the 64-word test at the other
+temperature end of every corner.
 
 ## Documents
 
@@ -139,3 +141,5 @@ offset at all 32 codes at the five corners.
 - `doc/bench-minutes.md`: measured minutes of each bench
 - `doc/power.md`: supply power by block (`make power`)
 - `doc/trim-curve.md`: the trim's 32-code offset curve at five corners (`make curve`)
+- `doc/review-runs.md`: the checker runs with deliberate test bugs (`make review-runs`)
+- `doc/other-end.md`: the 64-word test at the other temperature end of every corner (`make other-end`)

@@ -245,6 +245,30 @@ those two inverters; their delay does not follow the cell current across corners
 Fix so far: not kept. Firing on 25 mV everywhere needs a chain whose delay follows the cell current
 (a replica bitline), which the plan leaves for later; late_sae stays pending.
 
+## Sense enable: later attempts (review F9)
+
+All on the break-before-make amplifier, access bench in test mode, no mismatch. The first attempt
+above and the first runs of this entry used the bench's old 0.5 ns largest step, whose split
+figures were off by up to 130 mV (entry "A 0.5 ns largest step moved the access bench's
+figures"); they are listed, but only the 0.1 ns runs decide.
+
+With 0.5 ns steps (one run each): the second split-time inverter at least size with L 0.15 (it
+was L 0.35) gave 127 mV and 3.75 ns at ss, -40 C, 99.6 mV at ff, -40 C and 22.7 mV at ff, 125 C;
+both split-time inverters out gave 0.75 mV at ff, -40 C.
+
+With 0.1 ns steps (`signoff sim ... access`, every corner at both ends for the first two chains):
+- the first cut's chain (L 0.35): split 148 mV (ff, 125 C) to 210 mV (ff, -40 C), over the plan's
+  200 mV where the cell is strongest; access 1.50 to 3.65 ns (ss, -40 C);
+- both split-time inverters out: access 3.42 ns at ss, -40 C, but 18.3 mV at ff, 125 C, under the
+  25 mV of sae_split; not kept;
+- kept: the second inverter at least size with L 0.15: 93 mV at ff, 125 C (the weakest end of both
+  chains above), 115 mV at sf, 125 C, 132 mV and 3.55 ns at ss, -40 C (three runs; the other ends
+  run in CI).
+
+A chain of gates still fires on four to five times the 25 mV a calibrated amplifier needs, and read
+access is over the 3.0 ns stretch at ss; a delay that follows the cell current (a replica bitline)
+is later work of the plan, and late_sae stays pending.
+
 ## Word lost at sf, 125 C, 1.62 V (review F8): a write landed in two columns
 
 Symptom: the macro bench at sf read 63 of 64 words; the word at address 2 (row 0, column 2) read
@@ -280,6 +304,20 @@ Fix: not made yet. The review's repair is a delayed clock that trails the slowes
 output by at least one gate at every corner (a replica flop), with a project row on
 wl_unselected_mv; timing_order stays pending until then.
 
+Measured again, with the nodes of the cycle start saved, in the access bench's deck (test mode,
+reads whose every address bit changes; `signoff sim ... access` run folders rerun with more saves,
+tt at -40 C with a 0.1 ns largest step, ss at -40 C with 0.5 ns). In reads the address flops settled
+0.38 to 0.45 ns after clk (tt) and 0.63 to 0.86 ns (ss), ckd rose at 0.36 ns (tt) and 0.55 to
+0.73 ns (ss), and wlen, two gates after ckd, at 0.62 to 0.63 ns and 1.00 to 1.22 ns: no other row's
+word line rose (0.01 V at most). The one failing cycle is the deselected one: at tt, -40 C word
+line 15, read in the cycle before, rose to 1.85 V in the cycle with ce = 0. acc falls two gates after ce_q, so wlen (two gates after ckd) opens
+for as long as ce_q lags ckd. With bitlines held by the precharge this is a read disturb of the last
+row, not a lost word; the cell's read margin holds it (read_snm). A ckd from a replica flop, loaded
+as the slowest address flop and followed by two gates, moves every read by about 0.4 ns at ss,
+-40 C (clk to q of 0.86 ns against ckd at 0.72 ns, plus two gates), where read access is 3.55 ns
+against 4.0; the plan gives clock buffer, flop and predecode 0.5 ns together there. So the repair
+waits for a faster input flop and a shorter sense-enable chain (late_sae), and is not built.
+
 Later still: the curve bench at fs, -40 C (`make curve`) lost tm_code bits again in six codes, each
 reached by several bits rising together, and two re-sends did not bring them (the code nets read 0
 for 15). The bits had identical sources and filters, so they crossed the bridge threshold in the
@@ -301,3 +339,76 @@ tt, 125 C) and ctrl gained the six-inverter wen delay, which adds a NAND4 input 
 
 Fix: none yet; read_access (4.0 ns) is still met, the 3.0 ns stretch was already missed. A run
 with the wen chain fed from its own buffer of clk is the next trial.
+
+## Sense-amplifier tail on before its pass gates were off (review F2)
+
+Symptom: in a block bench of four amplifiers with their trims and dout latches, fired by the
+sense-enable chain (benches/blocks/sa.sp), the first cut's tail drain current rose through 1 uA
+83 ps before sae crossed mid-rail at ff, 1.98 V, 125 C, while the pass gates still carried 3.75 uA;
+at ss, 1.62 V, -40 C, 0.19 uA (the bench run by ngspice against the first cut's pucram_sa).
+
+Cause: one sae net drove the pass pfets (off only once sae is within a pfet threshold of vdd) and
+the tail nfet (on from an nfet threshold), so the latch started to regenerate while still joined to
+the data lines: in a read to the bitlines through the column mux, in calibration to the shorted
+pair.
+
+Fix: the tail's gate now follows sae through two inverters inside pucram_sa, the first with a wide
+pull-up so it trips late on the sae rise. Pass-gate current at tail turn-on, the larger of a read
+fire and a calibration fire (`signoff sim ... sa`, every corner at -40 and 125 C, no mismatch): at
+most 0.128 uA (ff, 125 C; the pass gates in subthreshold), under 0.01 uA elsewhere; the tail turns
+on 80 ps (ff, -40 C) to 260 ps (ss, -40 C) after sae's mid-rail crossing. The project row
+break_before_make holds it at 0.25 uA. Read access at ss, -40 C went from 3.67 ns (CI run of
+d8381d3) to 3.79 ns (`signoff sim ... access --corner ss --at temp=-40`). With no mismatch at tt the
+offset bench still calibrates to code 15 for a read offset of 0.1 mV at code 16: calibrated offset
+2.01 mV against 1.82 before, largest step at the three carries 2.45 mV against 1.73
+(`signoff sim ... offset --corner tt --samples 0`), so the pass-gate overlap was not the cause of
+F1 (next entry).
+
+## Calibration lands one code off with no mismatch (review F1)
+
+Symptom: at tt with no mismatch the offset bench reads 0.1 mV at code 16, yet every amplifier
+calibrates to code 15 (1.82 mV before the F2 repair, 2.01 mV after it; `signoff sim ... offset
+--corner tt --samples 0`).
+
+Cause (reading of the trim curve, trim curve page, against the controller): the successive
+approximation keeps a bit while the latch decides one way, and the half-step bias that cal switches
+onto nb is meant to turn that truncation into rounding. That holds only for equal steps. At tt the
+15/16 step is 1.2 mV and the 16/17 step about 5 mV (its code reached from code 0 in that run), so
+with the bias near 1.3 mV the search stops at 15 (1.26 mV from zero) rather than 16 (0.1 mV). The
+unequal steps are the floating trim nodes of F4.
+
+Fix: none yet; it follows the trim repair (trim_nodes, offset_calibrated on the pending list).
+
+## Device bypass in the offset bench
+
+Symptom: the review found that dropping `.option bypass=1` moved the offset bench's mV figures by
+about 10 % on an earlier bench.
+
+Run: the offset bench of commit 4d50a85 at tt with no mismatch, with and without bypass (run
+folders of `signoff sim ... offset --corner tt --samples 0`, rerun by ngspice with `rusage`): raw
+offset 0.0963 mV both; calibrated 1.8242 against 1.8244 mV; step 1.730 against 1.767 mV; range
+margin 40.84 against 41.17 mV; analysis time 161 s against 249 s. Since the searches widen and
+bisect to 0.25 mV and every code change is followed by a settle read, bypass now moves the figures
+by at most 0.04 mV, far under the 0.25 mV resolution; it is kept, and the 55 % longer run it would
+cost is not spent.
+
+## A 0.5 ns largest step moved the access bench's figures
+
+Symptom: with the break-before-make amplifier the access bench at sf, -40 C gave 22 mV of split at
+sae in its third read (73 mV in the CI run of d8381d3), under the 25 mV of the sae_split row, while
+the other reads and corners barely moved.
+
+Cause: numerical error from the run's largest step, not the amplifier. Rerun with the delayed clock
+and the precharge nodes saved, the same four-inverter ckd came 0.30 ns after clk in that cycle of
+the earlier tree's run and 0.42 to 0.43 ns in the other cycles and in the new tree's run; with a
+0.1 ns largest step it was 0.449 ns in every cycle of both trees. The read's split follows ckd,
+precharge and word line while sae follows clk through its own chain, so step errors of a tenth of
+a nanosecond in either path move the split by tens of millivolts. The same deck at sf, -40 C (`ngspice` on the run folder, one run each): largest step 0.5 ns, split
+22 mV, access 3.27 ns, 12127 iterations, 207 s; 0.2 ns, 161 mV, 3.24 ns, 10751 iterations, 188 s;
+0.1 ns, 154 mV, 3.19 ns, 10545 iterations, 202 s.
+
+Fix: the access bench takes a 0.1 ns largest step. The whole-macro bench keeps 0.5 ns: over its
+first 400 ns (calibration and 14 writes at tt) 0.2 ns took 7 % more iterations and 0.1 ns 25 %
+more, and its figures are words read right, cycle counts and an average power. The offset bench
+keeps its 0.5 ns (gear): at 0.2 ns its figures at tt moved by 0.003 mV (calibrated), 0.08 mV (step)
+and 1.9 mV (the range margin, at an end code), with 6 % more iterations.
