@@ -80,38 +80,36 @@ trial bit when sa_q = 0.
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet), from the CI run of commit
-d8381d3 in a clean clone (`signoff run -j 6 signoff/pucram.toml`, 54 minutes in all), which ended
+4520cc4 in a clean clone (`signoff run -j 6 signoff/pucram.toml`, 57 minutes in all), which ended
 SIGNOFF OPEN: everything that failed stands in `signoff/pending`.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
 | function_tt: 64 words from reset at tt | at least 64 | 64 words | tt | met |
 | write_read_64: 64 words at every corner | at least 64 | 64 words | every corner | met |
-| read_access | at most 4.0 ns | 3.67 ns | ss, -40 C | met |
-| read_access_3ns (stretch) | at most 3.0 ns | 3.67 ns | ss, -40 C | missed (stretch) |
+| read_access | at most 4.0 ns | 3.55 ns | ss, -40 C | met |
+| read_access_3ns (stretch) | at most 3.0 ns | 3.55 ns | ss, -40 C | missed (stretch) |
 | read_snm, mean - 3 sigma of 30 | at least 90 mV | 231 mV | sf, 125 C | met |
-| hold_snm, mean - 3 sigma (reported) | none | 506 mV | least over the corners | reported |
-| offset_calibrated, every sample | at most 3.0 mV | 3.18 mV, 3 of 160 values over | ff, sample 1 | missed, pending |
-| offset_calibrated_1p5 (stretch) | at most 1.5 mV | 49 of 160 values over | | missed (stretch) |
-| offset_untrimmed (reported) | none | 12.3 mV the largest | | reported |
-| trim_step | at most 4.0 mV | 4.70 mV, 3 of 160 values over | ss, sample 4 | missed, pending |
-| trim_range (margin over the untrimmed offset) | at least 0 | 16.4 mV | fs, sample 3 | met |
+| hold_snm, mean - 3 sigma (reported) | none | 506 mV | sf, -40 C | reported |
+| offset_calibrated, every sample | at most 3.0 mV | 5.87 mV, 6 of 160 values over | fs, sample 2 | missed, pending |
+| offset_untrimmed (reported) | none | 16.6 mV the largest | ff, sample 2 | reported |
+| trim_step | at most 4.0 mV | 22.3 mV, 17 of 160 values over, all at ss | ss, sample 4 | missed, pending |
+| trim_range (margin over the untrimmed offset) | at least 0 | 21.9 mV | fs, sample 2 | met |
 | cal_cycles_transistors | at most 48 | 23 cycles | every corner | met |
 | standby_leakage, clk low and high, dout 0000 and 1111 | at most 6.0 uA | 0.45 uA | ff, 125 C, 1.98 V | met |
-| power_rw, alternating read and write | at most 250 uW | 581 uW | tt | missed, pending |
+| power_rw, alternating read and write | at most 250 uW | 594 uW | tt | missed, pending |
 | logic, flow and model rows | | | | benches not built, pending |
 | write_margin (project), mean - 3 sigma of 30 | at least 0 | 340 mV | fs, 125 C | met |
-| sae_split (project), latch split at sae | at least 25 mV | 62 mV | ff, -40 C | met |
+| sae_split (project), latch split at sae | at least 25 mV | 93 mV | ff, 125 C | met |
+| break_before_make (project), pass-gate current at tail turn-on | at most 0.25 uA | 0.137 uA | ff, 125 C | met |
 | cells_defined, cells_defined_access, cells_defined_leak (project) | at most 0 cells mid-rail | 0 | every run | met |
 | access_reads, leak_state (project) | all reads right | 6 and 2 | every run | met |
 
-Read access is 2.11 to 2.19 ns at tt and 1.42 to 1.53 ns at ff. Calibration takes 23 cycles from
-the release of reset at every corner. The macro bench also prints, without a row yet,
-order_reads_ok (4 of 4 at every corner: a write then a read of the same column holding the
-opposite word, and a read then one at the address with every bit flipped) and wl_unselected_mv,
-the highest level of any word line in the high half of a cycle that accesses another row or none:
-1655 to 2033 mV, a full word line in the deselected cycle after an access (the review's F3, still
-open). No search of the offset bench failed (no 999 figure in any run).
+Read access is 1.49 ns at the fastest (ff, -40 C). The break-before-make amplifier (pass gates off
+before its tail turns on) cost trim linearity at ss: trim_step was 4.70 mV at the most in the
+previous CI run and is 8 to 22 mV at ss now (failures page). The macro bench also prints, without a
+row yet, order_reads_ok (4 of 4 at every corner) and wl_unselected_mv (1655 to 2033 mV: a full word
+line in the deselected cycle after an access, the review's F3, still open).
 
 ## Build and test
 

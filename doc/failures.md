@@ -412,3 +412,18 @@ first 400 ns (calibration and 14 writes at tt) 0.2 ns took 7 % more iterations a
 more, and its figures are words read right, cycle counts and an average power. The offset bench
 keeps its 0.5 ns (gear): at 0.2 ns its figures at tt moved by 0.003 mV (calibrated), 0.08 mV (step)
 and 1.9 mV (the range margin, at an end code), with 6 % more iterations.
+
+## Trim steps at ss grew with the break-before-make amplifier
+
+Symptom: in the CI run of 4520cc4, trim_step at ss reached 8 to 22 mV in 17 of 32 amplifier
+values (4.70 mV at the most in the CI run of d8381d3, before the F2 repair). At the other four
+corners every step stayed under 3.4 mV, and with no mismatch at tt the largest carry step was 2.45 mV.
+Calibrated offsets went over 3 mV in 6 of 160 values (up to 5.87 mV at fs).
+
+Cause: not isolated; no run was made after the CI run. Since F2, the latch resolves from the charge
+held on na/nb after the pass gates close, and the trim's floating series and far-plate nodes (F4)
+then set the decision with the data lines cut off. At ss, -40 C those nodes hold their charge the
+longest.
+
+Fix: none yet. The F2 repair stays, because it removes the pass-gate current at tail turn-on.
+trim_nodes (F4) is the repair that both rows wait for.
