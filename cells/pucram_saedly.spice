@@ -27,7 +27,7 @@ XMr4l vss r4 vss vss sky130_fd_pr__nfet_01v8 w=19.0 l=0.15 ad=5.51 as=5.51 pd=38
 * split time: two inverters after the replica word line
 XMd1n d1 r4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width
 XMd1p d1 r4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2 x n; L 0.25 off in standby
-XMd2n d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least size: the shorter split time (F9 attempt 2)
+XMd2n d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least size, as XMd1n: the shorter split time, 93 mV at sae at ff, 125 C where the split is least (failures page, sense enable)
 XMd2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2 x n; L 0.25 off in standby
 
 * gate: NAND2(in, d2), the late input d2 nearest the output

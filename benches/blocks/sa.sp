@@ -23,7 +23,7 @@ xbpre pre_in vss vss vddb vddb pre_b sky130_fd_sc_hd__buf_4
 xbfire fire_in vss vss vddb vddb fire sky130_fd_sc_hd__buf_2
 xbcal cal_in vss vss vddb vddb cal sky130_fd_sc_hd__buf_2
 xbcalb cal_in vss vss vddb vddb calb sky130_fd_sc_hd__inv_2
-cw_pre pre_b vss 100f $ pre_b's wire in the macro, and the 16 precharge gates it also drives (about 30 fF)
+cw_pre pre_b vss 100f $ pre_b's wire in the macro; the 16 precharges it also drives there are left out, so pre_b moves faster here than in the macro
 cw_cal cal vss 40f $ as the macro
 cw_calb calb vss 40f $ as the macro
 
@@ -34,8 +34,8 @@ xbdlat sae vss vss vdd vdd dlat sky130_fd_sc_hd__buf_2
 cw_dlat dlat vss 40f $ as the macro
 
 * data lines: dl at vdd, dlb 30 mV lower, each through about 2 kOhm of poly (the column mux and
-* bitline's impedance) and the macro's 5 fF of wire plus a bitline's 9.2 fF; 0 V sources measure nothing
-* here, the pass-gate currents are read from the devices
+* bitline's impedance) and the macro's 5 fF of wire plus a bitline's 9.2 fF; the pass-gate and tail
+* currents are read from the devices themselves (@m...[id]), with no ammeter in the circuit
 vsdl sdl 0 {vdd}
 vsdlb sdlb 0 {vdd-0.03}
 xr_dl0 sdl dl0 sky130_fd_pr__res_generic_po w=1 l=40
