@@ -3,10 +3,12 @@
 #                 sky130_fd_sc_hd (build/pucram_cal.spice)
 #   make macro    the main job: the whole-macro bench at tt through signoff
 #   make power    supply power by block at tt (outside CI)
-#   make curve    the trim's 32-code offset curve at five corners (outside CI)
+#   make curve    the trim's 32-code offset curve at five corners, in two orders (outside CI)
+#   make convergence  the offset bench's tolerances: two mismatch samples at tt and ss, three reltols (outside CI)
 #   make review-runs  the review's two checker runs: deliberate test bugs on a copy of the tree (outside CI)
 #   make other-end    the 64-word whole-macro test at the other temperature end of every corner (outside CI)
 #   make crossings    each block's shortest bench at the crossing corners of benches/crossings.toml (outside CI)
+#   make trim     the trim's block bench at the five corners and both temperature ends, no mismatch (outside CI)
 #   make sim-cal  the controller's self-checking Icarus bench, with the kit's Verilog model of dlclkp_1
 #   make test     the Python tests, in a venv of the build (pytest, numpy, scipy, matplotlib from PyPI)
 #   make clean    removes what this Makefile builds
@@ -55,7 +57,7 @@ VENV := $(B)/venv
 GENERATED := cells/pucram_array.spice cells/pucram_top.spice benches/macro.sp benches/access.sp benches/leak.sp \
 	benches/power.sp benches/offset.sp benches/curve.sp
 
-.PHONY: all macro power curve review-runs other-end crossings sim-cal test clean
+.PHONY: all macro power curve convergence review-runs other-end crossings trim sim-cal test clean
 
 all: $(GENERATED) $(B)/pucram_cal.spice $(B)/pucram_cal_cosim.vvp
 
@@ -80,9 +82,24 @@ macro: all
 power: all
 	$(SIGNOFF) sim signoff/pucram.toml power --corner tt --out $(B)/power
 
-# Outside CI: offsets at all 32 codes at the five corners with no mismatch (recorded in doc/trim-curve.md)
+# Outside CI: offsets at all 32 codes at the five corners with no mismatch, in two orders (16 down to 0
+# then 17 up to 31, and 16 up to 31 then 15 down to 0), at the offset bench's settings (recorded in
+# doc/trim-curve.md)
 curve: all
 	$(SIGNOFF) sim signoff/pucram.toml curve --corner tt,ss,ff,sf,fs --samples 0 -j 5 --out $(B)/curve
+
+# Outside CI: the offset bench's convergence run (recorded on the convergence page). Decks of the offset
+# bench with searches to 0.05 mV at reltol 1e-3, 1e-4 and 1e-5 (with and without device bypass) and a
+# configuration that includes the product's; signoff's first two mismatch samples at tt and ss (signoff
+# sim takes no fewer) at each reltol with bypass, then the chosen reltol without it; prints the table
+# and the loosest reltol whose figures all lie within 0.25 mV of the tightest run's. Two runs at a time.
+CONV := $(B)/convergence
+convergence: $(B)/pucram_cal_cosim.vvp
+	$(PYTHON) benches/gen_offset.py --convergence $(CONV)
+	$(SIGNOFF) sim $(CONV)/convergence.toml conv_r3 conv_r4 conv_r5 --corner tt,ss --samples 2 -j 2 --out $(CONV)/runs
+	$(SIGNOFF) sim $(CONV)/convergence.toml $$($(PYTHON) benches/gen_offset.py --choose $(CONV)/runs)_nobypass \
+		--corner tt,ss --samples 2 -j 2 --out $(CONV)/runs_nobypass
+	$(PYTHON) benches/gen_offset.py --table $(CONV) | tee $(CONV)/table.md
 
 # Outside CI: a pull-down resize that must move read_snm_mv and an access run with a flipped expected
 # word that must fail, each a patch from tests/cases/review/ on a copy of the tree (recorded in
@@ -104,6 +121,12 @@ other-end: all
 # doc/crossings.md); slow and cold is the ss corner of every row
 crossings: all
 	$(SIGNOFF) sim benches/crossings.toml sa snm access offset --corner ff_hot_low,ss_cap_low,ff_cap_high --samples 0 -j 4 --out $(B)/crossings
+
+# Outside CI: the trim's block bench (one amplifier and its trim: offsets at the carry and end codes, the
+# half-step bias, the calibration search, read history and the held-code drift) at the five corners and
+# both temperature ends, no mismatch (recorded on the trim's design page)
+trim:
+	$(SIGNOFF) sim signoff/pucram.toml trim --corner tt,ss,ff,sf,fs --at temp=-40,125 --samples 0 -j 2 --out $(B)/trim
 
 $(B)/hd/hd_cells_bb.v $(B)/hd/hd_cells_pwr.v &: scripts/hd_cells.py $(KIT_SPICE) $(KIT_BB)
 	$(PYTHON) scripts/hd_cells.py $(KIT_SPICE) $(KIT_BB) $(B)/hd

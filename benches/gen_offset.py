@@ -1,7 +1,21 @@
 #!/usr/bin/env python3
-"""Types out benches/offset.sp, the offset bench: four slices with the controller and the macro's loads."""
+"""Types out benches/offset.sp and benches/curve.sp: four slices with the controller and the macro's loads.
 
+    python3 benches/gen_offset.py                   the committed decks, into benches/
+    python3 benches/gen_offset.py --out DIR --reltol 1e-5 --bypass 0 --resolution 0.05
+                                                    variant decks into DIR (never over the committed ones)
+    python3 benches/gen_offset.py --convergence DIR writes DIR/convergence.toml and its decks (make convergence)
+    python3 benches/gen_offset.py --choose DIR      prints the loosest reltol within the rule, from DIR's runs
+    python3 benches/gen_offset.py --table DIR       prints the convergence table from DIR's runs
+
+The defaults are the committed bench's settings; the convergence run (the page on the offset bench's convergence) sets RELTOL.
+"""
+
+import argparse
 import importlib.util
+import math
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -15,33 +29,44 @@ CHANGE_AT = 2.0  # ns into a cycle's low half, na restored: codes and splits cha
 SAMPLE_AFTER_RISE = 4.5  # ns, dout read late in the high half
 FIRST_SLOT_CYCLE = 5  # test mode: cal_done rises at the fall after edge 2 (40 ns); cycle 4 reads once spare
 
-# Test-mode slots, in order. Each search begins at a guess (applied split) made from the slots before
-# it, widens by doubling steps until it has seen both answers, then bisects until the two splits
-# measured at sae either side of the flip are within 0.25 mV. A slot is (code, base, k, (p, q), first
-# step in mV): the guess is centre(base) + k * (centre(p) - centre(q)), with a nominal step when (p, q)
-# is None, and 0 V when base is None. The far codes come first, so the carries start from local steps.
-SLOTS = [
-    (16, None, 0, None, 2.0),
-    (24, 16, -8, None, 4.0),
-    (8, 16, 1, (16, 24), 2.0),
-    (15, 16, 1 / 8, (8, 16), 1.0),
-    (7, 8, 1 / 8, (8, 16), 1.0),
-    (23, 24, 1 / 8, (16, 24), 1.0),
-    (31, 24, 7 / 8, (24, 16), 2.0),
-    (0, 8, 1, (8, 16), 2.0),
-]
-NOMINAL_STEP_MV = 4.4  # applied split of the first guess for one code step; the trim curve gives 2.5 mV at sae at tt (about 3.3 applied), and a search widens from any guess
-# the split at sae is about three quarters of the applied one (tt), and it wanders by about 0.1 mV
-# from read to read at the same applied split; a search also ends once its applied bracket is
-# 0.3 mV, which is 0.25 mV at sae for any ratio up to 0.83
-APPLIED_END_MV = 0.3
-RESOLUTION_MV = 0.25  # the two splits at sae either side of the flip
-MAX_READS = 18  # a search that has not ended by then fails its figures
+# Settings of the committed decks (command-line options override them for variant decks)
+RELTOL = 1e-4  # ngspice's reltol (1e-3 voids searches at 0.05 mV; see the page on the offset bench's convergence for the choice)
+BYPASS = 1  # device bypass
+XTRTOL = 7  # the truncation-error factor (ngspice's trtol, which it lowers to 1 with XSPICE devices unless set)
+RESOLUTION_MV = 0.25  # a search ends when its two splits at sae either side of the flip are this close
+SETTLE_READS = 0  # reads after each code change before the judged ones
+
+# The searches work in the split measured at sae (v(dl) - v(dlb) as sae crosses a tenth of vdd). Each
+# starts from a predicted offset p and a half-width u taken from the codes measured before it: the first
+# read is at p; the second at p - u or p + u on the side the first pointed to, which closes a bracket
+# when the prediction was within u (else the next read lies twice as far out, and so on); then it bisects
+# the bracket until its two ends are within the resolution. The applied split that should give a wanted
+# split at sae steps from the last read by the ratio of split at sae to applied split seen in this
+# search's reads (RATIO0 before any): at ss, -40 C one applied split gave splits at sae 2 mV apart after
+# different earlier reads, so the bracket's ends are not a reliable map.
+RATIO0 = 0.4
+STEP0_MV = 2.3  # a first guess of one code step at sae, only to place code 24's first read
+MAX_READS = 20  # a search that has not ended by then fails its figures
 CODE_RETRIES = 2  # re-sends of a code whose nets did not follow tm_code (see the bench's note)
-SETTLE_READS = 1  # a read after each code change before the judged ones, as the controller's settle fire
-HELD_FIRST_MV = 1.0  # first step of the search at the held code
 CAL_EDGES = 49  # calibration is looked for up to the 49th rising edge (the limit is 48 cycles)
 FAIL = 999.0
+
+# Test-mode slots of the offset bench, in order: (code, prediction, constant mV, half-width mV, side).
+# The prediction is a sum of weight x offset at an earlier code; side 0 searches every amplifier, +1 only
+# those whose untrimmed offset (code 16) is positive, -1 only the negative ones (the end code that sets
+# their range margin). The three carries' codes come from their neighbours and the mean step.
+SLOTS = [
+    (16, [], 0.0, 16.0, 0),
+    (24, [(16, 1)], -8 * STEP0_MV, 4.0, 0),
+    (8, [(16, 2), (24, -1)], 0.0, 2.0, 0),
+    (15, [(16, 1), (8, 1 / 16), (24, -1 / 16)], 0.0, 1.0, 0),
+    (23, [(24, 15 / 16), (8, 1 / 16)], 0.0, 1.0, 0),
+    (7, [(8, 17 / 16), (24, -1 / 16)], 0.0, 1.0, 0),
+    (31, [(23, 1), (16, -1), (24, 1)], 0.0, 2.0, 1),
+    (0, [(7, 1), (8, 7 / 8), (16, -7 / 8)], 0.0, 2.0, -1),
+]
+CARRIES = [(15, 16), (7, 8), (23, 24)]
+HELD_HALF_MV = (0.5, 1.0)  # the held code's search: at a code measured in test mode, between measured codes
 
 # bitline load of the 16 cells the bench leaves out: access devices off, 0.28 fF each at vdd
 # (ac run of pucram_halfcell, tt), and the array's 4.8 fF of wire
@@ -87,20 +112,24 @@ def controller():
     return lines
 
 
-def netlist(control_lines=None):
+def netlist(control_lines, settings, cells="../cells"):
     vdd = "{vdd}"
+    options = f".option klu bypass={settings.bypass} method=gear xtrtol={settings.xtrtol:g}"
+    if settings.reltol:
+        options += f" reltol={settings.reltol:g}"
     lines = [
         "pucram offset bench: untrimmed offset and trim steps in test mode, calibration from reset, offset at the held codes",
         "* Generated by benches/gen_offset.py; edit that script, not this file.",
         "* Four slices, the cycle timing and the macro's wire on transistors, the controller as its RTL; no array or row decoder.",
-        ".include ../cells/pucram_slice.spice",
-        *[f".include ../cells/pucram_{cell}.spice" for cell in
+        f".include {cells}/pucram_slice.spice",
+        *[f".include {cells}/pucram_{cell}.spice" for cell in
           ("precharge", "colmux", "sa", "trim", "coldec", "ctrl", "saedly", "dout", "dff", "wdrv")],
         ".param vdd=1.8 $ signoff sets it per corner",
         "* ngspice lowers trtol to 1 when XSPICE devices are present, which more than doubles this run;",
         "* xtrtol puts back the usual 7, and gear integration keeps the latch decisions stable at that step",
-        "* (trapezoidal steps at trtol 7 lost controller output edges in a trial run at tt)",
-        ".option klu bypass=1 method=gear xtrtol=7",
+        "* (trapezoidal steps at trtol 7 lost controller output edges in a trial run at tt); reltol and",
+        "* device bypass are the converged setting of the convergence run (make convergence)",
+        options,
         "",
         "* supplies: the blocks', and the bench drivers' own",
         "vdd vdd 0 {vdd}",
@@ -119,7 +148,7 @@ def netlist(control_lines=None):
         "vlow low_in 0 0 $ we and the column address: reads of column 0",
     ]
     for bit in range(5):
-        lines.append(f"vtm_code{bit} tm_code{bit}_src 0 dc {vdd if SLOTS[0][0] >> bit & 1 else 0}")
+        lines.append(f"vtm_code{bit} tm_code{bit}_src 0 dc {vdd if 16 >> bit & 1 else 0}")
     lines += ["* each altered source reaches its buffer through a poly resistor and 50 fF, so a change is an edge;",
               "* the tm_code bits take 2, 6, 10, 14 and 18 kOhm (0.1 to 0.9 ns), so that bits that change together",
               "* reach the controller about 0.14 ns apart (a code whose bits all arrived in one time step lost some",
@@ -145,30 +174,40 @@ def netlist(control_lines=None):
         lines += [f"xslice{g} {bitlines} rsel0 rsel1 rsel2 rsel3 wsel0 wsel1 wsel2 wsel3 wdl{g} wdlb{g} pre_b sae cal calb {code} q{g} qb{g} vdd vss pucram_slice",
                   f"xwdrv{g} vss wen wdl{g} wdlb{g} vdd vss pucram_wdrv",
                   f"xdout{g} q{g} qb{g} dlat dout{g} vdd vss pucram_dout"]
-    lines += ["", *controller(), 
+    lines += ["", *controller(),
               "", "* estimated wire, as cells/gen_top.py gives the macro"]
     lines += [f"cw_{net} {net} vss {ff}f $ {route}" for net, ff, route in wires()]
     lines += ["", f"* bitlines: estimated load of 16 cells, {BITLINE_FF:g} fF (access junctions 4.4 fF, wire 4.8 fF)"]
     for g in range(GROUPS):
         for c in range(4):
             lines += [f"cbl{g}_{c} bl{g}_{c} vss {BITLINE_FF:g}f", f"cblb{g}_{c} blb{g}_{c} vss {BITLINE_FF:g}f"]
-    lines += ["", "* split on pair 0 of each group, set by the search below: one line stays at vdd, the other",
-              "* is lowered by the split, through a poly resistor of about 2 kOhm (time constant about 0.1 ns);",
-              "* the precharge overrides it in the low half"]
+    lines += ["", "* split on pair 0 of each group, set by the searches below: one line stays at vdd, the other is",
+              "* lowered by the split, through a poly resistor of about 2 kOhm and a transmission gate. The precharge",
+              "* overrides the source in the low half; the split grows once pre_b releases the bitlines. The gates open",
+              "* a delay cell after the macro's own fire, which starts the sense-enable chain, so every source is cut",
+              "* off before sae and the pair floats at sae, as behind the column mux in a read. Hung on fire with 10 fF,",
+              "* the delay cell's _1 size switched 0.23 (ff) to 0.43 ns (sf) before sae at the five corners; each read",
+              "* measures the lead (cut_lead_ns prints the least), and a read whose source was not cut before sae is",
+              "* void. The delay cell loads fire with about 2 fF beside its 10 fF of wire.",
+              "xcut_dly fire vss vss vddb vddb cut sky130_fd_sc_hd__clkdlybuf4s25_2",
+              "xcut_inv cut vss vss vddb vddb cut_b sky130_fd_sc_hd__inv_1"]
     for g in range(GROUPS):
-        lines += [f"vsbl{g} sbl{g} 0 dc {{vdd}}",
-                  f"vsblb{g} sblb{g} 0 dc {{vdd}}",
-                  f"xrbl{g} sbl{g} bl{g}_0 sky130_fd_pr__res_generic_po w=1 l={SOURCE_L}",
-                  f"xrblb{g} sblb{g} blb{g}_0 sky130_fd_pr__res_generic_po w=1 l={SOURCE_L}"]
+        for side in ("bl", "blb"):
+            lines += [f"vs{side}{g} s{side}{g} 0 dc {{vdd}}",
+                      f"xr{side}{g} s{side}{g} s{side}{g}_r sky130_fd_pr__res_generic_po w=1 l={SOURCE_L}",
+                      f"xtp{side}{g} {side}{g}_0 cut s{side}{g}_r vddb sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+                      " $ passes the near-vdd levels",
+                      f"xtn{side}{g} {side}{g}_0 cut_b s{side}{g}_r 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+                      " $ the gate's other half; off near vdd in any case"]
     lines += ["", "* loads: a flop's D pin and 20 fF of wire on each dout, an inverter on cal_done"]
     for g in range(GROUPS):
         lines += [f"xload{g} 0 dout{g} 0 0 vddb vddb load_q{g} sky130_fd_sc_hd__dfxtp_1", f"cload{g} dout{g} 0 20f"]
     lines += ["xload_done cal_done 0 0 vddb vddb load_done sky130_fd_sc_hd__inv_1", "cload_done cal_done 0 10f", ""]
-    saves = ["v(vdd)", "v(sae)", "v(cal_done)", *[f"v(dout{g})" for g in range(GROUPS)],
+    saves = ["v(vdd)", "v(sae)", "v(cut)", "v(cal_done)", *[f"v(dout{g})" for g in range(GROUPS)],
              *[f"v(xslice{g}.dl) v(xslice{g}.dlb)" for g in range(GROUPS)],
              *[f"v(code{g}_{b})" for g in range(GROUPS) for b in range(5)]]
     lines += [".save " + " ".join(saves), ""]
-    return lines + (control_lines or control()) + [".end"]
+    return lines + control_lines + [".end"]
 
 
 def run_on(indent, cycles=1):
@@ -186,9 +225,9 @@ def set_code(indent, code):
     return lines
 
 
-def check_code(indent, code, rise):
-    """Control lines that count the groups whose code nets do not hold the code at the rise of the cycle given."""
-    lines = [f"{indent}let t_code = {rise}", f"{indent}let wrong = 0"]
+def check_code(indent, code, at):
+    """Control lines that count the groups whose code nets do not hold the code at the time given."""
+    lines = [f"{indent}let t_code = {at}", f"{indent}let wrong = 0"]
     for g in range(GROUPS):
         lines += [f"{indent}meas tran bit{b} find v(code{g}_{b}) at=$&t_code" for b in range(5)]
         lines += [f"{indent}let seen = " + " + ".join(f"{1 << b} * (bit{b} gt half)" for b in range(5)),
@@ -196,137 +235,257 @@ def check_code(indent, code, rise):
     return lines
 
 
-def search(indent, label, first, extra):
-    """Control lines of one search on all four amplifiers at once, read by read, from the guesses guess0..3.
+def search(indent, label, settings, check):
+    """Control lines of one search on all four amplifiers at once, read by read.
 
-    Each amplifier starts at its guess (applied split), widens by doubling steps from the first one until it
-    has seen both answers, then bisects until its two splits at sae either side of the flip are within the
-    resolution; an amplifier that has ended keeps its split and its bracket. sa_q = 1 (dl won) puts the flip
-    below the split applied. The search ends when all four have ended (or their applied brackets are
-    APPLIED_END_MV wide) or after MAX_READS reads; ok0..3 say which ended with every read fired (and the
-    extra condition).
+    Each amplifier g with need{g} = 1 starts from its prediction pred{g} and half-width u{g} (volts at sae).
+    lo/hi are the bracket's ends at sae, vl/vh say whether a read has shown each (vl: a read at lo that
+    dl lost, so the flip lies above; vh: a read at hi that dl won), alo/ahi the applied splits there. sa_q = 1
+    (dl won) puts the flip below the split at sae. With check set, the first read also checks that the
+    code nets hold `code`, and a code that did not arrive is sent again (its complement for a cycle) up to
+    CODE_RETRIES times before the search gives up. ok{g} says which amplifiers ended with every read fired
+    and its source cut off before sae.
     """
+    res = settings.resolution * 1.001e-3
+    inner = indent + "  "
     lines = []
     for g in range(GROUPS):
-        lines += [f"{indent}let lo{g} = guess{g}", f"{indent}let hi{g} = guess{g}", f"{indent}let w{g} = {first}",
-                  *[f"{indent}let {v}{g} = 0" for v in ("cl", "ch", "done", "bad", "slo", "shi")]]
-    lines += [f"{indent}let r = 0", f"{indent}let go = 1", f"{indent}while go gt 0"]
-    inner = indent + "  "
+        lines += [f"{indent}let lo{g} = pred{g} - u{g}", f"{indent}let hi{g} = pred{g} + u{g}", f"{indent}let w{g} = 2 * u{g}",
+                  f"{indent}let done{g} = 1 - need{g}",
+                  *[f"{indent}let {v}{g} = 0" for v in ("vl", "vh", "alo", "ahi", "bad", "n", "ap", "sc")]]
+    lines += [f"{indent}let r = 0", f"{indent}let tries = 0", f"{indent}let codeok = 1",
+              f"{indent}let checked = {0 if check else 1}", f"{indent}let go = (done0 * done1 * done2 * done3) lt 1",
+              f"{indent}while go gt 0"]
     for g in range(GROUPS):
-        lines += [f"{inner}let both = cl{g} * ch{g}",
-                  f"{inner}let d{g} = both * (lo{g} + hi{g}) / 2 + (1 - both) * ((1 - cl{g}) * (1 - ch{g}) * guess{g}"
-                  f" + cl{g} * (1 - ch{g}) * (lo{g} + w{g}) + (1 - cl{g}) * ch{g} * (hi{g} - w{g}))",
-                  f"{inner}let widening{g} = (1 - both) * ((cl{g} + ch{g}) gt 0)",
-                  f"{inner}let level = vsup - (d{g} lt 0) * (-d{g})",
-                  f"{inner}alter vsbl{g} dc = $&level",
-                  f"{inner}let level = vsup - (d{g} gt 0) * d{g}",
-                  f"{inner}alter vsblb{g} dc = $&level"]
+        lines += [f"{inner}if done{g} lt 1",
+                  f"{inner}  let end{g} = (vl{g} + vh{g}) eq 1",
+                  f"{inner}  if vl{g} * vh{g} gt 0",
+                  f"{inner}    let t{g} = (lo{g} + hi{g}) / 2",
+                  f"{inner}  else",
+                  f"{inner}    let t{g} = vl{g} * hi{g} + vh{g} * lo{g} + (1 - vl{g}) * (1 - vh{g}) * (lo{g} + hi{g}) / 2",
+                  f"{inner}  end",
+                  f"{inner}  let ap{g} = (n{g} eq 0) * t{g} / gain{g} + (n{g} gt 0) * (ap{g} + (t{g} - sp{g}) / gain{g})",
+                  f"{inner}  let level = vsup - (ap{g} lt 0) * (-ap{g})",
+                  f"{inner}  alter vsbl{g} dc = $&level",
+                  f"{inner}  let level = vsup - (ap{g} gt 0) * ap{g}",
+                  f"{inner}  alter vsblb{g} dc = $&level",
+                  f"{inner}end"]
     lines += run_on(inner)
     lines += [f"{inner}let t_read = {cycle_time('(cyc - 1)', RISE)}",
               f"{inner}let t_from = t_read - 0.5n",
               f"{inner}meas tran t_sae when v(sae)=$&level_sae rise=1 td=$&t_from",
-              f"{inner}let fired = (t_sae gt t_from) * (t_sae lt t_read + 4n)",
-              f"{inner}let t_q = t_read + {SAMPLE_AFTER_RISE}n"]
+              f"{inner}meas tran t_cut when v(cut)=$&half rise=1 td=$&t_from",
+              f"{inner}let fired = (t_sae gt t_from) * (t_sae lt t_read + 4n) * (t_cut gt t_from) * (t_cut lt t_sae)",
+              f"{inner}let lead = (t_sae - t_cut) * 1e9",
+              f"{inner}let lead_min = lead_min + (lead - lead_min) * (lead lt lead_min)",
+              f"{inner}let t_q = t_read + {SAMPLE_AFTER_RISE}n",
+              f"{inner}let use = 1"]
+    if check:
+        lines += [f"{inner}if checked lt 1",
+                  *check_code(inner + "  ", "code", "t_read"),
+                  f"{inner}  if wrong gt 0",
+                  f"{inner}    let use = 0",
+                  f"{inner}    let tries = tries + 1",
+                  f"{inner}    let codeok = tries le {CODE_RETRIES}",
+                  f"{inner}    if codeok gt 0",
+                  "* a code whose nets did not follow is sent again: its complement for a cycle, then the code",
+                  *set_code(inner + "      ", "31 - code"), *run_on(inner + "      "), *set_code(inner + "      ", "code"),
+                  *(run_on(inner + "      ", settings.settle) if settings.settle else []),
+                  f"{inner}    end",
+                  f"{inner}  else",
+                  f"{inner}    let checked = 1",
+                  f"{inner}  end",
+                  f"{inner}end"]
+    lines += [f"{inner}if use gt 0"]
+    body = inner + "  "
     for g in range(GROUPS):
-        lines += [f"{inner}let pair = v(xslice{g}.dl) - v(xslice{g}.dlb)",
-                  f"{inner}meas tran split find pair at=$&t_sae",
-                  f"{inner}meas tran q find v(dout{g}) at=$&t_q",
-                  f"{inner}let won = q gt half",
-                  f"{inner}let open = 1 - done{g}",
-                  f"{inner}let w{g} = w{g} * (1 + widening{g} * open)",
-                  f"{inner}let hi{g} = hi{g} + (d{g} - hi{g}) * won * open",
-                  f"{inner}let shi{g} = shi{g} + (split - shi{g}) * won * open",
-                  f"{inner}let ch{g} = ch{g} + (1 - ch{g}) * won * open",
-                  f"{inner}let lo{g} = lo{g} + (d{g} - lo{g}) * (1 - won) * open",
-                  f"{inner}let slo{g} = slo{g} + (split - slo{g}) * (1 - won) * open",
-                  f"{inner}let cl{g} = cl{g} + (1 - cl{g}) * (1 - won) * open",
-                  f"{inner}let bad{g} = bad{g} + (1 - fired) * open",
-                  f"{inner}let done{g} = cl{g} * ch{g} * (((shi{g} - slo{g}) le {RESOLUTION_MV * 1.001e-3:g}) + ((hi{g} - lo{g}) le {APPLIED_END_MV * 1.001e-3:g}) gt 0)"]
-    lines += [f"{inner}let r = r + 1",
-              f"{inner}let go = (done0 * done1 * done2 * done3 lt 1) * (r lt {MAX_READS})",
+        lines += [f"{body}if done{g} lt 1",
+                  f"{body}  let pair = v(xslice{g}.dl) - v(xslice{g}.dlb)",
+                  f"{body}  meas tran split find pair at=$&t_sae",
+                  f"{body}  meas tran split_cut find pair at=$&t_cut",
+                  f"{body}  meas tran q find v(dout{g}) at=$&t_q",
+                  f"{body}  let won = q gt half",
+                  *([f"{body}  let e1 = ap{g} * 1000", f"{body}  let e2 = split_cut * 1000", f"{body}  let e3 = split * 1000",
+                     f"{body}  echo \"{label} amplifier {g} read $&r: applied $&e1 mV, $&e2 mV at the cut, $&e3 mV at sae, sa_q $&won\""]
+                    if settings.trace and g == 0 else []),
+                  f"{body}  if won gt 0",
+                  f"{body}    if ((1 - vh{g}) + (split lt hi{g})) gt 0",
+                  f"{body}      let hi{g} = split", f"{body}      let ahi{g} = ap{g}", f"{body}      let vh{g} = 1",
+                  f"{body}    end",
+                  f"{body}    if ((1 - vl{g}) * end{g} + (lo{g} ge hi{g})) gt 0",
+                  f"{body}      let lo{g} = hi{g} - w{g}", f"{body}      let vl{g} = 0", f"{body}      let w{g} = 2 * w{g}",
+                  f"{body}    end",
+                  f"{body}  else",
+                  f"{body}    if ((1 - vl{g}) + (split gt lo{g})) gt 0",
+                  f"{body}      let lo{g} = split", f"{body}      let alo{g} = ap{g}", f"{body}      let vl{g} = 1",
+                  f"{body}    end",
+                  f"{body}    if ((1 - vh{g}) * end{g} + (hi{g} le lo{g})) gt 0",
+                  f"{body}      let hi{g} = lo{g} + w{g}", f"{body}      let vh{g} = 0", f"{body}      let w{g} = 2 * w{g}",
+                  f"{body}    end",
+                  f"{body}  end",
+                  "* the ratio of split at sae to applied split, from two reads of this search far enough apart",
+                  f"{body}  if n{g} gt 0",
+                  f"{body}    let da = ap{g} - apo{g}",
+                  f"{body}    if abs(da) gt 0.3m",
+                  f"{body}      let ratio = (split - sp{g}) / da",
+                  f"{body}      if ((ratio gt 0.1) * (ratio lt 2)) gt 0",
+                  f"{body}        let gain{g} = ratio",
+                  f"{body}      end",
+                  f"{body}    end",
+                  f"{body}  end",
+                  f"{body}  let apo{g} = ap{g}", f"{body}  let sp{g} = split", f"{body}  let sc{g} = split_cut",
+                  f"{body}  let n{g} = n{g} + 1",
+                  f"{body}  let bad{g} = bad{g} + (1 - fired)",
+                  f"{body}  let done{g} = vl{g} * vh{g} * ((hi{g} - lo{g}) le {res:g})",
+                  f"{body}end"]
+    lines += [f"{body}let r = r + 1",
+              f"{inner}end",
+              f"{inner}let go = ((done0 * done1 * done2 * done3) lt 1) * (r lt {MAX_READS}) * codeok",
               f"{indent}end"]
     for g in range(GROUPS):
-        lines += [f"{indent}let ok{g} = done{g} * (bad{g} eq 0) * ({extra})",
-                  f"{indent}let e1 = lo{g} * 1000", f"{indent}let e2 = hi{g} * 1000", f"{indent}let e3 = slo{g} * 1000",
-                  f"{indent}let e4 = shi{g} * 1000", f"{indent}let e5 = ok{g}",
-                  f"{indent}echo \"{label} amplifier {g}: applied $&e1 to $&e2 mV, at sae $&e3 to $&e4 mV, after $&r reads, valid $&e5\""]
+        lines += [f"{indent}let ok{g} = need{g} * done{g} * (bad{g} eq 0) * codeok",
+                  f"{indent}if need{g} gt 0",
+                  f"{indent}  let e1 = lo{g} * 1000", f"{indent}  let e2 = hi{g} * 1000", f"{indent}  let e3 = alo{g} * 1000",
+                  f"{indent}  let e4 = ahi{g} * 1000", f"{indent}  let e5 = sc{g} * 1000", f"{indent}  let e6 = sp{g} * 1000",
+                  f"{indent}  let e7 = ok{g}",
+                  f"{indent}  echo \"{label} amplifier {g}: flips between $&e1 and $&e2 mV at sae (applied $&e3 and $&e4 mV);"
+                  f" last read $&e5 mV at the cut, $&e6 mV at sae; $&n{g} reads, valid $&e7\"",
+                  f"{indent}end"]
     return lines
 
 
-def slots(indent, table=SLOTS, every=False):
-    """Control lines that run the test-mode slots in turn: set the code, a settle read, the code check, the search.
+def table(name, values):
+    """A control vector of the values given (compose reads a negative number only in parentheses)."""
+    return f"compose {name} values " + " ".join(f"({value:.6g})" for value in values)
 
-    Unless every is set, an end code is searched only where an amplifier's untrimmed offset lies on its side.
+
+def slots(indent, settings, plan):
+    """Control lines that run the test-mode slots of a plan in turn: set the code, predict, search, store.
+
+    A plan is a list of (code, terms, constant mV, half-width mV, side); a term (slot index, weight) adds
+    weight x the offset found in an earlier slot. The offsets at sae go to os[slot * 4 + amplifier] (volts),
+    their validity to valid[...].
     """
-    SLOTS = table  # noqa: N806 (the slot table of this deck)
-    codes = [code for code, *_ in SLOTS]
-
-    def index(code):
-        return -1 if code is None else codes.index(code)
-    column = {name: " ".join(f"{value:g}" for value in values) for name, values in (
-        ("code", codes),
-        ("base", [index(base) for _, base, *_ in SLOTS]),
-        ("k", [k for _, _, k, _, _ in SLOTS]),
-        ("p", [index(pair[0] if pair else None) for *_, pair, _ in SLOTS]),
-        ("q", [index(pair[1] if pair else None) for *_, pair, _ in SLOTS]),
-        ("first", [first / 1000 for *_, first in SLOTS]))}
+    count = len(plan)
+    terms = max(1, max(len(t) for _, t, *_ in plan))
+    columns = {"slot_code": [code for code, *_ in plan],
+               "slot_const": [c / 1000 for _, _, c, _, _ in plan],
+               "slot_u": [u / 1000 for *_, u, _ in plan],
+               "slot_side": [side for *_, side in plan]}
+    for j in range(terms):
+        columns[f"slot_k{j}"] = [t[j][0] if j < len(t) else -1 for _, t, *_ in plan]
+        columns[f"slot_w{j}"] = [t[j][1] if j < len(t) else 0 for _, t, *_ in plan]
     inner = indent + "  "
-    # element by element: compose would read "0 -8" as one expression
-    lines = []
-    for name, values in column.items():
-        lines.append(f"{indent}let slot_{name} = 0 * vector({len(SLOTS)})")
-        lines += [f"{indent}let slot_{name}[{index}] = {value}" for index, value in enumerate(values.split())]
-    lines += [f"{indent}let centre = 0 * vector({len(SLOTS) * GROUPS})", f"{indent}let os = centre", f"{indent}let valid = centre",
+    lines = [table(name, values) for name, values in columns.items()]
+    lines += [f"{indent}let os = 0 * vector({count * GROUPS})", f"{indent}let valid = os",
               f"{indent}let si = 0",
-              f"{indent}while si lt {len(SLOTS)}",
-              f"{inner}let code = slot_code[si]",
-              "* an end code is searched only if an amplifier's untrimmed offset (slot 0) lies on its side",
-              f"{inner}let positive = " + " + ".join(f"(os[{g}] gt 0)" for g in range(GROUPS)),
-              f"{inner}let needed = (code ne 31) * (code ne 0) + (code eq 31) * (positive gt 0) + (code eq 0) * (positive lt {GROUPS})"
-              + " + 1" * every,
-              f"{inner}if needed gt 0",
-              *set_code(inner + "  ", "code"), *run_on(inner + "  ", SETTLE_READS),
-              *check_code(inner + "  ", "code", cycle_time("(cyc - 1)", RISE)),
-              f"{inner}  let tries = 0",
-              f"{inner}  let retry = wrong gt 0",
-              "* a code whose nets did not follow is sent again: its complement for a cycle, then the code and a settle read",
-              f"{inner}  while retry gt 0",
-              *set_code(inner + "    ", "31 - code"), *run_on(inner + "    "), *set_code(inner + "    ", "code"),
-              *run_on(inner + "    ", SETTLE_READS), *check_code(inner + "    ", "code", cycle_time("(cyc - 1)", RISE)),
-              f"{inner}    let tries = tries + 1",
-              f"{inner}    let retry = (wrong gt 0) * (tries lt {CODE_RETRIES})",
-              f"{inner}  end",
+              f"{indent}while si lt {count}",
+              f"{inner}let code = slot_code[si]"]
+    for g in range(GROUPS):
+        lines += [f"{inner}let side = slot_side[si]",
+                  f"{inner}let need{g} = (side eq 0) + (side gt 0) * (os[{g}] gt 0) + (side lt 0) * (os[{g}] le 0)",
+                  f"{inner}let pred{g} = slot_const[si]", f"{inner}let u{g} = slot_u[si]"]
+        for j in range(terms):
+            lines += [f"{inner}if slot_k{j}[si] ge 0",
+                      f"{inner}  let kk = slot_k{j}[si] * {GROUPS} + {g}",
+                      f"{inner}  let pred{g} = pred{g} + slot_w{j}[si] * os[kk]",
+                      f"{inner}end"]
+    lines += [f"{inner}if (need0 + need1 + need2 + need3) gt 0",
+              *set_code(inner + "  ", "code"),
+              *(run_on(inner + "  ", settings.settle) if settings.settle else []),
               f"{inner}  let e0 = code",
-              f"{inner}  echo \"code $&e0: code nets of $&wrong groups differ after $&tries re-sends\"",
-              f"{inner}  let known = slot_base[si] ge 0",
-              f"{inner}  let local = slot_p[si] ge 0",
-              f"{inner}  let b = known * slot_base[si] * {GROUPS}",
-              f"{inner}  let p = local * slot_p[si] * {GROUPS}",
-              f"{inner}  let q = local * slot_q[si] * {GROUPS}",
-              *[f"{inner}  let guess{g} = known * (centre[b + {g}] + slot_k[si] * (local * (centre[p + {g}] - centre[q + {g}])"
-                f" + (1 - local) * {NOMINAL_STEP_MV / 1000:g}))" for g in range(GROUPS)],
-              *search(inner + "  ", "code $&e0", "slot_first[si]", "wrong eq 0"),
-              *[f"{inner}  let k = si * {GROUPS} + {g}\n{inner}  let centre[k] = (lo{g} + hi{g}) / 2\n"
-                f"{inner}  let os[k] = (slo{g} + shi{g}) / 2 * 1000\n{inner}  let valid[k] = ok{g}" for g in range(GROUPS)],
+              *search(inner + "  ", "code $&e0", settings, check=True),
+              f"{inner}  echo \"code $&e0: code nets right after $&tries re-sends: $&codeok\"",
+              *[f"{inner}  let kk = si * {GROUPS} + {g}\n{inner}  let os[kk] = (lo{g} + hi{g}) / 2\n{inner}  let valid[kk] = ok{g}"
+                for g in range(GROUPS)],
               f"{inner}end",
               f"{inner}let si = si + 1",
               f"{indent}end"]
     return lines
 
 
-def control():
-    last = 400 * PERIOD  # the transient's end; the control stops well before it
+def begin(cycles):
+    """The transient's start: test mode from the first reset, halted before the first slot's low-half change."""
+    return [".control",
+            "set num_threads=1",
+            "* one transient; it halts in each low half, where the searches set the next splits",
+            f"let cyc = {FIRST_SLOT_CYCLE}",
+            f"stop when time > {FIRST_SLOT_CYCLE * PERIOD + CHANGE_AT:g}n",
+            f"tran 0.5n {cycles * PERIOD:g}n",
+            "let vsup = v(vdd)[0]",
+            "let half = vsup / 2",
+            "let level_sae = 0.1 * vsup",
+            "let lead_min = 1",
+            *[f"let gain{g} = {RATIO0:g}\nlet sp{g} = 0\nlet apo{g} = 0" for g in range(GROUPS)]]
+
+
+def plan_indices(plan):
+    """A plan with its terms' codes replaced by slot indices (the first slot of that code before it)."""
+    out = []
+    for index, (code, terms, const, half, side) in enumerate(plan):
+        resolved = []
+        for ref, weight in terms:
+            if isinstance(ref, tuple):  # (order, code) in the curve's two orders
+                slot = ref[0]
+            else:
+                slot = max(i for i in range(index) if plan[i][0] == ref)
+            resolved.append((slot, weight))
+        out.append((code, resolved, const, half, side))
+    return out
+
+
+def calibration_path(indent=""):
+    """Control lines that echo amplifier 0's calibration, a line a bit: the trial code and the three sa_q votes.
+
+    The controller (rtl/pucram_cal.sv) votes on bit 4 - j at rising edges 5 + 4j, 6 + 4j and 7 + 4j after the
+    release of reset and decides at the last of them; the code nets are read at the first vote and in the low
+    half after the decision.
+    """
+    return [f"{indent}let j = 0",
+            f"{indent}while j lt 5",
+            f"{indent}  let bit = 4 - j",
+            f"{indent}  let t1 = {cycle_time('(release + 4 + 4 * j)', RISE)}",
+            *[f"{indent}  meas tran b{b} find v(code0_{b}) at=$&t1" for b in range(5)],
+            f"{indent}  let trial = " + " + ".join(f"{1 << b} * (b{b} gt half)" for b in range(5)),
+            *[f"{indent}  let tv = t1 + {10 * k:g}n\n{indent}  meas tran q find v(dout0) at=$&tv\n{indent}  let vote{k} = q gt half"
+              for k in range(3)],
+            f"{indent}  let t2 = t1 + {2 * PERIOD + PERIOD - RISE + CHANGE_AT:g}n",
+            *[f"{indent}  meas tran b{b} find v(code0_{b}) at=$&t2" for b in range(5)],
+            f"{indent}  let after = " + " + ".join(f"{1 << b} * (b{b} gt half)" for b in range(5)),
+            f"{indent}  let kept = (vote0 + vote1 + vote2) lt 2",
+            f"{indent}  echo \"calibration of amplifier 0, bit $&bit: code $&trial on trial, sa_q votes $&vote0 $&vote1 $&vote2"
+            f" (1: dl won), bit kept $&kept, code $&after next\"",
+            f"{indent}  let j = j + 1",
+            f"{indent}end"]
+
+
+def held_prediction(g):
+    """Control lines: pred{g} and u{g} of the held code's search, from the offsets found in test mode.
+
+    Between two measured codes the prediction is linear in the code; beyond 7 or 24 it runs on at the mean
+    step of that half. The half-width is the smaller one at a measured code.
+    """
     slot_of = {code: index for index, (code, *_) in enumerate(SLOTS)}
-    lines = [".control",
-             "set num_threads=1",
-             "* one transient; it halts in each low half, where the searches set the next splits",
-             f"let cyc = {FIRST_SLOT_CYCLE}",
-             f"stop when time > {FIRST_SLOT_CYCLE * PERIOD + CHANGE_AT:g}n",
-             f"tran 0.5n {last:g}n",
-             "let vsup = v(vdd)[0]",
-             "let half = vsup / 2",
-             "let level_sae = 0.1 * vsup",
-             *slots(""),
+
+    def m(code):
+        return f"os[{slot_of[code] * GROUPS + g}]"
+    measured = [7, 8, 15, 16, 23, 24]
+    parts = [f"(h lt 7) * ({m(7)} + (7 - h) * ({m(8)} - {m(16)}) / 8)",
+             f"(h gt 24) * ({m(24)} - (h - 24) * ({m(16)} - {m(24)}) / 8)",
+             f"(h ge 7) * (h le 8) * ({m(7)} + (h - 7) * ({m(8)} - {m(7)}))"]
+    for low, high in zip(measured[1:], measured[2:]):
+        parts.append(f"(h gt {low}) * (h le {high}) * ({m(low)} + (h - {low}) * ({m(high)} - {m(low)}) / {high - low})")
+    at_measured = " + ".join(f"(h eq {code})" for code in measured)
+    return [f"let h = held{g}",
+            f"let pred{g} = " + " + ".join(parts),
+            f"let u{g} = ({HELD_HALF_MV[1]:g} - ({HELD_HALF_MV[1]:g} - {HELD_HALF_MV[0]:g}) * ({at_measured})) * 1m",
+            f"let need{g} = 1"]
+
+
+def control(settings):
+    slot_of = {code: index for index, (code, *_) in enumerate(SLOTS)}
+    lines = [*begin(400),
+             *slots("", settings, plan_indices(SLOTS)),
              "",
              "* calibration from reset: rst_n low for two cycles, tm_en falls while it is low; the pairs rest at vdd",
              *[f"alter vsbl{g} dc = $&vsup\nalter vsblb{g} dc = $&vsup" for g in range(GROUPS)],
@@ -356,20 +515,22 @@ def control():
              "  end",
              "  let n = n + 1",
              "end",
+             *calibration_path(),
              "let at_end = length(v(vdd)) - 1"]
     for g in range(GROUPS):
         lines.append(f"let held{g} = " + " + ".join(f"{1 << b}*(v(code{g}_{b})[at_end] gt half)" for b in range(5)))
     lines += ["echo \"held codes: $&held0 $&held1 $&held2 $&held3\"",
-              "* offset at the held codes, in normal reads from the cycle after the edge that found cal_done",
-              *[f"let ok{g} = 0\nlet slo{g} = 0\nlet shi{g} = 0\nlet guess{g} = 0" for g in range(GROUPS)],
+              "* offset at the held codes, in normal reads from the cycle after the edge that found cal_done,",
+              "* each search from the offset that test mode found at that code (or between the codes it measured)",
+              *[f"let ok{g} = 0\nlet lo{g} = 0\nlet hi{g} = 0" for g in range(GROUPS)],
               f"if cal_cycles lt {FAIL:g}",
-              *search("  ", "held code", f"{HELD_FIRST_MV / 1000:g}", "1"),
+              *["  " + line for g in range(GROUPS) for line in held_prediction(g)],
+              *search("  ", "held code", settings, check=False),
               "end",
               f"* figures; a search that did not end gives {FAIL:g} (-{FAIL:g} for the margin), which fails its row"]
-    carries = [(15, 16), (7, 8), (23, 24)]
     for g in range(GROUPS):
         def at(code, g=g):
-            return f"os[{slot_of[code] * GROUPS + g}]"
+            return f"os[{slot_of[code] * GROUPS + g}] * 1000"
 
         def ok(*codes, g=g):
             return " * ".join(f"valid[{slot_of[code] * GROUPS + g}]" for code in codes)
@@ -378,69 +539,212 @@ def control():
                   f"let raw_offset_mv = abs({at(16)}) * good + {FAIL:g} * (1 - good)",
                   "print raw_offset_mv",
                   f"let good = ok{g}",
-                  f"let cal_offset_mv = abs(slo{g} + shi{g}) / 2 * 1000 * good + {FAIL:g} * (1 - good)",
+                  f"let cal_offset_mv = abs(lo{g} + hi{g}) / 2 * 1000 * good + {FAIL:g} * (1 - good)",
                   "print cal_offset_mv",
                   "let trim_step_mv = 0"]
-        for low, high in carries:
+        for low, high in CARRIES:
             lines += [f"let value = abs({at(low)} - {at(high)})",
                       "let trim_step_mv = trim_step_mv + (value - trim_step_mv) * (value gt trim_step_mv)"]
-        lines += [f"let good = {ok(*[code for pair in carries for code in pair])}",
+        lines += [f"let good = {ok(*[code for pair in CARRIES for code in pair])}",
                   f"let trim_step_mv = trim_step_mv * good + {FAIL:g} * (1 - good)",
                   "print trim_step_mv",
-                  f"let positive = {at(16)} gt 0",
+                  f"let positive = os[{g}] gt 0",
                   f"let good = {ok(16)} * (positive * {ok(31)} + (1 - positive) * {ok(0)})",
-                  f"let range_margin_mv = (-{at(31)} * positive + {at(0)} * (1 - positive)) * good - {FAIL:g} * (1 - good)",
+                  f"let range_margin_mv = (-({at(31)}) * positive + ({at(0)}) * (1 - positive)) * good - {FAIL:g} * (1 - good)",
                   "print range_margin_mv"]
-    lines += ["print cal_cycles", ".endc"]
+    lines += ["* the least time from the source cut-off to sae over every read (must be positive for a valid read)",
+              "let cut_lead_ns = lead_min", "print cut_lead_ns", "print cal_cycles", ".endc"]
     return lines
 
 
-# The 32-code curve (make curve, outside CI): every code from 16 down to 0, then 17 up to 31, each
-# search starting one local step beyond the code before it
-CURVE = [(16, None, 0, None, 2.0), (15, 16, 1, None, 1.0),
-         *[(code, code + 1, 1, (code + 1, code + 2), 1.0) for code in range(14, -1, -1)],
-         (17, 16, 1, (16, 15), 1.0),
-         *[(code, code - 1, 1, (code - 1, code - 2), 1.0) for code in range(18, 32)]]
+# The 32-code curve (make curve, outside CI), in two orders in one run: A is 16 down to 0, then 17 up to
+# 31, each code predicted one local step beyond the two before it; B is 16 up to 31, then 15 down to 0,
+# each code predicted at the offset A found there. With a trim that remembers no earlier code the two
+# orders agree within the resolution at every code.
+ORDER_A = [16, *range(15, -1, -1), *range(17, 32)]
+ORDER_B = [16, *range(17, 32), *range(15, -1, -1)]
 
 
-def curve_control():
-    """Test-mode offsets at all 32 codes, and each amplifier's smallest and largest adjacent step over the mean."""
-    last = 400 * PERIOD
-    slot_of = {code: index for index, (code, *_) in enumerate(CURVE)}
-    lines = [".control",
-             "set num_threads=1",
-             f"let cyc = {FIRST_SLOT_CYCLE}",
-             f"stop when time > {FIRST_SLOT_CYCLE * PERIOD + CHANGE_AT:g}n",
-             f"tran 0.5n {last:g}n",
-             "let vsup = v(vdd)[0]",
-             "let half = vsup / 2",
-             "let level_sae = 0.1 * vsup",
-             *slots("", CURVE, every=True),
-             f"* figures; a search that did not end gives {FAIL:g}"]
+def curve_plan():
+    plan = []
+    index_a = {}
+    for position, code in enumerate(ORDER_A):
+        if position == 0:
+            entry = (code, [], 0.0, 16.0, 0)
+        elif code == 15:
+            entry = (code, [((index_a[16],), 1)], STEP0_MV, 2.0, 0)
+        elif code == 17:
+            entry = (code, [((index_a[16],), 2), ((index_a[15],), -1)], 0.0, 2.0, 0)
+        else:
+            step = 1 if code < 16 else -1
+            entry = (code, [((index_a[code + step],), 2), ((index_a[code + 2 * step],), -1)], 0.0, 1.0, 0)
+        index_a[code] = len(plan)
+        plan.append(entry)
+    for code in ORDER_B:
+        plan.append((code, [((index_a[code],), 1)], 0.0, 0.5, 0))
+    return plan, index_a
+
+
+def curve_control(settings):
+    """Test-mode offsets at all 32 codes in both orders, the steps over the mean (order A), the orders' difference."""
+    plan, index_a = curve_plan()
+    index_b = {code: len(ORDER_A) + position for position, code in enumerate(ORDER_B)}
+    lines = [*begin(1000), *slots("", settings, plan_indices(plan)), f"* figures; a search that did not end gives {FAIL:g}"]
     for g in range(GROUPS):
-        at = [f"os[{slot_of[code] * GROUPS + g}]" for code in range(32)]
-        ok = " * ".join(f"valid[{slot_of[code] * GROUPS + g}]" for code in range(32))
+        at = [f"os[{index_a[code] * GROUPS + g}] * 1000" for code in range(32)]
+        at_b = [f"os[{index_b[code] * GROUPS + g}] * 1000" for code in range(32)]
+        ok = " * ".join(f"valid[{index_a[code] * GROUPS + g}]" for code in range(32))
+        ok_b = " * ".join(f"valid[{index_b[code] * GROUPS + g}]" for code in range(32))
         lines += [f"* amplifier {g}",
                   f"let good = {ok}",
+                  f"let good_b = {ok_b}",
                   *[f"let c{code} = {at[code]}" for code in range(32)],
-                  "echo \"offset mV from code 0 to 31, amplifier " + str(g) + ": " + " ".join(f"$&c{code}" for code in range(32)) + "\"",
+                  "echo \"offset mV from code 0 to 31, amplifier " + str(g) + ", order A: " + " ".join(f"$&c{code}" for code in range(32)) + "\"",
+                  *[f"let c{code} = {at_b[code]}" for code in range(32)],
+                  "echo \"offset mV from code 0 to 31, amplifier " + str(g) + ", order B: " + " ".join(f"$&c{code}" for code in range(32)) + "\"",
                   f"let mean_step = ({at[0]} - {at[31]}) / 31",
                   "let step_min_ratio = 1e6",
-                  "let step_max_ratio = 0"]
+                  "let step_max_ratio = 0",
+                  "let order_diff_mv = 0"]
         for code in range(31):
             lines += [f"let value = ({at[code]} - {at[code + 1]}) / mean_step",
                       "let step_min_ratio = step_min_ratio + (value - step_min_ratio) * (value lt step_min_ratio)",
                       "let step_max_ratio = step_max_ratio + (value - step_max_ratio) * (value gt step_max_ratio)"]
+        for code in range(32):
+            lines += [f"let value = abs({at[code]} - {at_b[code]})",
+                      "let order_diff_mv = order_diff_mv + (value - order_diff_mv) * (value gt order_diff_mv)"]
         lines += [f"let mean_step_mv = mean_step * good + {FAIL:g} * (1 - good)",
                   f"let step_min_ratio = step_min_ratio * good + {FAIL:g} * (1 - good)",
                   f"let step_max_ratio = step_max_ratio * good + {FAIL:g} * (1 - good)",
-                  "print mean_step_mv step_min_ratio step_max_ratio"]
-    return lines + [".endc"]
+                  f"let order_diff_mv = order_diff_mv * good * good_b + {FAIL:g} * (1 - good * good_b)",
+                  "print mean_step_mv step_min_ratio step_max_ratio order_diff_mv"]
+    return lines + ["let cut_lead_ns = lead_min", "print cut_lead_ns", ".endc"]
+
+
+def write_decks(folder, settings):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = os.path.relpath(ROOT / "cells", folder.resolve())
+    (folder / "offset.sp").write_text("\n".join(netlist(control(settings), settings, cells)) + "\n")
+    curve = netlist(curve_control(settings), settings, cells)
+    curve[0] = "pucram trim curve: offsets at all 32 codes in test mode in two orders, no calibration"
+    (folder / "curve.sp").write_text("\n".join(curve) + "\n")
+
+
+# The convergence run (make convergence, outside CI; recorded on the convergence page): signoff's first mismatch samples
+# (signoff sim takes two at the least) at tt and at ss, at each reltol with device bypass, the searches
+# bisecting to 0.05 mV; then the chosen reltol without bypass. The bench runs at the loosest reltol whose
+# figures all lie within AGREE_MV of the tightest run's, at both corners and in both samples.
+CONVERGENCE_RELTOLS = [1e-3, 1e-4, 1e-5]
+CONVERGENCE_RESOLUTION_MV = 0.05
+AGREE_MV = 0.25
+FIGURES = ["raw_offset_mv", "cal_offset_mv", "trim_step_mv", "range_margin_mv"]
+
+
+def variant_name(reltol, bypass):
+    return f"conv_r{-round(math.log10(reltol))}" + ("" if bypass else "_nobypass")
+
+
+def write_convergence(folder, settings):
+    """Decks of every reltol with and without bypass, and a configuration that includes the project's."""
+    folder = Path(folder)
+    lines = ["# Typed out by benches/gen_offset.py --convergence (make convergence); not the product's configuration",
+             'include = "signoff/pucram.toml"', 'name = "pucram-convergence"', ""]
+    for reltol in CONVERGENCE_RELTOLS:
+        for bypass in (1, 0):
+            name = variant_name(reltol, bypass)
+            variant = argparse.Namespace(**{**vars(settings), "reltol": reltol, "bypass": bypass,
+                                            "resolution": CONVERGENCE_RESOLUTION_MV})
+            write_decks(folder / name, variant)
+            deck = os.path.relpath((folder / name / "offset.sp").resolve(), ROOT)
+            lines += ["[[bench]]", f'name = "{name}"', f'deck = "{deck}"', "minutes = 120", "",
+                      "# a reported row, so that --samples 2 runs signoff's first two mismatch samples of this deck",
+                      "[[spec]]", f'name = "{name}_raw"', f'figure = "{name}.raw_offset_mv"', 'unit = "mV"',
+                      "samples = 8", 'corners = ["tt", "ss"]', "stretch = true", ""]
+    (folder / "convergence.toml").write_text("\n".join(lines))
+
+
+def read_runs(folder):
+    """{(bench, corner): (figures by name, each a list over the amplifiers; minutes)} from signoff sim's run folders."""
+    runs = {}
+    for log in sorted(Path(folder).glob("**/spec/*/*/run.log")):
+        bench, where = log.parent.parent.name, log.parent.name
+        figures = {name: [] for name in FIGURES}
+        for line in log.read_text(errors="replace").splitlines():
+            match = re.match(r"^(\w+)\s+=\s+(\S+)$", line.strip())
+            if match and match.group(1) in figures:
+                figures[match.group(1)].append(float(match.group(2)))
+        deck = log.parent / "run.sp"
+        minutes = (log.stat().st_mtime - deck.stat().st_mtime) / 60 if deck.exists() else float("nan")
+        runs[(bench, where)] = (figures, minutes)
+    return runs
+
+
+def deviation(run, reference):
+    """The largest difference between two runs' figures, mV (999 where either lacks a figure)."""
+    worst = 0.0
+    for name in FIGURES:
+        a, b = run[0][name], reference[0][name]
+        if len(a) != GROUPS or len(b) != GROUPS:
+            return FAIL
+        worst = max(worst, *[abs(x - y) for x, y in zip(a, b)])
+    return worst
+
+
+def choose(folder):
+    """The loosest reltol whose runs at every corner lie within AGREE_MV of the tightest reltol's."""
+    runs = read_runs(folder)
+    tightest = variant_name(min(CONVERGENCE_RELTOLS), 1)
+    corners = sorted({where for bench, where in runs if bench == tightest})
+    for reltol in sorted(CONVERGENCE_RELTOLS, reverse=True):
+        name = variant_name(reltol, 1)
+        if corners and all((name, c) in runs and deviation(runs[(name, c)], runs[(tightest, c)]) <= AGREE_MV for c in corners):
+            return reltol
+    return min(CONVERGENCE_RELTOLS)
+
+
+def convergence_table(folder):
+    """The convergence table, markdown: one row per run, each amplifier's four figures and the deviation."""
+    runs = read_runs(folder)
+    tightest = variant_name(min(CONVERGENCE_RELTOLS), 1)
+    out = ["| corner | reltol | bypass | amplifier | raw | cal | step | range | largest difference from reltol 1e-5, mV | minutes |",
+           "|---|---|---|---|---|---|---|---|---|---|"]
+    for (bench, where), run in sorted(runs.items(), key=lambda item: (item[0][1], item[0][0])):
+        reltol = bench.split("_")[1].replace("r", "1e-")
+        bypass = "off" if bench.endswith("nobypass") else "on"
+        dev = deviation(run, runs[(tightest, where)]) if (tightest, where) in runs else float("nan")
+        dev_text = "void: a search did not end" if dev >= FAIL else f"{dev:.2f}"
+        corner = where.replace("_sample_", ", sample ")
+        for g in range(GROUPS):
+            values = [run[0][name][g] if len(run[0][name]) > g else float("nan") for name in FIGURES]
+            out.append(f"| {corner} | {reltol} | {bypass} | {g} | " + " | ".join(f"{v:.2f}" for v in values)
+                       + (f" | {dev_text} | {run[1]:.1f} |" if g == 0 else " | | |"))
+    return "\n".join(out)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--out", default=str(Path(__file__).resolve().parent), help="folder for offset.sp and curve.sp")
+    parser.add_argument("--reltol", type=float, default=RELTOL)
+    parser.add_argument("--bypass", type=int, choices=(0, 1), default=BYPASS)
+    parser.add_argument("--xtrtol", type=float, default=XTRTOL)
+    parser.add_argument("--resolution", type=float, default=RESOLUTION_MV, help="mV at sae")
+    parser.add_argument("--settle", type=int, default=SETTLE_READS)
+    parser.add_argument("--trace", action="store_true", help="echo every read of amplifier 0")
+    parser.add_argument("--convergence", metavar="DIR", help="write the convergence decks and configuration into DIR")
+    parser.add_argument("--choose", metavar="DIR", help="print the chosen reltol's variant name from DIR's runs")
+    parser.add_argument("--table", metavar="DIR", help="print the convergence table from the runs under DIR")
+    settings = parser.parse_args(argv)
+    if settings.convergence:
+        write_convergence(settings.convergence, settings)
+    elif settings.choose:
+        print(variant_name(choose(settings.choose), 1))
+    elif settings.table:
+        print(convergence_table(settings.table))
+        print(f"\nchosen: reltol {choose(settings.table):g}")
+    else:
+        write_decks(settings.out, settings)
 
 
 if __name__ == "__main__":
-    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).parent
-    (folder / "offset.sp").write_text("\n".join(netlist()) + "\n")
-    curve = netlist(curve_control())
-    curve[0] = "pucram trim curve: offsets at all 32 codes in test mode, no calibration"
-    (folder / "curve.sp").write_text("\n".join(curve) + "\n")
+    main()

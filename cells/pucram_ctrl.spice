@@ -20,7 +20,7 @@ XMain acc acc_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 XMaip acc acc_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2 x n; L 0.25 off in standby
 XMwin web we vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width
 XMwip web we vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2 x n; L 0.25 off in standby
-XMkin calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ calb into four amplifiers' short switches and 40 fF of wire
+XMkin calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ calb into this block's two enable gates and 40 fF of wire to the slices (the amplifiers leave it unconnected)
 XMkip calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 2 x n; L 0.25 off in standby
 
 * enables: pre = acc or cal, rd = acc and not we, fire = rd or cal, hold = we or not sae

@@ -1,15 +1,15 @@
 * pucram_sa: isolated-bitline latch sense amplifier
 .subckt pucram_sa dl dlb sae pre_b cal calb q qb na nb vdd vss
-* data-line precharge and equalize
+* data-line precharge and equalize. They also serve calibration: cal and calb are not used inside. With
+* cal = 1 every column select is off and the data lines are precharged and shorted by XMEDL, as in a
+* read, and float at that level once pre_b rises, as a read's data lines do; a short held through sae
+* made the calibration fire differ from a read (design failures, calibration one code off)
 XMPDL dl pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores dl (colmux junctions, stub) in the low clock half; L 0.25 for standby leakage
 XMPDLB dlb pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twin of XMPDL
 XMEDL dl pre_b dlb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equalizes dl/dlb to well under the offset
-* calibration short
-XMCALN dl cal dlb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least size: carries no current, only shorts the inputs
-XMCALP dl calb dlb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes levels near vdd where the nfet is weak; L 0.25 for standby leakage
-* input pass gates, open while sae = 0
-XMPA dl sae na vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ settles na to dl within the split phase; small to keep its charge kick low
-XMPB dlb sae nb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twin of XMPA
+* input pass gates, open while saep = 0 (saep follows sae through the local buffer below)
+XMPA dl saep na vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ settles na to dl within the split phase; small to keep its charge kick low
+XMPB dlb saep nb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twin of XMPA
 * latch-node precharge and equalize
 XMPNA na pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores the fired node within the low clock half
 XMPNB nb pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twin of XMPNA
@@ -19,13 +19,21 @@ XMNA na nb tail vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.87 as=0.87 pd=6.58 
 XMNB nb na tail vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twin of XMNA
 XMLA na nb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the winning node; off until the loser falls
 XMLB nb na vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twin of XMLA
-* break before make: the tail's gate follows sae through two inverters of its own, so the pass gates
-* (off once sae is within a pfet threshold of vdd) are off before the tail conducts, in reads and in
-* calibration alike; the latch then resolves from the charge held on na/nb alone
-XMTD1N saeb sae vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width: a weak pull-down against the wide pull-up, so saeb falls late in the sae rise
-XMTD1P saeb sae vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4 x n: trips high on the sae rise, near where the pass gates turn off; L 0.25 off in standby
+* sense enable, break before make. sae's own edge is slow (about 0.5 ns at ss, -40 C), and the pass gates
+* turn off at a point on it that moves with |Vtp| and with the latch nodes' lift above vdd (below mid-rail
+* at ss, -40 C, near 0.8 of the supply at ff, 125 C), so no inverter on sae itself can follow them.
+* A local buffer gives the pass gates a sharp edge (saep), and the tail's gate follows saep through two
+* inverters of its own, so the pass gates are off before the tail conducts, in reads and in calibration
+* alike; the latch then resolves from the charge held on na/nb alone
+XMSAN saex sae vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4 x the pull-up: trips early on sae's slow rise
+XMSAP saex sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ only restores saex at the fire's end; L 0.25 as the others
+XMSBN saep saex vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width: only reopens the pass gates at the fire's end
+XMSBP saep saex vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.25 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ closes both pass gates (about 8 fF with the next gate) in about 0.1 ns at ss, -40 C; L 0.25 off in standby
+XMTD1N saeb saep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width: a weak pull-down against the wide pull-up, so saeb falls late in the saep rise
+XMTD1P saeb saep vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4 x n: trips high on the saep rise, after the pass gates turn off; L 0.25 as the others
 XMTD2N saet saeb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the 4 um tail gate only; ends the fire with sae
-XMTD2P saet saeb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2 x n: raises the tail gate about 0.09 ns (ff) to 0.26 ns (ss) after sae crosses mid-rail; L 0.25 off in standby
+XMTD2P saet saeb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2 x n: raises the tail gate; L 0.25 off in standby
+XMPT tail pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width: sets the tail to vdd in every precharge, so the latch starts each fire alike, however long since its last; L 0.25 as the others
 XMT tail saet vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fires the pair; sets the resolve time at ss
 * output buffers: low before a fire, q = 1 when dl won
 XMQN q nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the dout latch gate; least load on nb

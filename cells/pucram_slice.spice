@@ -16,6 +16,6 @@ xtrim na nb code0 code1 code2 code3 code4 cal vdd vss pucram_trim
 * estimated wire
 cw_dl dl vss 5f $ mux to amplifier, about 30 um of metal 2
 cw_dlb dlb vss 5f $ twin of cw_dl
-cw_na na vss 6f $ latch to the trim units, about 40 um of metal 3 over the unit array
-cw_nb nb vss 6f $ twin of cw_na
+cw_na na vss 9f $ latch to the trim's 28 switches: about 70 um of metal 2 along two rows of seven units, and the stub to the amplifier
+cw_nb nb vss 9f $ twin of cw_na
 .ends pucram_slice

@@ -1,130 +1,76 @@
-* pucram_trim: signed 5-bit MIM trim of the sense-amplifier latch nodes
-* Far plates switch to vdd, not vss: an open switch's plate floats at vdd with na (which rests there),
-* follows na's dips capacitively and never reaches a level where its switch conducts again.
+* pucram_trim: signed 5-bit offset trim of a sense amplifier's latch nodes, by steered pairs of MIM units
+* Hand-written. Each weight is a pair of units whose capacitances differ, steered oppositely between na and
+* nb through pfet switches, so both nodes carry the same units at every code and only the difference moves:
+* D = C(na) - C(nb) = d (2 code - 32) in reads (16: none), d (2 code - 33) while cal = 1 (half a step
+* towards nb, so the calibration search rounds). Every unit's top plate (capm) is always on na or nb
+* through one closed switch; every bottom plate (metal3) is on vss: no trim node floats.
+* Bits: unit X is 2.00 um long and 0.05 * 2^k um wider than its partner Y (2.00 x 2.00), so the weights
+* keep their binary ratios at every cap corner (d = Ca * 0.05 um * (2.00 um + dw)). The half-step and
+* fixed pairs are equal-perimeter pairs (area difference with no dw term), 0.49 d and 1.49 d.
+* Switches: L 0.25 (every switch is off at some code and in standby); each unit's two switches are as wide
+* as its capacitance asks (1.075 um per 9.245 fF, plus 0.025 um per d of excess), so every unit has the same
+* R*C and the switch parasitics scale every weight alike. Sizes and their runs: the trim's design page.
 .subckt pucram_trim na nb code0 code1 code2 code3 code4 cal vdd vss
-* switch gates: on while low
-XMIN0 code0_b code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width; one switch gate
-XMIP0 code0_b code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2 x n; L 0.25 off in standby with the bit set
-XMIN1 code1_b code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width; one switch gate
-XMIP1 code1_b code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2 x n; L 0.25 off in standby with the bit set
-XMIN2 code2_b code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width; one switch gate
-XMIP2 code2_b code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2 x n; L 0.25 off in standby with the bit set
-XMIN3 code3_b code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width; one switch gate
-XMIP3 code3_b code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2 x n; L 0.25 off in standby with the bit set
-XMIN4 code4_b code4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width; one switch gate
-XMIP4 code4_b code4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2 x n; L 0.25 off in standby with the bit set
-XMINC cal_b cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width; the half-step switch gate
-XMIPC cal_b cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2 x n; L 0.25 off in standby
-* gates of the dummies and the fixed bit through inverters of their own, as the code bits
-XMIND0 open0_b vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the code inverters
-XMIPD0 open0_b vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the code inverters; L 0.25
-XMIND1 open1_b vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the code inverters
-XMIPD1 open1_b vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the code inverters; L 0.25
-XMIND2 open2_b vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the code inverters
-XMIPD2 open2_b vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the code inverters; L 0.25
-XMIND3 open3_b vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the code inverters
-XMIPD3 open3_b vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the code inverters; L 0.25
-XMIND4 fixed_b vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the code inverters
-XMIPD4 fixed_b vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the code inverters; L 0.25
-XMINDH openh_b vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the code inverters
-XMIPDH openh_b vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the code inverters; L 0.25
-* na side: code bits; an open bit still loads na with its units in series with the switch junction
-XCA000 na na_bit0_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ bit 0, least unit: 1 of 4 in series
-XCA001 na_bit0_1 na_bit0_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ bit 0, least unit: 2 of 4 in series
-XCA002 na_bit0_2 na_bit0_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ bit 0, least unit: 3 of 4 in series
-XCA003 na_bit0_3 na_bit0_switch sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ bit 0, least unit: 4 of 4 in series
-XMLA001 na_bit0_1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the floating middle node at vdd (off pfet junction)
-XMLA002 na_bit0_2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the floating middle node at vdd (off pfet junction)
-XMLA003 na_bit0_3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the floating middle node at vdd (off pfet junction)
-XMSA0 na_bit0_switch code0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width: least off-state junction
-XCA100 na na_bit1_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ bit 1: 1 of 3 in series
-XCA101 na_bit1_1 na_bit1_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ bit 1: 2 of 3 in series
-XCA102 na_bit1_2 na_bit1_switch sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ bit 1: 3 of 3 in series
-XMLA101 na_bit1_1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the floating middle node at vdd (off pfet junction)
-XMLA102 na_bit1_2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the floating middle node at vdd (off pfet junction)
-XMSA1 na_bit1_switch code1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width; with its junction, twice bit 0
-XCA200 na na_bit2_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ bit 2: 1 of 2 in series
-XCA201 na_bit2_1 na_bit2_switch sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ bit 2: 2 of 2 in series
-XMLA201 na_bit2_1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the floating middle node at vdd (off pfet junction)
-XMSA2 na_bit2_switch code2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ with its junction, four times bit 0; L 0.25 off in standby with the bit clear
-XCA300 na na_bit3_01 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ bit 3: string 1 of 2, 1 of 2 in series
-XCA301 na_bit3_01 na_bit3_switch sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ bit 3: string 1 of 2, 2 of 2 in series
-XCA310 na na_bit3_11 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ bit 3: string 2 of 2, 1 of 2 in series
-XCA311 na_bit3_11 na_bit3_switch sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ bit 3: string 2 of 2, 2 of 2 in series
-XMLA301 na_bit3_01 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the floating middle node at vdd (off pfet junction)
-XMLA311 na_bit3_11 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the floating middle node at vdd (off pfet junction)
-XMSA3 na_bit3_switch code3_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2 x bit 2
-XCA400 na na_bit4_01 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ bit 4: string 1 of 4, 1 of 2 in series
-XCA401 na_bit4_01 na_bit4_switch sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ bit 4: string 1 of 4, 2 of 2 in series
-XCA410 na na_bit4_11 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ bit 4: string 2 of 4, 1 of 2 in series
-XCA411 na_bit4_11 na_bit4_switch sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ bit 4: string 2 of 4, 2 of 2 in series
-XCA420 na na_bit4_21 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ bit 4: string 3 of 4, 1 of 2 in series
-XCA421 na_bit4_21 na_bit4_switch sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ bit 4: string 3 of 4, 2 of 2 in series
-XCA430 na na_bit4_31 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ bit 4: string 4 of 4, 1 of 2 in series
-XCA431 na_bit4_31 na_bit4_switch sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ bit 4: string 4 of 4, 2 of 2 in series
-XMLA401 na_bit4_01 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the floating middle node at vdd (off pfet junction)
-XMLA411 na_bit4_11 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the floating middle node at vdd (off pfet junction)
-XMLA421 na_bit4_21 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the floating middle node at vdd (off pfet junction)
-XMLA431 na_bit4_31 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the floating middle node at vdd (off pfet junction)
-XMSA4 na_bit4_switch code4_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.25 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 4 x bit 2
-* na side: dummy of the half-step bias, always open
-XCAH00 na na_half_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ dummy half step: 1 of 5 in series
-XCAH01 na_half_1 na_half_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ dummy half step: 2 of 5 in series
-XCAH02 na_half_2 na_half_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ dummy half step: 3 of 5 in series
-XCAH03 na_half_3 na_half_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ dummy half step: 4 of 5 in series
-XCAH04 na_half_4 na_half_switch sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ dummy half step: 5 of 5 in series
-XMLAH01 na_half_1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the floating middle node at vdd (off pfet junction)
-XMLAH02 na_half_2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the floating middle node at vdd (off pfet junction)
-XMLAH03 na_half_3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the floating middle node at vdd (off pfet junction)
-XMLAH04 na_half_4 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the floating middle node at vdd (off pfet junction)
-XMSAH na_half_switch openh_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always open: matches the open half-step switch on nb
-* nb side: dummies of bits 0 to 3, always open; fixed bit 4, always on; the half-step bias, on while cal = 1
-XCB000 nb nb_bit0_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ dummy bit 0: 1 of 4 in series
-XCB001 nb_bit0_1 nb_bit0_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ dummy bit 0: 2 of 4 in series
-XCB002 nb_bit0_2 nb_bit0_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ dummy bit 0: 3 of 4 in series
-XCB003 nb_bit0_3 nb_bit0_switch sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ dummy bit 0: 4 of 4 in series
-XMLB001 nb_bit0_1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the floating middle node at vdd (off pfet junction)
-XMLB002 nb_bit0_2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the floating middle node at vdd (off pfet junction)
-XMLB003 nb_bit0_3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the floating middle node at vdd (off pfet junction)
-XMSB0 nb_bit0_switch open0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always open: matches bit 0 open
-XCB100 nb nb_bit1_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ dummy bit 1: 1 of 3 in series
-XCB101 nb_bit1_1 nb_bit1_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ dummy bit 1: 2 of 3 in series
-XCB102 nb_bit1_2 nb_bit1_switch sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ dummy bit 1: 3 of 3 in series
-XMLB101 nb_bit1_1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the floating middle node at vdd (off pfet junction)
-XMLB102 nb_bit1_2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the floating middle node at vdd (off pfet junction)
-XMSB1 nb_bit1_switch open1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always open: matches bit 1 open
-XCB200 nb nb_bit2_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ dummy bit 2: 1 of 2 in series
-XCB201 nb_bit2_1 nb_bit2_switch sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ dummy bit 2: 2 of 2 in series
-XMLB201 nb_bit2_1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the floating middle node at vdd (off pfet junction)
-XMSB2 nb_bit2_switch open2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ always open: matches bit 2 open
-XCB300 nb nb_bit3_01 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ dummy bit 3: string 1 of 2, 1 of 2 in series
-XCB301 nb_bit3_01 nb_bit3_switch sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ dummy bit 3: string 1 of 2, 2 of 2 in series
-XCB310 nb nb_bit3_11 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ dummy bit 3: string 2 of 2, 1 of 2 in series
-XCB311 nb_bit3_11 nb_bit3_switch sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ dummy bit 3: string 2 of 2, 2 of 2 in series
-XMLB301 nb_bit3_01 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the floating middle node at vdd (off pfet junction)
-XMLB311 nb_bit3_11 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the floating middle node at vdd (off pfet junction)
-XMSB3 nb_bit3_switch open3_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ always open: matches bit 3 open
-XCB400 nb nb_bit4_01 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ fixed sixteen steps, code 16 balances: string 1 of 4, 1 of 2 in series
-XCB401 nb_bit4_01 nb_bit4_switch sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ fixed sixteen steps, code 16 balances: string 1 of 4, 2 of 2 in series
-XCB410 nb nb_bit4_11 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ fixed sixteen steps, code 16 balances: string 2 of 4, 1 of 2 in series
-XCB411 nb_bit4_11 nb_bit4_switch sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ fixed sixteen steps, code 16 balances: string 2 of 4, 2 of 2 in series
-XCB420 nb nb_bit4_21 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ fixed sixteen steps, code 16 balances: string 3 of 4, 1 of 2 in series
-XCB421 nb_bit4_21 nb_bit4_switch sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ fixed sixteen steps, code 16 balances: string 3 of 4, 2 of 2 in series
-XCB430 nb nb_bit4_31 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ fixed sixteen steps, code 16 balances: string 4 of 4, 1 of 2 in series
-XCB431 nb_bit4_31 nb_bit4_switch sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ fixed sixteen steps, code 16 balances: string 4 of 4, 2 of 2 in series
-XMLB401 nb_bit4_01 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the floating middle node at vdd (off pfet junction)
-XMLB411 nb_bit4_11 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the floating middle node at vdd (off pfet junction)
-XMLB421 nb_bit4_21 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the floating middle node at vdd (off pfet junction)
-XMLB431 nb_bit4_31 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the floating middle node at vdd (off pfet junction)
-XMSB4 nb_bit4_switch fixed_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.25 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ always on, as bit 4: same on-state junction and resistance
-XCBH00 nb nb_half_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ half-step bias: 1 of 5 in series
-XCBH01 nb_half_1 nb_half_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ half-step bias: 2 of 5 in series
-XCBH02 nb_half_2 nb_half_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ half-step bias: 3 of 5 in series
-XCBH03 nb_half_3 nb_half_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ half-step bias: 4 of 5 in series
-XCBH04 nb_half_4 nb_half_switch sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ half-step bias: 5 of 5 in series
-XMLBH01 nb_half_1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the floating middle node at vdd (off pfet junction)
-XMLBH02 nb_half_2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the floating middle node at vdd (off pfet junction)
-XMLBH03 nb_half_3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the floating middle node at vdd (off pfet junction)
-XMLBH04 nb_half_4 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the floating middle node at vdd (off pfet junction)
-XMSBH nb_half_switch cal_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width; with its junction, half of bit 0
+* code and cal complements for the switch gates
+XMI0N c0b code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least size: holds two switch gates (about 5 fF), static in reads
+XMI0P c0b code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2 x n; L 0.25: off in standby with the bit set
+XMI1N c1b code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMI0N
+XMI1P c1b code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMI0P
+XMI2N c2b code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMI0N
+XMI2P c2b code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMI0P
+XMI3N c3b code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMI0N
+XMI3P c3b code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMI0P
+XMI4N c4b code4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMI0N
+XMI4P c4b code4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMI0P
+XMICN calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMI0N
+XMICP calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMI0P (off while cal = 1)
+* bit 0: X on na while code0 = 1, on nb while code0 = 0; Y the other way
+XCX0 ux0 vss sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.00 $ X0: Y + 0.05 um of width, weight d (0.215 fF typical)
+XMX0A na c0b ux0 vdd sky130_fd_pr__pfet_01v8 w=1.100 l=0.25 ad=0.3190 as=0.3190 pd=2.78 ps=2.78 $ 1.075 + 0.025 um for the unit's d
+XMX0B nb code0 ux0 vdd sky130_fd_pr__pfet_01v8 w=1.100 l=0.25 ad=0.3190 as=0.3190 pd=2.78 ps=2.78 $ twin of XMX0A
+XCY0 uy0 vss sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00 $ Y0: least unit the kit's generator draws (9.2 fF typical)
+XMY0A na code0 uy0 vdd sky130_fd_pr__pfet_01v8 w=1.075 l=0.25 ad=0.3118 as=0.3118 pd=2.73 ps=2.73 $ the least unit's switch: R*C about 0.07 ns at ss, -40 C, 1.62 V with the node at vdd; carries within 3 % of the mean there
+XMY0B nb c0b uy0 vdd sky130_fd_pr__pfet_01v8 w=1.075 l=0.25 ad=0.3118 as=0.3118 pd=2.73 ps=2.73 $ twin of XMY0A
+* bit 1
+XCX1 ux1 vss sky130_fd_pr__cap_mim_m3_1 w=2.10 l=2.00 $ X1: Y + 0.10 um, weight 2 d
+XMX1A na c1b ux1 vdd sky130_fd_pr__pfet_01v8 w=1.125 l=0.25 ad=0.3263 as=0.3263 pd=2.83 ps=2.83 $ 1.075 + 2 x 0.025 um
+XMX1B nb code1 ux1 vdd sky130_fd_pr__pfet_01v8 w=1.125 l=0.25 ad=0.3263 as=0.3263 pd=2.83 ps=2.83 $ twin of XMX1A
+XCY1 uy1 vss sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00 $ Y1: as Y0
+XMY1A na code1 uy1 vdd sky130_fd_pr__pfet_01v8 w=1.075 l=0.25 ad=0.3118 as=0.3118 pd=2.73 ps=2.73 $ as XMY0A
+XMY1B nb c1b uy1 vdd sky130_fd_pr__pfet_01v8 w=1.075 l=0.25 ad=0.3118 as=0.3118 pd=2.73 ps=2.73 $ as XMY0A
+* bit 2
+XCX2 ux2 vss sky130_fd_pr__cap_mim_m3_1 w=2.20 l=2.00 $ X2: Y + 0.20 um, weight 4 d
+XMX2A na c2b ux2 vdd sky130_fd_pr__pfet_01v8 w=1.175 l=0.25 ad=0.3408 as=0.3408 pd=2.93 ps=2.93 $ 1.075 + 4 x 0.025 um
+XMX2B nb code2 ux2 vdd sky130_fd_pr__pfet_01v8 w=1.175 l=0.25 ad=0.3408 as=0.3408 pd=2.93 ps=2.93 $ twin of XMX2A
+XCY2 uy2 vss sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00 $ Y2: as Y0
+XMY2A na code2 uy2 vdd sky130_fd_pr__pfet_01v8 w=1.075 l=0.25 ad=0.3118 as=0.3118 pd=2.73 ps=2.73 $ as XMY0A
+XMY2B nb c2b uy2 vdd sky130_fd_pr__pfet_01v8 w=1.075 l=0.25 ad=0.3118 as=0.3118 pd=2.73 ps=2.73 $ as XMY0A
+* bit 3
+XCX3 ux3 vss sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.00 $ X3: Y + 0.40 um, weight 8 d
+XMX3A na c3b ux3 vdd sky130_fd_pr__pfet_01v8 w=1.275 l=0.25 ad=0.3698 as=0.3698 pd=3.13 ps=3.13 $ 1.075 + 8 x 0.025 um
+XMX3B nb code3 ux3 vdd sky130_fd_pr__pfet_01v8 w=1.275 l=0.25 ad=0.3698 as=0.3698 pd=3.13 ps=3.13 $ twin of XMX3A
+XCY3 uy3 vss sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00 $ Y3: as Y0
+XMY3A na code3 uy3 vdd sky130_fd_pr__pfet_01v8 w=1.075 l=0.25 ad=0.3118 as=0.3118 pd=2.73 ps=2.73 $ as XMY0A
+XMY3B nb c3b uy3 vdd sky130_fd_pr__pfet_01v8 w=1.075 l=0.25 ad=0.3118 as=0.3118 pd=2.73 ps=2.73 $ as XMY0A
+* bit 4
+XCX4 ux4 vss sky130_fd_pr__cap_mim_m3_1 w=2.80 l=2.00 $ X4: Y + 0.80 um, weight 16 d
+XMX4A na c4b ux4 vdd sky130_fd_pr__pfet_01v8 w=1.475 l=0.25 ad=0.4278 as=0.4278 pd=3.53 ps=3.53 $ 1.075 + 16 x 0.025 um
+XMX4B nb code4 ux4 vdd sky130_fd_pr__pfet_01v8 w=1.475 l=0.25 ad=0.4278 as=0.4278 pd=3.53 ps=3.53 $ twin of XMX4A
+XCY4 uy4 vss sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00 $ Y4: as Y0
+XMY4A na code4 uy4 vdd sky130_fd_pr__pfet_01v8 w=1.075 l=0.25 ad=0.3118 as=0.3118 pd=2.73 ps=2.73 $ as XMY0A
+XMY4B nb c4b uy4 vdd sky130_fd_pr__pfet_01v8 w=1.075 l=0.25 ad=0.3118 as=0.3118 pd=2.73 ps=2.73 $ as XMY0A
+* half step: XH on na while cal = 0 (reads), on nb while cal = 1; equal perimeters (4.50 um), areas differ by 0.0525 um2
+XCXH uxh vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.35 $ XH: 0.0525 um2 more than YH at any dw, 0.49 d (least such pair on the 0.05 um grid)
+XMXHA na cal uxh vdd sky130_fd_pr__pfet_01v8 w=1.340 l=0.25 ad=0.3886 as=0.3886 pd=3.26 ps=3.26 $ width for the unit's capacitance, 0.015 um over YH's for its 0.49 d
+XMXHB nb calb uxh vdd sky130_fd_pr__pfet_01v8 w=1.340 l=0.25 ad=0.3886 as=0.3886 pd=3.26 ps=3.26 $ twin of XMXHA
+XCYH uyh vss sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.50 $ YH: 11.4 fF typical
+XMYHA na calb uyh vdd sky130_fd_pr__pfet_01v8 w=1.325 l=0.25 ad=0.3843 as=0.3843 pd=3.23 ps=3.23 $ 1.075 um x 11.4 / 9.245 fF
+XMYHB nb cal uyh vdd sky130_fd_pr__pfet_01v8 w=1.325 l=0.25 ad=0.3843 as=0.3843 pd=3.23 ps=3.23 $ twin of XMYHA
+* fixed pair: XF always on nb, YF always on na, -1.49 d, so code 16 is balanced; equal perimeters (4.80 um), 0.16 um2 apart
+XCXF uxf vss sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40 $ XF: 0.16 um2 more than YF at any dw (least such pair)
+XMXFA na vdd uxf vdd sky130_fd_pr__pfet_01v8 w=1.515 l=0.25 ad=0.4394 as=0.4394 pd=3.61 ps=3.61 $ always off: as the steered pairs' open switch, so both nodes see the same junctions
+XMXFB nb vss uxf vdd sky130_fd_pr__pfet_01v8 w=1.515 l=0.25 ad=0.4394 as=0.4394 pd=3.61 ps=3.61 $ always on; 1.075 um x 13.0 / 9.245 fF, 0.04 um over YF's for its 1.49 d
+XCYF uyf vss sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.80 $ YF: 12.7 fF typical
+XMYFA na vss uyf vdd sky130_fd_pr__pfet_01v8 w=1.475 l=0.25 ad=0.4278 as=0.4278 pd=3.53 ps=3.53 $ always on; 1.075 um x 12.7 / 9.245 fF
+XMYFB nb vdd uyf vdd sky130_fd_pr__pfet_01v8 w=1.475 l=0.25 ad=0.4278 as=0.4278 pd=3.53 ps=3.53 $ always off, as XMXFA
 .ends pucram_trim

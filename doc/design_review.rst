@@ -188,6 +188,134 @@ with ``signoff sim`` at the corners named. No requirement was eased.
      - Time sae for the split a calibrated amplifier needs at the weakest corner
      - access at most 3.0 ns at every corner; row sae_split
 
+Review of the trim and timing work
+----------------------------------
+
+A reviewer read the amplifier, trim and timing netlists, the offset and curve benches and the
+waveforms of a calibration on the tree after three more landings, and reran the offset bench
+with one option changed at a time, the curve bench in both orders, and a short bench of
+deselected cycles. Some runs used other mismatch draws than CI's. The cases on calibration are
+below. G5 and G6 (the deselected word line, the late sense enable and the power) belong to the
+cycle-timing work and are not built here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - The offset bench is not converged at ss: one sample at ss, -40 C gave untrimmed offsets
+       of 1.47, 4.80, 11.46 and 24.64 mV at reltol 1e-3 against 11.34, 4.82, 4.77 and 1.64 mV
+       at 1e-4 and 1e-5
+     - serious
+     - The bench runs at the loosest tolerance whose figures lie within 0.25 mV of the tightest,
+       shown at ss and tt; fewer judged reads pay for it
+     - convergence table; offset bench in CI at the chosen setting
+   * - G2
+     - The trim remembers earlier codes: at tt with no mismatch code 17 read -5.95 mV after
+       code 0 and -3.22 mV after code 16
+     - serious
+     - No trim node floats from one cycle to the next
+     - curve in both orders within 0.25 mV at every code, tt and ss
+   * - G3
+     - Calibration fires a different amplifier from the one that reads: with no mismatch at tt
+       the search ends on code 15 (2.12 mV on a 2.04 mV step); the latch nodes sit 47 mV higher
+       at tail turn-on in a calibration fire than in the bench's read
+     - serious
+     - The bench's split source is cut off before sae, so a bench read is a real read; the
+       calibration fire takes a read's conditions; the bias's sign and size shown in a read
+     - offset bench at tt, no mismatch: search path printed, code 16, cal_offset_mv at most
+       half the step
+   * - G4
+     - Converged, ss still has steps of 3.7 to 14.3 mV; the latch nodes float 0.26 ns at ss,
+       -40 C before the tail turns on
+     - serious
+     - Measure the ss curve again after G1 to G3; shorten the float within a 30 ps
+       break-before-make margin if steps still exceed 3 mV
+     - amplifier block bench with the margin and float rows; trim_step at every corner
+   * - G7
+     - The trim cannot be drawn as simulated: the kit's MIM generator turns a 1 x 1 um unit
+       into 2 x 2 um without a message
+     - serious
+     - Units the generator makes (2 x 2 um and up), weights from width differences
+     - every MIM unit of the trim at least 2 x 2 um; the drawn slice's LVS (later)
+   * - H2
+     - A trim reset in every cycle is a second pre_b (about 78 uW), and new reset devices shift
+       the weights
+     - serious
+     - Reset only where a code can change, or no floating node at all
+     - curve in both orders; held-code offset over 100 reads at 125 C
+   * - H3
+     - A 0.1 mV convergence rule cannot be met on a 0.25 mV search grid
+     - moderate
+     - Convergence runs bisect to 0.05 mV; a bench may run at the loosest setting within 0.25 mV
+       of the tightest
+     - convergence table
+   * - H5
+     - A tail within 0.1 ns of pass-gate cut-off leaves no break-before-make margin at ff
+     - serious
+     - A margin of at least 30 ps at ff and fs, 125 C, 1.98 V, and the float counted in the
+       resolve budget (at most 0.3 ns at ss, -40 C)
+     - amplifier block bench, project rows on the margin and the float
+
+Review of the steered-pair trim
+-------------------------------
+
+The trim was changed from switched series stacks to pairs of units steered between na and nb
+(trim page). One reviewer who had only the specification, the plan and the trim page worked
+cases by hand before the design work. Its checks of the sign chain, the half-step bias and the
+weights' ratio at both cap corners found no fault. Its five findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - With one switch size for every unit, a large unit lags its node more than a small one
+       while the latch decides. With 4 kOhm switches and a 0.3 ns decision at ss, -40 C the
+       15/16 step reverses and the search ends on code 17
+     - serious
+     - Switch widths scale with their unit's capacitance, so every unit has the same RC, and
+       that RC stays under a tenth of the decision time at ss, -40 C
+     - curve with no mismatch at ss and ff, carry steps within 25 % of the mean, final code 16
+   * - T2
+     - The losing node's trim units swing in every read: at least 0.26 pJ an amplifier against
+       the plan's 0.06 pJ, at least 52 uW against 25 uW under alternating read and write
+     - serious
+     - Energy from the real node capacitance in the power table; switches opened after the
+       decision as a later saving
+     - power by block at tt
+   * - T3
+     - The latch node is over the 90 fF budget (about 116 fF typical, 147 fF at the heavy node
+       with high caps), which slows the resolve by about 0.15 ns
+     - minor
+     - A node budget that includes the trim; access checked at codes 0 and 31
+     - access bench at ss, -40 C
+   * - T4
+     - The window for the step (at least 2.13 mV for the range, at most 3.0 mV, less the carry
+       mismatch of about 8 % of a step) is narrower than the 0.10 um grid of w0 allows
+     - serious
+     - A common unit length in 0.05 um steps as a fine adjustment; size the step at the worst
+       corner and check the range at the corner with the least offset per fF
+     - offset per fF at the five corners; trim_step and range_margin over the samples
+   * - T5
+     - Half the switches are off at every code, so the standby rule (pfet L of 0.25 um or more)
+       applies; at 0.15 um they leak 5.3 uA at ff, 125 C. Once a switch cuts off in a fire its
+       plate floats within that cycle
+     - minor
+     - L of 0.25 um or more for every switch; the rule is that no trim node floats from one
+       cycle to the next
+     - leak bench
+
 Where each case stands
 ----------------------
 
@@ -291,3 +419,60 @@ signoff/pending with its reason.
      - chain's second inverter made faster after runs at a 0.1 ns largest step (93 mV at ff,
        125 C; 3.55 ns at ss, -40 C); without split-time inverters 18.3 mV at ff, 125 C, not kept
        (failures page); pending (late_sae)
+   * - G1 offset bench not converged
+     - convergence run (make convergence, convergence page); offset bench at reltol 1e-4
+     - run on the first-cut trim: at tt reltol 1e-4 lies within 0.21 mV of 1e-5, at ss the codes
+       reached after a trim bit was switched off differ by up to 10.4 mV through that trim's
+       memory; the bench runs at 1e-4; the run on the steered-pair trim is not made yet (pending
+       offset_convergence)
+   * - G2 trim memory
+     - trim block bench, row trim_order; make curve in both orders
+     - steered-pair trim, no floating plate: code 16 re-searched after codes 31 and 0 within
+       0.04 mV at tt and ss (trim bench, no mismatch); the curve in both orders is not run on it
+       yet (pending trim_nodes)
+   * - G3 calibration and read fire different amplifiers
+     - offset bench at tt with no mismatch, search path of amplifier 0
+     - shown on the working tree of this round: the search runs 16, 24, 20, 18, 17 and ends on 16,
+       calibrated 0.014 mV on a 2.33 mV step; the bench's reads float at sae (split source cut off
+       through a transmission gate driven from fire), the amplifier has no calibration short
+       (inputs equalized by the precharge only), and the trim is the same circuit on na and nb
+   * - G4 steps at ss over 3 mV
+     - trim block bench (carry rows); trim_step on the offset bench at every corner
+     - with no mismatch the carry steps lie within 5 % of the mean at every corner and both ends
+       (trim bench); with mismatch at tt the steps measured by the offset bench spread from 0.61
+       to 5.88 mV, cause not found (pending trim_*)
+   * - G7 trim not drawable
+     - every MIM unit of the trim
+     - shown: every unit is 2.00 um or more on each side, widths and lengths on the 0.05 um grid
+       (trim page); the drawn slice's LVS is later work
+   * - H2 trim reset power
+     - trim design
+     - no reset: nothing in the trim floats from one cycle to the next; held-code drift over 100
+       reads at 125 C within 0.04 mV (trim bench, row trim_held_drift)
+   * - H3 convergence rule
+     - convergence run
+     - searches bisect to 0.05 mV in the convergence decks; the 0.25 mV rule is the bench's
+   * - H5 break-before-make margin
+     - amplifier block bench, rows sa_break_margin and sa_float
+     - rows built; the pass gates now close from a local buffer on sae (amplifier page of the
+       failures); figures in the results table
+   * - T1 switch RC against the decision
+     - trim bench, rows trim_carry_ratio and trim_cal_code
+     - switch widths scale with each unit's capacitance (trim page); carry steps within 5 % of the
+       mean and the search ends on 16 at every corner run (trim bench, no mismatch)
+   * - T2 amplifier energy
+     - power by block
+     - p_rw_uw 656 uW at tt with the steered trim (594 before); the table by block is not rerun
+       (pending power_rw)
+   * - T3 latch node over 90 fF
+     - access bench at every corner and both ends
+     - read access 3.74 ns at ss, -40 C (limit 4.0), sae_split at least 30.1 mV; codes 0 and 31 in
+       the access bench are not run
+   * - T4 step window
+     - trim bench at every corner; trim_step and trim_range on the offset bench
+     - mean step 1.41 mV (sf, -40 C) to 3.36 mV (ff, 125 C) with no mismatch (trim bench); range
+       margin at tt at least 14.99 mV; with mismatch the measured steps exceed 4 mV (pending trim_*)
+   * - T5 switch length and the word "floats"
+     - trim netlist; leak bench
+     - every trim switch has L = 0.25 um; the plan's rule reads "no trim node floats from one
+       cycle to the next"; the leak bench on the steered trim is left to CI

@@ -3,7 +3,7 @@
 pucram is a 256-bit single-port synchronous SRAM hard macro in SKY130, organised as 64 words of
 4 bits, for industrial and under-hood controller chips. It reads and writes at 100 MHz from
 -40 to 125 C on a 1.62 to 1.98 V supply. After reset, a successive-approximation controller
-shorts the inputs of each of the four sense amplifiers and trims its offset with a signed 5-bit
+fires each of the four sense amplifiers on equalized inputs and trims its offset with a signed 5-bit
 bank of MIM capacitors on the latch nodes, so the sense enable can fire on a small bitline split.
 Every circuit is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8 (the array and the top
 level are typed out by short scripts beside them), and the controller is SystemVerilog
@@ -63,8 +63,8 @@ switches.
 | pucram_precharge | bl blb pre_b vdd | bitline precharge and equalize |
 | pucram_colmux | bl[3:0] blb[3:0] rsel[3:0] wsel[3:0] dl dlb wdl wdlb vdd vss | PMOS read mux, NMOS write mux |
 | pucram_wdrv | din wen wdl wdlb vdd vss | pulls one write line low while wen = 1 |
-| pucram_sa | dl dlb sae pre_b cal calb q qb na nb vdd vss | isolated-bitline latch; PMOS pass gates close as sae rises, and the tail fires through two inverters of its own once they are off |
-| pucram_trim | na nb code[4:0] cal vdd vss | offset-binary 5-bit MIM trim on na (16 fixed units on nb), half-step bias on nb while cal = 1 |
+| pucram_sa | dl dlb sae pre_b cal calb q qb na nb vdd vss | isolated-bitline latch; a local buffer on sae closes the PMOS pass gates, and the tail fires through two inverters of its own once they are off. It has no calibration short: in calibration its inputs are equalized by the precharge and float at sae as in a read (cal and calb are not used inside) |
+| pucram_trim | na nb code[4:0] cal vdd vss | offset-binary 5-bit trim of steered MIM pairs: each weight is two units of different width, one on na and one on nb, swapped by its bit; a cal-steered pair gives the half-step bias; nothing floats (trim page) |
 | pucram_slice | bl[3:0] blb[3:0] rsel[3:0] wsel[3:0] wdl wdlb pre_b sae cal calb code[4:0] q qb vdd vss | one column group |
 | pucram_saedly | in out vdd vss | sense-enable chain: a replica of the decoder path from wlen to a word line, two inverters, and an AND with its input |
 | pucram_ctrl | clk ce we cal_done cal sae fire pre_b wlen wen dlat calb vdd vss | cycle timing from a delayed clk; wen starts six inverters later, once the column decoder has settled |
@@ -74,33 +74,39 @@ switches.
 | pucram_top | the ports above | the macro, typed out by `cells/gen_top.py` with the estimated wire of each net |
 
 Offset is os = v(dl) - v(dlb) at which sa_q flips, and sa_q = 1 means dl won. Codes are offset
-binary (16 is no trim) and raising the code lowers os. With inputs shorted the controller keeps a
+binary (16 is no trim) and raising the code lowers os. With inputs equalized the controller keeps a
 trial bit when sa_q = 0.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the CI run of commit
-4520cc4 in a clean clone (`signoff run -j 6 signoff/pucram.toml`, 57 minutes in all), which ended
-SIGNOFF OPEN: everything that failed stands in `signoff/pending`.
+Every figure below comes from the schematic (no block is drawn yet). The sense amplifier, the trim
+and the offset bench changed in this round, and CI was not run whole on them. Rows marked "this
+round" come from `signoff sim signoff/pucram.toml BENCH` runs of the working tree that was committed
+(the access bench at every corner and both ends, the macro bench at tt, the offset bench at tt with
+8 samples and with none, the amplifier and trim benches at their rows' corners); the sense
+amplifier's tail precharge (XMPT) was added after the access, macro and offset runs were started.
+The other rows are from the CI run of commit 4520cc4 in a clean clone (`signoff run -j 6
+signoff/pucram.toml`, 57 minutes), which ended SIGNOFF OPEN. Everything that failed stands in
+`signoff/pending`.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
 | function_tt: 64 words from reset at tt | at least 64 | 64 words | tt | met |
 | write_read_64: 64 words at every corner | at least 64 | 64 words | every corner | met |
-| read_access | at most 4.0 ns | 3.55 ns | ss, -40 C | met |
-| read_access_3ns (stretch) | at most 3.0 ns | 3.55 ns | ss, -40 C | missed (stretch) |
+| read_access (this round) | at most 4.0 ns | 3.74 ns | ss, -40 C | met |
+| read_access_3ns (stretch, this round) | at most 3.0 ns | 3.74 ns | ss, -40 C | missed (stretch) |
 | read_snm, mean - 3 sigma of 30 | at least 90 mV | 231 mV | sf, 125 C | met |
 | hold_snm, mean - 3 sigma (reported) | none | 506 mV | sf, -40 C | reported |
-| offset_calibrated, every sample | at most 3.0 mV | 5.87 mV, 6 of 160 values over | fs, sample 2 | missed, pending |
-| offset_untrimmed (reported) | none | 16.6 mV the largest | ff, sample 2 | reported |
-| trim_step | at most 4.0 mV | 22.3 mV, 17 of 160 values over, all at ss | ss, sample 4 | missed, pending |
-| trim_range (margin over the untrimmed offset) | at least 0 | 21.9 mV | fs, sample 2 | met |
+| offset_calibrated, every sample (this round, tt only) | at most 3.0 mV | 3.89 mV, 1 of 32 values over at tt | tt, sample 1 | missed, pending |
+| offset_untrimmed (reported, this round, tt only) | none | 16.2 mV the largest | tt, sample 4 | reported |
+| trim_step (this round, tt only) | at most 4.0 mV | 5.88 mV, 11 of 32 values over at tt | tt, sample 2 | missed, pending |
+| trim_range (margin over the untrimmed offset, this round, tt only) | at least 0 | 14.99 mV | tt, sample 4 | met at tt |
 | cal_cycles_transistors | at most 48 | 23 cycles | every corner | met |
 | standby_leakage, clk low and high, dout 0000 and 1111 | at most 6.0 uA | 0.45 uA | ff, 125 C, 1.98 V | met |
-| power_rw, alternating read and write | at most 250 uW | 594 uW | tt | missed, pending |
+| power_rw, alternating read and write (this round) | at most 250 uW | 656 uW | tt | missed, pending |
 | logic, flow and model rows | | | | benches not built, pending |
 | write_margin (project), mean - 3 sigma of 30 | at least 0 | 340 mV | fs, 125 C | met |
-| sae_split (project), latch split at sae | at least 25 mV | 93 mV | ff, 125 C | met |
+| sae_split (project), latch split at sae (this round) | at least 25 mV | 30.1 mV | ff, 125 C | met |
 | break_before_make (project), pass-gate current at tail turn-on | at most 0.25 uA | 0.137 uA | ff, 125 C | met |
 | cells_defined, cells_defined_access, cells_defined_leak (project) | at most 0 cells mid-rail | 0 | every run | met |
 | access_reads, leak_state (project) | all reads right | 6 and 2 | every run | met |

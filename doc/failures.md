@@ -427,3 +427,74 @@ longest.
 
 Fix: none yet. The F2 repair stays, because it removes the pass-gate current at tail turn-on.
 trim_nodes (F4) is the repair that both rows wait for.
+
+## Offset searches at reltol 1e-3 scatter once the pair floats
+
+Symptom: with the split source cut off before sae, two reads at the same applied split (code 31,
+tt, no mismatch, reltol 1e-3, a trial deck of the offset bench through `signoff sim ... --samples
+0`) gave -37.84 and -38.71 mV at sae and opposite decisions, and code 8's offset came out 19.96,
+19.68 and 19.03 mV in three runs of near-identical decks. In the convergence run (searches
+bisecting to 0.05 mV) 16 of the 32 figures of the four reltol 1e-3 runs were void.
+
+Cause: once the pair floats, its split is held by charge, a few millivolts on nodes that have swung
+by volts, and ngspice's voltage tolerance at reltol 1e-3 is 1.8 mV at 1.8 V.
+
+Fix: the bench runs at reltol 1e-4 (convergence page).
+
+## Offset bench run time at the converged tolerance
+
+Symptom: at reltol 1e-4 one offset run at tt with no mismatch took 8.0 minutes (`signoff sim
+signoff/pucram.toml offset --corner tt --samples 0`, with other runs keeping a load of 2.6 to 5.4 on
+the eight cores), against the plan's 3 minutes. At 1e-3 the earlier bench had taken 3.2 to 5.4.
+
+Cause: a cycle costs 2.7 times as much at reltol 1e-4 as at 1e-3, not the 1.65 times expected. The
+first 30 cycles (test-mode entry and 25 reads) took 56.6 s of analysis at 1e-3 and 155 s at 1e-4
+(3,667 against 9,652 accepted time points, 1,285 against 4,439 rejected; ngspice on the run folder's
+deck with `rusage`). A run needs about 80 cycles: 5 to enter test mode, 49 judged reads, 2 of reset
+and 24 of calibration. Calibration alone costs about 2.2 minutes and reading the models 38 s.
+
+Fix so far: searches start from brackets predicted from the codes measured before them and bisect
+in the split at sae, the settle read after a code change is gone, and the held-code search starts at
+the offset test mode found at that code. The 3-minute budget is not met: even with no test-mode read
+at all, start-up and calibration at 1e-4 take about 3 minutes. A looser truncation-error factor
+(xtrtol 70 at reltol 1e-4) cut the 30-cycle profile to 98 s of analysis, but it has not been
+through the convergence run and is not used.
+
+## The convergence run cannot run one mismatch sample
+
+Symptom: `signoff sim ... --samples 1` stops with "--samples 0, or 2 or more", and a row with
+`samples = 1` is refused.
+
+Cause: signoff's rule for sample counts.
+
+Fix: the convergence run takes signoff's first two samples at each corner, twice the runs planned.
+
+## Stopping a make target stops its signoff runs
+
+Symptom: stopping `make convergence` to skip its bypass step also ended the two reltol 1e-5 runs at
+ss that its `signoff sim` had under way, 20 minutes into each. Meanwhile the amplifier netlist had
+changed, so they could not be rerun on the cells of the other runs.
+
+Cause: the signal reaches the whole job.
+
+Fix: the ss part was run again on the new amplifier as its own `signoff sim` of the same
+configuration. The convergence page says which cells each corner's runs used.
+
+## Calibration one code off with no mismatch (review F1 and G3): closed by the steered trim
+
+Symptom: with every read's pair floating at sae and the amplifier without its calibration short, at
+tt with no mismatch the first-cut trim still put the read flip at -0.12 mV at code 16 and +1.42 mV
+at code 15, yet all three calibration votes at code 16 said dl won, so the search ended on code 15
+(calibrated offset 1.77 mV; `signoff sim signoff/pucram.toml offset --corner tt --samples 0`, search
+path of amplifier 0 printed by the bench).
+
+Cause: the first-cut trim was not the same circuit on na and nb (switched code units and floating
+plates on na, fixed units on nb), so anything common to both nodes, such as the lift of na and nb
+above the supply as the pass gates close, reached the decision as an offset, and the floating plates
+held a charge that depended on the codes before.
+
+Fix: the steered-pair trim (trim page) loads both nodes with the same units and switches at every
+code and has no floating plate. On the same bench at tt with no mismatch, reltol 1e-4, the search
+now runs 16, 24, 20, 18, 17 and ends on 16 with votes 0 0 0 at code 16 and 1 1 1 at every later
+trial; raw offset 0.008 mV, calibrated 0.014 mV, largest carry step 2.33 mV, range margin 35.6 mV
+(`signoff sim signoff/pucram.toml offset --corner tt --samples 0` on the working tree of this round).

@@ -1,0 +1,168 @@
+# Offset bench convergence
+
+The offset bench judges millivolts: each of its figures is the middle of a bracket of two splits at
+sae, one that dl lost and one that it won. A figure from an unconverged bench is no figure, so the
+bench runs at the loosest ngspice tolerance whose figures all lie within 0.25 mV (the searches'
+resolution) of the tightest run's. The curve bench shares the offset bench's netlist, searches and
+setting.
+
+## The run
+
+`make convergence` (outside CI) is one command, to be run again whenever the trim or the amplifier
+changes:
+
+1. `benches/gen_offset.py --convergence build/convergence` types out the offset deck at reltol 1e-3,
+   1e-4 and 1e-5, each with and without device bypass, with every search bisecting to 0.05 mV
+   instead of 0.25, and a configuration that includes the product's and gives each deck a reported
+   row, so that `signoff sim` runs mismatch samples of it. Everything else is the committed bench:
+   gear integration, xtrtol 7, a 0.5 ns largest step, the split source cut off before sae, no
+   settle read.
+2. `signoff sim` runs each reltol with bypass at tt and ss on signoff's first two mismatch samples,
+   two runs at a time. One sample was the plan; `signoff sim` takes `--samples 0` or two and more.
+3. The loosest reltol whose sixteen figures (four amplifiers, each raw_offset_mv, cal_offset_mv,
+   trim_step_mv and range_margin_mv) lie within 0.25 mV of the reltol 1e-5 run's at both corners in
+   both samples is chosen, and `signoff sim` runs it again without bypass.
+4. `benches/gen_offset.py --table build/convergence` prints the table below and the choice.
+
+A search that does not end within 20 reads prints 999 (-999 for the margin), which makes its run
+void in the table.
+
+## Results on the cells of this round
+
+The amplifier changed while the run was under way, so its two corners were run on two amplifiers:
+tt on the amplifier of commit 298735b (calibration short, tail through two inverters from sae), ss
+on the reworked one (no calibration short, a local buffer on sae for the pass gates and the tail);
+the trim is the first cut's (series stacks, floating middle nodes) in both. Each comparison is
+between runs on the same cells. Figures in mV, at sae; minutes are wall minutes a run with two
+runs of this table and three to ten other simulations on the eight-core machine.
+
+| corner | reltol | bypass | amplifier | raw | cal | step | range | largest difference from reltol 1e-5, mV | minutes |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, sample 1 | 1e-3 | on | 0 | 7.75 | 0.73 | 999.00 | -999.00 | void: a search did not end | 7.7 |
+| tt, sample 1 | 1e-3 | on | 1 | 3.55 | 0.05 | 1.87 | -999.00 | | |
+| tt, sample 1 | 1e-3 | on | 2 | 3.17 | 0.51 | 999.00 | 35.49 | | |
+| tt, sample 1 | 1e-3 | on | 3 | 7.54 | 0.78 | 1.71 | 29.42 | | |
+| tt, sample 1 | 1e-4 | on | 0 | 7.78 | 1.64 | 1.73 | 33.51 | 0.14 | 13.2 |
+| tt, sample 1 | 1e-4 | on | 1 | 3.59 | 0.73 | 1.81 | 37.53 | | |
+| tt, sample 1 | 1e-4 | on | 2 | 3.20 | 1.22 | 1.67 | 37.90 | | |
+| tt, sample 1 | 1e-4 | on | 3 | 7.64 | 0.35 | 1.85 | 31.59 | | |
+| tt, sample 1 | 1e-5 | on | 0 | 7.81 | 1.61 | 1.79 | 33.56 | 0.00 | 25.5 |
+| tt, sample 1 | 1e-5 | on | 1 | 3.59 | 0.67 | 1.79 | 37.50 | | |
+| tt, sample 1 | 1e-5 | on | 2 | 3.17 | 1.27 | 1.63 | 38.02 | | |
+| tt, sample 1 | 1e-5 | on | 3 | 7.62 | 0.29 | 1.82 | 31.74 | | |
+| tt, sample 2 | 1e-3 | on | 0 | 999.00 | 0.88 | 999.00 | -999.00 | void: a search did not end | 10.6 |
+| tt, sample 2 | 1e-3 | on | 1 | 999.00 | 0.04 | 999.00 | -999.00 | | |
+| tt, sample 2 | 1e-3 | on | 2 | 0.77 | 2.96 | 999.00 | -999.00 | | |
+| tt, sample 2 | 1e-3 | on | 3 | 1.00 | 0.86 | 1.64 | -999.00 | | |
+| tt, sample 2 | 1e-4 | on | 0 | 3.37 | 0.93 | 1.75 | 37.51 | 0.21 | 14.2 |
+| tt, sample 2 | 1e-4 | on | 1 | 13.95 | 0.66 | 1.73 | 27.29 | | |
+| tt, sample 2 | 1e-4 | on | 2 | 0.82 | 2.71 | 1.67 | 38.71 | | |
+| tt, sample 2 | 1e-4 | on | 3 | 1.03 | 0.90 | 1.89 | 39.98 | | |
+| tt, sample 2 | 1e-5 | on | 0 | 3.37 | 0.98 | 1.70 | 37.63 | 0.00 | 25.4 |
+| tt, sample 2 | 1e-5 | on | 1 | 13.97 | 0.70 | 1.75 | 27.45 | | |
+| tt, sample 2 | 1e-5 | on | 2 | 0.82 | 2.69 | 1.59 | 38.92 | | |
+| tt, sample 2 | 1e-5 | on | 3 | 1.06 | 0.84 | 1.85 | 40.06 | | |
+| ss, sample 1 | 1e-4 | on | 0 | 2.73 | 1.62 | 4.24 | 29.40 | 8.29 | 12.0 |
+| ss, sample 1 | 1e-4 | on | 1 | 2.66 | 1.63 | 12.25 | 35.48 | | |
+| ss, sample 1 | 1e-4 | on | 2 | 5.05 | 2.18 | 12.33 | 32.82 | | |
+| ss, sample 1 | 1e-4 | on | 3 | 5.11 | 2.00 | 12.34 | 33.05 | | |
+| ss, sample 1 | 1e-5 | on | 0 | 2.72 | 1.64 | 3.98 | 32.64 | 0.00 | 24.3 |
+| ss, sample 1 | 1e-5 | on | 1 | 2.65 | 1.62 | 12.25 | 35.51 | | |
+| ss, sample 1 | 1e-5 | on | 2 | 5.05 | 2.00 | 4.05 | 27.04 | | |
+| ss, sample 1 | 1e-5 | on | 3 | 5.10 | 1.66 | 5.86 | 28.74 | | |
+| ss, sample 2 | 1e-4 | on | 0 | 0.23 | 3.17 | 12.21 | 32.17 | 4.18 | 15.6 |
+| ss, sample 2 | 1e-4 | on | 1 | 18.68 | 3.55 | 8.82 | 21.81 | | |
+| ss, sample 2 | 1e-4 | on | 2 | 4.82 | 2.37 | 6.18 | 31.45 | | |
+| ss, sample 2 | 1e-4 | on | 3 | 18.45 | 17.22 | 5.39 | 31.04 | | |
+| ss, sample 2 | 1e-5 | on | 0 | 0.23 | 3.16 | 12.20 | 32.19 | 0.00 | 31.9 |
+| ss, sample 2 | 1e-5 | on | 1 | 18.69 | 3.55 | 13.00 | 21.87 | | |
+| ss, sample 2 | 1e-5 | on | 2 | 4.81 | 2.38 | 6.39 | 31.43 | | |
+| ss, sample 2 | 1e-5 | on | 3 | 18.48 | 17.03 | 5.39 | 31.06 | | |
+
+At ss on the amplifier of commit 298735b the reltol 1e-3 and 1e-4 runs were made as well (the 1e-5
+runs of that amplifier were stopped unfinished). Reltol 1e-3 voided 10 of 32 figures; where both
+ended, raw offsets lay within 0.13 mV of 1e-4 (4.57, 2.13, 1.42, 4.42 against 4.70, 2.14, 1.44,
+4.51 mV in sample 1).
+
+What the table shows, search by search (the bench prints each search's bracket):
+
+- Reltol 1e-3 cannot hold a bracket of 0.05 mV: with the pair floating at sae, two reads at one
+  applied split land up to 1 mV apart at sae, and searches at carries and end codes run out of
+  reads. It voids a run at both corners.
+- At tt, 1e-4 lies within 0.21 mV of 1e-5 at every code searched (the largest, 0.21 mV, at code 31
+  of sample 2) and in all sixteen figures of both samples.
+- At ss, 1e-4 and 1e-5 agree at the first two codes searched (16 and 24: within 0.14 mV in every
+  amplifier of both samples), give the same held codes (14 14 13 13 and 15 9 19 15) and the same
+  calibrated offsets within 0.36 mV; the codes searched after a trim bit has been switched off
+  (8 after 24, then 15, 23, 7 and the end codes) lie up to 10.4 mV apart, in some amplifiers only.
+  So trim_step_mv and range_margin_mv differ by up to 8.3 mV. These are the codes whose offsets
+  depend on the earlier codes through the first-cut trim's floating nodes (the trim memory of the
+  plan's trim section), which hold their charge longest at ss, -40 C; two runs whose searches read
+  different splits leave those nodes in different states. This reading is not proven: a run at one
+  tolerance with another search path on the same cells was not made before the trim changed.
+
+## Choice
+
+By the rule, on these cells, reltol 1e-5 is the loosest that agrees with itself at ss; at tt alone
+it would be 1e-4. The committed bench runs at reltol 1e-4 with device bypass:
+
+- every figure at tt, and at ss every figure that does not pass through a code reached by switching
+  a trim bit off, agrees with 1e-5 within the rule;
+- the ss disagreement sits where the first-cut trim remembers its earlier codes, which the steered
+  trim removes by construction;
+- a run at 1e-5 takes about three times one at 1e-4 (25 against 13 to 16 minutes here with
+  0.05 mV searches), which CI's 40 offset runs cannot carry.
+
+`make convergence` is to be run again on the steered trim; the rule should then decide alone.
+
+The bypass step of the target was not run on these cells (the run was stopped before it). The
+review's run at ss found reltol 1e-4 without bypass within 0.01 mV of the same with it; the bench
+keeps bypass until the target's bypass step has run on the steered trim.
+
+## First runs on the steered trim
+
+The steered trim arrived after the table. On it, at reltol 1e-4 with the searches of this page:
+
+- at ss, -40 C, 1.62 V with no mismatch, one applied split gave splits at sae about 2 mV apart after
+  different earlier reads (-10.11 mV after a read at 0 V, -12.13 mV for a slightly smaller applied
+  split after reads at larger ones), while the decisions stayed consistent with the split measured
+  at sae. The searches therefore step from their last read rather than interpolate between the
+  bracket's ends; before that change every search at ss ran out of reads (`signoff sim ... offset
+  --corner ss --samples 2`, sample 2: all 999);
+- at tt with no mismatch (`signoff sim signoff/pucram.toml offset --corner tt --samples 0`, the
+  committed deck) every amplifier calibrates to code 16: raw offset 0.015 mV, calibrated 0.036 mV,
+  largest step at the three carries 2.56 mV, range margin 37.5 mV; 49 judged reads, 5.8 minutes
+  with a load average of about 12 from others' simulations on the eight cores;
+- at ss with no mismatch (the same deck with each read echoed, `--corner ss --samples 0`) the reads
+  put the flip at -10.23 mV at code 16, but all three calibration votes at code 16 say dl lost, so
+  the controller keeps code 16 and the calibrated offset is 10.22 mV; offsets by code 0, 7, 8, 15,
+  16, 23, 24: 13.53, 10.20, 7.71, -3.20, -10.23, -7.50, -12.82 mV (largest carry step 7.03 mV).
+
+## Cost of the tolerance
+
+The plan gives the offset bench 3 minutes a run at tt at the converged tolerance. At reltol 1e-4 a
+run at tt with no mismatch (`signoff sim signoff/pucram.toml offset --corner tt --samples 0`, no
+other run of this work beside it) took 8.0 minutes on the first-cut trim, with a load average of 2.6
+to 5.4 from others' simulations on the eight cores, and 5.8 minutes on the steered trim with the
+deck of this page's commit, with a load average of about 12.
+
+A cycle costs 2.7 times as much at 1e-4 as at 1e-3, not the 1.65 first measured on the bench whose
+split source held the pair: the bench's first 30 cycles (test-mode entry and 25 reads at code 16),
+run by ngspice alone from a run folder's deck with `rusage`, took
+
+| reltol | xtrtol | analysis | accepted time points | rejected | Newton iterations |
+|---|---|---|---|---|---|
+| 1e-3 | 7 | 56.6 s | 3,667 | 1,285 | 22,665 |
+| 1e-4 | 7 | 155 s | 9,652 | 4,439 | 53,601 |
+| 1e-4 | 70 | 97.7 s | 3,780 | 1,369 | 25,538 |
+| 1e-5 | 7 | 173 s for the first 15 cycles | 10,074 | 4,199 | 49,413 |
+
+and loading the models costs about 38 s a run. A run is about 80 cycles: 5 to enter test mode, 49
+judged reads at tt (eight searches and the held code's), 2 of reset and 24 of calibration. The
+searches already start from brackets predicted from the codes measured before them and bisect in the
+split at sae, there is no settle read, and the held code's search starts at the offset that test mode
+found at that code (3 reads at tt): 49 reads in all, where the earlier bench read 47 times and settled 7.
+Even with no test-mode read at all, calibration and start-up at 1e-4 take about 3 minutes, so the
+budget cannot be met at this tolerance by fewer reads alone. A looser truncation-error factor at
+reltol 1e-4 (xtrtol 70: the same time points as 1e-3, Newton at 1e-4) would cut a cycle by 37 %;
+it has not been through this run and is not used.
