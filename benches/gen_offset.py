@@ -16,7 +16,6 @@ import importlib.util
 import math
 import os
 import re
-import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,7 +33,8 @@ RELTOL = 1e-4  # ngspice's reltol (1e-3 voids searches at 0.05 mV; see the page 
 BYPASS = 1  # device bypass
 XTRTOL = 7  # the truncation-error factor (ngspice's trtol, which it lowers to 1 with XSPICE devices unless set)
 RESOLUTION_MV = 0.25  # a search ends when its two splits at sae either side of the flip are this close
-SETTLE_READS = 0  # reads after each code change before the judged ones
+SETTLE_READS = 0  # reads after each code change before the judged ones: on the steered trim at tt one moved no
+# offset by more than 0.22 mV (convergence page), so none is spent
 
 # The searches work in the split measured at sae (v(dl) - v(dlb) as sae crosses a tenth of vdd). Each
 # starts from a predicted offset p and a half-width u taken from the codes measured before it: the first

@@ -454,8 +454,10 @@ signoff/pending with its reason.
      - searches bisect to 0.05 mV in the convergence decks; the 0.25 mV rule is the bench's
    * - H5 break-before-make margin
      - amplifier block bench, rows sa_break_margin and sa_float
-     - rows built; the pass gates now close from a local buffer on sae (amplifier page of the
-       failures); figures in the results table
+     - rows built; the pass gates now close from a local buffer on sae, and the tail follows that
+       buffer through two inverters: margin 50.8 ps at ff, 125 C, 1.98 V and float 152 ps at ss,
+       -40 C (`signoff sim signoff/pucram.toml sa`, this round); the first cut's amplifier gave
+       6.6 ps at ff, 125 C
    * - T1 switch RC against the decision
      - trim bench, rows trim_carry_ratio and trim_cal_code
      - switch widths scale with each unit's capacitance (trim page); carry steps within 5 % of the
@@ -466,7 +468,7 @@ signoff/pending with its reason.
        (pending power_rw)
    * - T3 latch node over 90 fF
      - access bench at every corner and both ends
-     - read access 3.74 ns at ss, -40 C (limit 4.0), sae_split at least 30.1 mV; codes 0 and 31 in
+     - read access 3.75 ns at ss, -40 C (limit 4.0), sae_split at least 31.1 mV; codes 0 and 31 in
        the access bench are not run
    * - T4 step window
      - trim bench at every corner; trim_step and trim_range on the offset bench

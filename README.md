@@ -84,7 +84,9 @@ and the offset bench changed in this round, and CI was not run whole on them. Ro
 round" come from `signoff sim signoff/pucram.toml BENCH` runs of the working tree that was committed
 (the access bench at every corner and both ends, the macro bench at tt, the offset bench at tt with
 8 samples and with none, the amplifier and trim benches at their rows' corners); the sense
-amplifier's tail precharge (XMPT) was added after the access, macro and offset runs were started.
+amplifier's tail precharge (XMPT) was added after the access, macro and offset runs were started;
+the access bench was run again on it at ss and ff, both ends (the figures below), the macro and
+offset benches were not.
 The other rows are from the CI run of commit 4520cc4 in a clean clone (`signoff run -j 6
 signoff/pucram.toml`, 57 minutes), which ended SIGNOFF OPEN. Everything that failed stands in
 `signoff/pending`.
@@ -93,8 +95,8 @@ signoff/pucram.toml`, 57 minutes), which ended SIGNOFF OPEN. Everything that fai
 |---|---|---|---|---|
 | function_tt: 64 words from reset at tt | at least 64 | 64 words | tt | met |
 | write_read_64: 64 words at every corner | at least 64 | 64 words | every corner | met |
-| read_access (this round) | at most 4.0 ns | 3.74 ns | ss, -40 C | met |
-| read_access_3ns (stretch, this round) | at most 3.0 ns | 3.74 ns | ss, -40 C | missed (stretch) |
+| read_access (this round) | at most 4.0 ns | 3.75 ns | ss, -40 C | met |
+| read_access_3ns (stretch, this round) | at most 3.0 ns | 3.75 ns | ss, -40 C | missed (stretch) |
 | read_snm, mean - 3 sigma of 30 | at least 90 mV | 231 mV | sf, 125 C | met |
 | hold_snm, mean - 3 sigma (reported) | none | 506 mV | sf, -40 C | reported |
 | offset_calibrated, every sample (this round, tt only) | at most 3.0 mV | 3.89 mV, 1 of 32 values over at tt | tt, sample 1 | missed, pending |
@@ -106,8 +108,14 @@ signoff/pucram.toml`, 57 minutes), which ended SIGNOFF OPEN. Everything that fai
 | power_rw, alternating read and write (this round) | at most 250 uW | 656 uW | tt | missed, pending |
 | logic, flow and model rows | | | | benches not built, pending |
 | write_margin (project), mean - 3 sigma of 30 | at least 0 | 340 mV | fs, 125 C | met |
-| sae_split (project), latch split at sae (this round) | at least 25 mV | 30.1 mV | ff, 125 C | met |
-| break_before_make (project), pass-gate current at tail turn-on | at most 0.25 uA | 0.137 uA | ff, 125 C | met |
+| sae_split (project), latch split at sae (this round) | at least 25 mV | 31.1 mV | ff, 125 C | met |
+| break_before_make (project), pass-gate current at tail turn-on | at most 0.25 uA | 0.0058 uA | fs, 125 C, 1.98 V | met (this round) |
+| sa_break_margin (project), pass gates off to tail on (this round) | at least 30 ps | 50.8 ps | ff, 125 C, 1.98 V | met |
+| sa_float (project), latch nodes floating before the tail (this round) | at most 300 ps | 152 ps | ss, -40 C | met |
+| trim_carry_ratio (project), carry steps against the mean, no mismatch (this round) | at most 0.25 | 0.026 | sf | met |
+| trim_cal_code (project), code the search ends on, no mismatch (this round) | 16 | 16 | tt, ss, ff | met |
+| trim_half_step (project), half-step bias over the mean step (this round) | 0.25 to 0.75 | 0.551 to 0.557 | tt, ss, ff | met |
+| trim_order and trim_held_drift (project), code 16 after 31 and 0, held code after 100 reads (this round) | at most 0.25 mV | 0.036 mV | ss, sf | met |
 | cells_defined, cells_defined_access, cells_defined_leak (project) | at most 0 cells mid-rail | 0 | every run | met |
 | access_reads, leak_state (project) | all reads right | 6 and 2 | every run | met |
 
@@ -133,7 +141,8 @@ make test       # the Python tests (installs pytest, numpy, scipy, matplotlib in
 `build/pucram_cal.spice`; `make sim-cal` runs the controller's Icarus bench. `.ci/run` does all
 of it and then `signoff run` on each configuration in `signoff/`, and prints the pending list.
 Outside CI, `make power` gives the supply power of each block at tt, `make curve` the trim's
-offset at all 32 codes at the five corners, `make review-runs` the two checker runs (a deliberate
+offset at all 32 codes at the five corners in two orders, `make trim` the trim's block bench at
+both ends of every corner, `make convergence` the offset bench's three-tolerance run, `make review-runs` the two checker runs (a deliberate
 test bug each, on a copy of the tree), and `make other-end` the 64-word test at the other
 temperature end of every corner.
 
@@ -144,6 +153,8 @@ temperature end of every corner.
 - `doc/failures.md`: design failures met, with cause and fix
 - `doc/bench-minutes.md`: measured minutes of each bench
 - `doc/power.md`: supply power by block (`make power`)
-- `doc/trim-curve.md`: the trim's 32-code offset curve at five corners (`make curve`)
+- `doc/trim.md`: the trim, its sizes and its block-bench figures
+- `doc/convergence.md`: the offset bench's tolerance and the run that chose it (`make convergence`)
+- `doc/trim-curve.md`: the trim's 32-code offset curve at five corners (`make curve`, first-cut trim)
 - `doc/review-runs.md`: the checker runs with deliberate test bugs (`make review-runs`)
 - `doc/other-end.md`: the 64-word test at the other temperature end of every corner (`make other-end`)

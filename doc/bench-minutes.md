@@ -30,3 +30,13 @@ What was measured about run time in this round (one run each, failures page):
 Not met: macro, access, offset and leak are over their budgets, and CI is over its 40 minutes
 (ci_time on the pending list). Memory holds CI to six runs at a time: a whole-macro or access run
 holds 3.6 GB (about 0.5 MB a MOSFET instance, from the kit's per-instance model cards).
+
+## This round
+
+The offset bench now runs at reltol 1e-4 with its split source cut off before sae (convergence
+page). One run at tt with no mismatch took 8.0 minutes with other runs keeping a load of 2.6 to 5.4
+on the eight cores, and 17.5 minutes with a load of about 11; the plan's budget is 3. Its 40 runs
+in CI add about 200 CPU-minutes to the 350 of the CI run of 4520cc4, so CI is expected near 100
+minutes at six runs at a time. CI was not run whole on this round. The trim's block bench takes 2.5
+to 3.3 minutes a corner (four corners in CI) and the amplifier's 3 to 5 minutes a corner with a load
+of about 12.

@@ -93,7 +93,7 @@ What the table shows, search by search (the bench prints each search's bracket):
   of sample 2) and in all sixteen figures of both samples.
 - At ss, 1e-4 and 1e-5 agree at the first two codes searched (16 and 24: within 0.14 mV in every
   amplifier of both samples), give the same held codes (14 14 13 13 and 15 9 19 15) and the same
-  calibrated offsets within 0.36 mV; the codes searched after a trim bit has been switched off
+  calibrated offsets within 0.34 mV; the codes searched after a trim bit has been switched off
   (8 after 24, then 15, 23, 7 and the end codes) lie up to 10.4 mV apart, in some amplifiers only.
   So trim_step_mv and range_margin_mv differ by up to 8.3 mV. These are the codes whose offsets
   depend on the earlier codes through the first-cut trim's floating nodes (the trim memory of the
@@ -115,9 +115,12 @@ it would be 1e-4. The committed bench runs at reltol 1e-4 with device bypass:
 
 `make convergence` is to be run again on the steered trim; the rule should then decide alone.
 
-The bypass step of the target was not run on these cells (the run was stopped before it). The
-review's run at ss found reltol 1e-4 without bypass within 0.01 mV of the same with it; the bench
-keeps bypass until the target's bypass step has run on the steered trim.
+The bypass step of the target was not run on these cells (the run was stopped before it). On the
+steered trim, the committed deck without bypass (`--bypass 0`, tt, no mismatch, reltol 1e-4, 0.25 mV
+searches) lay within 0.15 mV of the same deck with bypass at every code searched and in every
+figure (raw 0.014 against 0.015, calibrated 0.057 against 0.036, step 2.47 against 2.56, range
+37.34 against 37.46 mV) and took 7.7 minutes against 5.8; the bench keeps bypass. The review's run
+at ss had found the same within 0.01 mV.
 
 ## First runs on the steered trim
 
@@ -136,7 +139,17 @@ The steered trim arrived after the table. On it, at reltol 1e-4 with the searche
 - at ss with no mismatch (the same deck with each read echoed, `--corner ss --samples 0`) the reads
   put the flip at -10.23 mV at code 16, but all three calibration votes at code 16 say dl lost, so
   the controller keeps code 16 and the calibrated offset is 10.22 mV; offsets by code 0, 7, 8, 15,
-  16, 23, 24: 13.53, 10.20, 7.71, -3.20, -10.23, -7.50, -12.82 mV (largest carry step 7.03 mV).
+  16, 23, 24: 13.53, 10.20, 7.71, -3.20, -10.23, -7.50, -12.82 mV (largest carry step 7.03 mV);
+- the curve bench at tt with no mismatch (`signoff sim signoff/pucram.toml curve --corner tt
+  --samples 0`, 57 minutes with a load average of 5 to 12): mean step 2.21 mV, adjacent steps 0.90
+  to 1.12 of the mean, and the two orders (16 down to 0 then 17 up to 31; 16 up to 31 then 15 down
+  to 0) within 0.33 mV of each other at every code (order_diff_mv; the largest at code 10, then
+  0.29 mV at code 1), against 2.7 mV on the first-cut trim. Two searches to 0.25 mV can differ by
+  0.25 mV with no memory at all, so about 0.08 mV is left to the trim or the reads;
+- a settle read after each code change (`--settle 1`, the same deck otherwise, tt, no mismatch)
+  moved the offsets at codes 24, 8, 15, 23 and 7 by 0.04, 0.22, 0.01, 0.06 and 0.10 mV and the
+  calibrated offset by 0.03 mV; the untrimmed offset (0.015 against 0.013 mV) straddles zero, so
+  the two runs measured their range margins at opposite end codes. The bench spends no settle read.
 
 ## Cost of the tolerance
 

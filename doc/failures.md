@@ -498,3 +498,29 @@ code and has no floating plate. On the same bench at tt with no mismatch, reltol
 now runs 16, 24, 20, 18, 17 and ends on 16 with votes 0 0 0 at code 16 and 1 1 1 at every later
 trial; raw offset 0.008 mV, calibrated 0.014 mV, largest carry step 2.33 mV, range margin 35.6 mV
 (`signoff sim signoff/pucram.toml offset --corner tt --samples 0` on the working tree of this round).
+
+## Offset searches could not close at ss on the steered trim
+
+Symptom: every search of ss sample 2 printed 999 (offset bench at reltol 1e-4, steered trim).
+
+Cause: at ss, -40 C one applied split lands about 2 mV apart at sae depending on the reads before
+it, so a search that interpolated between its bracket ends kept repeating the same read.
+
+Fix: each new applied split is stepped from the last read with the ratio of split at sae to applied
+split measured in that search.
+
+## Calibration and reads disagree at ss on the steered trim
+
+Symptom: at ss with no mismatch (offset bench, reltol 1e-4, steered trim and the amplifier without
+its calibration short) the reads put the flip at -10.23 mV at code 16, yet the calibration votes at
+code 16 were 0 0 0, so the held code is 16 and cal_offset_mv is 10.22 mV. The offsets at ss are not
+monotonic in the code (16: -10.2, 23: -7.5, 24: -12.8 mV). The trim's block bench, whose judged
+reads each follow a 150 mV read that dl wins, sees none of this at ss (carries within 3 % of the
+mean step, search ends on 16).
+
+Cause: not found. The trim's block bench shows the offset at ss depending on the data of the read
+before by 1.3 mV, and with 1.68/0.25 um latch-node precharge and equalize devices that fell to 0.04
+mV (one run, trim page), so the latch nodes (about 158 fF at ss, -40 C) not returning to vdd within
+the low half is the first suspect. Not yet checked in the offset bench.
+
+Fix: none yet; offset_calibrated and trim_step stay pending.
