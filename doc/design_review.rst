@@ -439,8 +439,8 @@ signoff/pending with its reason.
    * - G4 steps at ss over 3 mV
      - trim block bench (carry rows); trim_step on the offset bench at every corner
      - with no mismatch the carry steps lie within 5 % of the mean at every corner and both ends
-       (trim bench); with mismatch at tt the steps measured by the offset bench spread from 0.61
-       to 5.88 mV, cause not found (pending trim_*)
+       (trim bench); with mismatch at tt the steps measured by the offset bench spread from 1.07
+       to 6.32 mV, cause not found (pending trim_*)
    * - G7 trim not drawable
      - every MIM unit of the trim
      - shown: every unit is 2.00 um or more on each side, widths and lengths on the 0.05 um grid
@@ -473,7 +473,7 @@ signoff/pending with its reason.
    * - T4 step window
      - trim bench at every corner; trim_step and trim_range on the offset bench
      - mean step 1.41 mV (sf, -40 C) to 3.36 mV (ff, 125 C) with no mismatch (trim bench); range
-       margin at tt at least 14.99 mV; with mismatch the measured steps exceed 4 mV (pending trim_*)
+       margin at tt at least 15.84 mV; with mismatch the measured steps exceed 4 mV (pending trim_*)
    * - T5 switch length and the word "floats"
      - trim netlist; leak bench
      - every trim switch has L = 0.25 um; the plan's rule reads "no trim node floats from one

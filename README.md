@@ -83,10 +83,11 @@ Every figure below comes from the schematic (no block is drawn yet). The sense a
 and the offset bench changed in this round, and CI was not run whole on them. Rows marked "this
 round" come from `signoff sim signoff/pucram.toml BENCH` runs of the working tree that was committed
 (the access bench at every corner and both ends, the macro bench at tt, the offset bench at tt with
-8 samples and with none, the amplifier and trim benches at their rows' corners); the sense
+no mismatch, the amplifier and trim benches at their rows' corners); the sense
 amplifier's tail precharge (XMPT) was added after the access, macro and offset runs were started;
-the access bench was run again on it at ss and ff, both ends (the figures below), the macro and
-offset benches were not.
+the access bench was run again on it at ss and ff, both ends (the figures below), the macro bench
+was not. The offset rows at tt with 8 samples are from the tt runs of a clean-clone CI run of
+f622686, which had not finished when these figures were written.
 The other rows are from the CI run of commit 4520cc4 in a clean clone (`signoff run -j 6
 signoff/pucram.toml`, 57 minutes), which ended SIGNOFF OPEN. Everything that failed stands in
 `signoff/pending`.
@@ -99,10 +100,10 @@ signoff/pucram.toml`, 57 minutes), which ended SIGNOFF OPEN. Everything that fai
 | read_access_3ns (stretch, this round) | at most 3.0 ns | 3.75 ns | ss, -40 C | missed (stretch) |
 | read_snm, mean - 3 sigma of 30 | at least 90 mV | 231 mV | sf, 125 C | met |
 | hold_snm, mean - 3 sigma (reported) | none | 506 mV | sf, -40 C | reported |
-| offset_calibrated, every sample (this round, tt only) | at most 3.0 mV | 3.89 mV, 1 of 32 values over at tt | tt, sample 1 | missed, pending |
-| offset_untrimmed (reported, this round, tt only) | none | 16.2 mV the largest | tt, sample 4 | reported |
-| trim_step (this round, tt only) | at most 4.0 mV | 5.88 mV, 11 of 32 values over at tt | tt, sample 2 | missed, pending |
-| trim_range (margin over the untrimmed offset, this round, tt only) | at least 0 | 14.99 mV | tt, sample 4 | met at tt |
+| offset_calibrated, every sample (this round, tt only) | at most 3.0 mV | 5.64 mV, 2 of 32 values over at tt | tt, sample 7 | missed, pending |
+| offset_untrimmed (reported, this round, tt only) | none | 17.4 mV the largest | tt | reported |
+| trim_step (this round, tt only) | at most 4.0 mV | 6.32 mV, 11 of 32 values over at tt | tt, sample 4 | missed, pending |
+| trim_range (margin over the untrimmed offset, this round, tt only) | at least 0 | 15.84 mV | tt, sample 4 | met at tt |
 | cal_cycles_transistors | at most 48 | 23 cycles | every corner | met |
 | standby_leakage, clk low and high, dout 0000 and 1111 | at most 6.0 uA | 0.45 uA | ff, 125 C, 1.98 V | met |
 | power_rw, alternating read and write (this round) | at most 250 uW | 656 uW | tt | missed, pending |

@@ -183,7 +183,7 @@ precharge that follows, times vdd; block bench): the last column of the results 
 
 ## Mismatch
 
-With mismatch, the offset bench at tt (8 samples, reltol 1e-4, on the present amplifier) measured carry steps from 0.61 to 5.88 mV, 11 of 32 over the 4.0 mV limit, and calibrated offsets up to 3.89 mV, against carries within 3 % of the mean with no mismatch. The kit's MIM mismatch (0.47 % / sqrt(um2)) gives a carry error of about 0.15 fF, under a tenth of a step, so the spread is not the units'. Its cause is not found yet (trim_step and offset_calibrated on the pending list); the searches' brackets and the read history above are where to look first.
+With mismatch, the offset bench at tt (8 samples, reltol 1e-4, the tt runs of a clean-clone CI run of the committed tree) measured carry steps from 1.07 to 6.32 mV, 11 of 32 over the 4.0 mV limit, and calibrated offsets up to 5.64 mV, against carries within 3 % of the mean with no mismatch. The kit's MIM mismatch (0.47 % / sqrt(um2)) gives a carry error of about 0.15 fF, under a tenth of a step, so the spread is not the units'. Its cause is not found yet (trim_step and offset_calibrated on the pending list); the searches' brackets and the read history above are where to look first.
 
 ## What replaced what
 
