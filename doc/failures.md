@@ -524,3 +524,30 @@ mV (one run, trim page), so the latch nodes (about 158 fF at ss, -40 C) not retu
 the low half is the first suspect. Not yet checked in the offset bench.
 
 Fix: none yet; offset_calibrated and trim_step stay pending.
+
+## Trim carries follow the switches' threshold mismatch
+
+Symptom: with mismatch the carry steps scatter by about 1.1 to 1.5 mV (one sigma) while the mean step
+barely moves. In the trim's block bench with signoff's draws 1 to 8 (scratch runs with the mismatch
+switch on), the 7/8 and 15/16 steps at tt ranged from -0.49 to 5.37 mV, and 3 of 8 draws at ff, 125 C
+had a step over 4.0 mV (5.94 mV the largest). The offset bench at tt shows the same (1.07 to 6.32 mV).
+
+Cause: each unit lags its node by about 0.2 V through its switch while the latch decides, so its
+weight follows the switch's current. Widening one switch by 4.4 % (about one sigma of its threshold
+mismatch) moved the 15/16 step from 2.43 to 4.20 mV. The MIM mismatch alone is under a tenth of a
+step.
+
+Fix: none found. Switches two to three times wider narrowed the scatter by a third to a half, at the
+cost of 186 to 229 fF latch nodes and more read history at the slow corners. A further trim change is
+needed (for one, units that do not lag their node while the latch decides).
+
+## Trim step of the whole slice over the limit at ff, 125 C
+
+Symptom: with no mismatch the offset bench (reltol 1e-3, the amplifier before its local sae buffer)
+gave trim_step_mv = 5.12 mV at ff, 125 C, where the trim's block bench gives 3.36 mV.
+
+Cause: the slice reads the same trim 1.4 to 1.6 times larger than the block bench, because the split
+reaches dl through the bitline and column mux, and na follows dl through the pass gate.
+
+Fix: none kept. An extra 47 fF hard-wired on each node cut the step by 15 % but raised the read history
+to 24.7 mV at ss, -40 C.
