@@ -3,7 +3,9 @@
 #                 sky130_fd_sc_hd (build/pucram_cal.spice)
 #   make macro    the main job: the whole-macro bench at tt through signoff
 #   make power    supply power by block at tt (outside CI)
+#   make offset   the offset bench at tt with no mismatch, and its search tests (outside CI)
 #   make curve    the trim's 32-code offset curve at five corners, in two orders (outside CI)
+#   make drift    the calibrated offset at the other supply end, each temperature end, at sf (outside CI)
 #   make convergence  the offset bench's tolerances: two mismatch samples at tt and ss, three reltols (outside CI)
 #   make review-runs  the review's two checker runs: deliberate test bugs on a copy of the tree (outside CI)
 #   make other-end    the 64-word whole-macro test at the other temperature end of every corner (outside CI)
@@ -57,7 +59,7 @@ VENV := $(B)/venv
 GENERATED := cells/pucram_array.spice cells/pucram_top.spice benches/macro.sp benches/access.sp benches/leak.sp \
 	benches/power.sp benches/offset.sp benches/curve.sp
 
-.PHONY: all macro power curve convergence review-runs other-end crossings trim sim-cal test clean
+.PHONY: all macro power offset drift curve convergence review-runs other-end crossings trim sim-cal test clean
 
 all: $(GENERATED) $(B)/pucram_cal.spice $(B)/pucram_cal_cosim.vvp
 
@@ -81,6 +83,25 @@ macro: all
 # figures are recorded in doc/power.md)
 power: all
 	$(SIGNOFF) sim signoff/pucram.toml power --corner tt --out $(B)/power
+
+# Outside CI: the offset bench at tt with no mismatch (its run minutes and figures are on the bench minutes
+# page), after the tests of its searches on amplifiers drawn as sources
+offset: all $(VENV)/bin/python
+	$(VENV)/bin/python -m pytest -q tests/test_offset_search.py
+	$(SIGNOFF) sim signoff/pucram.toml offset --corner tt --samples 0 --out $(B)/offset
+
+# Outside CI: the drift run. A command bench of its own configuration (which includes the product's) calibrates
+# from reset at DRIFT_CAL (TEMP,VDD) in one ngspice process, then holds the codes in test mode and searches each
+# amplifier's offset at the opposite supply end with each temperature end (DRIFT_READ), one process each; prints
+# drift_mv per amplifier and end, held to the plan's 8 mV. One corner, signoff's first two mismatch samples
+# (signoff sim takes no fewer); make drift DRIFT_READ=125,1.62 runs one reading end only.
+DRIFT := $(B)/drift
+DRIFT_CORNER ?= sf
+DRIFT_CAL ?= -40,1.98
+DRIFT_READ ?= 125,1.62/-40,1.62
+drift: all
+	$(PYTHON) benches/gen_offset.py --drift $(DRIFT) --cal-at=$(DRIFT_CAL) --read-at=$(DRIFT_READ)
+	$(SIGNOFF) sim $(DRIFT)/drift.toml offset_drift --corner $(DRIFT_CORNER) --samples 2 -j 2 --out $(DRIFT)/runs
 
 # Outside CI: offsets at all 32 codes at the five corners with no mismatch, in two orders (16 down to 0
 # then 17 up to 31, and 16 up to 31 then 15 down to 0), at the offset bench's settings (recorded in

@@ -7,6 +7,9 @@
     python3 benches/gen_offset.py --convergence DIR writes DIR/convergence.toml and its decks (make convergence)
     python3 benches/gen_offset.py --choose DIR      prints the loosest reltol within the rule, from DIR's runs
     python3 benches/gen_offset.py --table DIR       prints the convergence table from DIR's runs
+    python3 benches/gen_offset.py --drift DIR [--cal-at=-40,1.98] [--read-at=125,1.62/-40,1.62]
+                                                    writes DIR/drift.toml, the drift bench (make drift)
+    python3 benches/gen_offset.py --drift-run ...   that bench's command, in signoff's run folder
 
 The defaults are the committed bench's settings; the convergence run (the page on the offset bench's convergence) sets RELTOL.
 """
@@ -23,10 +26,27 @@ GROUPS = 4
 PERIOD = 10.0  # ns; each cycle is a low half then a high half
 RISE = 5.0  # clock rise inside a cycle, ns
 EDGE = 0.1  # ns
-RESET_RELEASE = 20.0  # ns, at a clock fall
+RESET_RELEASE = 10.0  # ns, at a clock fall (the first; rst_n is low through the first rising edge)
 CHANGE_AT = 2.0  # ns into a cycle's low half, na restored: codes and splits change
-SAMPLE_AFTER_RISE = 4.5  # ns, dout read late in the high half
-FIRST_SLOT_CYCLE = 5  # test mode: cal_done rises at the fall after edge 2 (40 ns); cycle 4 reads once spare
+SAMPLE_AFTER_RISE = 6.8  # ns: dout read 1.8 ns into the next low half, where the dout latch holds the read.
+# At ss, -40 C a read near the flip changes dout 4.3 to 5.8 ns after the rise (the latch resolves slowly
+# from a split of a few tenths of a mV), so a read at 4.5 ns took the last read's data (design failures,
+# offset bench read dout before it settled); the bench halts 7.0 ns after the rise
+FIRST_SLOT_CYCLE = 4  # test mode: cal_done rises at the fall after edge 2 (30 ns); cycle 3 reads once spare
+
+# Run time (bench minutes page; convergence page for the profile). A run is one transient of whole cycles,
+# each about 335 time points at reltol 1e-4, set by truncation error in the 2 ns after the clock falls and
+# the 3 ns after it rises; the quiet rest of a cycle holds 12 % of them, so the time is cut by cycles.
+# Entering test mode, the second reset and the controller's 23 calibration cycles (not shortened) take 29;
+# the rest are judged reads. Cut, without changing a figure's meaning or the 0.25 mV resolution:
+#   - test mode one cycle earlier (reset released at the first clock fall) and the second reset one cycle
+#     shorter (over one rising edge; the controller resets asynchronously);
+#   - searches that bisect inside their predicted windows instead of closing a bracket at a window's end
+#     first, with half-widths that leave 0.05 mV for a read landing beside its aim (one read a search);
+#   - reads aimed with a ratio taken only from reads far apart at sae and with the shift of a read's split
+#     by the decisions before it allowed for (reads that missed their aims cost one to three a search).
+# At tt with no mismatch: 49 judged reads and 81 cycles before, 43 and 73 after (42 and 72 before the
+# decisions' shift was allowed for, which keeps searches from cycling when that shift is larger).
 
 # Settings of the committed decks (command-line options override them for variant decks)
 RELTOL = 1e-4  # ngspice's reltol (1e-3 voids searches at 0.05 mV; see the page on the offset bench's convergence for the choice)
@@ -37,14 +57,36 @@ SETTLE_READS = 0  # reads after each code change before the judged ones: on the 
 # offset by more than 0.22 mV (convergence page), so none is spent
 
 # The searches work in the split measured at sae (v(dl) - v(dlb) as sae crosses a tenth of vdd). Each
-# starts from a predicted offset p and a half-width u taken from the codes measured before it: the first
-# read is at p; the second at p - u or p + u on the side the first pointed to, which closes a bracket
-# when the prediction was within u (else the next read lies twice as far out, and so on); then it bisects
-# the bracket until its two ends are within the resolution. The applied split that should give a wanted
-# split at sae steps from the last read by the ratio of split at sae to applied split seen in this
-# search's reads (RATIO0 before any): at ss, -40 C one applied split gave splits at sae 2 mV apart after
-# different earlier reads, so the bracket's ends are not a reliable map.
-RATIO0 = 0.4
+# starts from a predicted offset p and a half-width u taken from the codes measured before it, and bisects
+# the window p - u to p + u from its first read at p: each read lies at the middle of the window, and a
+# read that dl won becomes its upper end, one that dl lost its lower end. An end no read has shown yet
+# (the prediction's) is read once the window is within the resolution; if that read shows the flip beyond
+# it, the window reaches twice as far on that side and the bisection goes on. A prediction within u so
+# ends in log2(2u / resolution) reads, one fewer than a bracket closed at p - u or p + u first. Each
+# half-width is 0.1 mV x a power of two, so that the last window is 0.2 mV and a read landing up to
+# 0.05 mV beside its aim still ends the search (at 0.25 mV, one landing off by a few uV cost a read).
+# The applied split that should give a wanted split at sae steps from the last read by the ratio of
+# split at sae to applied split (RATIO0 before any): at ss, -40 C one applied split gave splits at sae
+# 2 mV apart after different earlier reads, so the bracket's ends are not a reliable map. The ratio is
+# taken again only from two reads whose splits at sae lie RATIO_SPAN_MV apart or more: at tt a read's
+# split at sae moves by about 0.1 mV with the decision of the read before it (0.05 mV either way, fixed
+# applied splits, tt, no mismatch), so a ratio from two reads 0.07 mV apart at sae (0.3 mV applied, the
+# earlier rule) could be off by a factor of two, and one from reads 1 mV apart by 10 %, which put the
+# first read of the next search, tens of mV from the last, mV from its aim (a run at tt with no mismatch
+# spent 47 reads where its windows promised 40). The bisections' own steps (3.2 mV at the most after
+# code 16) never retake it; the first read of each search (2 to 37 mV from the last read) does, within
+# about 1 %. At tt the ratio is the same at every level within 0.5 % (0.2248 at code 24, 0.2238 at 8).
+RATIO0 = 0.22  # split at sae over applied split at tt, no mismatch: 0.2235 between 1 and 5 mV applied
+RATIO_SPAN_MV = 4.0
+# Each read steps from the last read of the run, so its split at sae carries the change in that shift:
+# hh x ds, where ds is the sign the last decision gives (+1 after a read dl lost, -1 after one it won) less
+# the sign the read before gave the last read. hh starts at 0 and is learnt from reads whose splits lie
+# under HISTORY_SPAN_MV apart (where the ratio's error is far under the shift), half of each residual at a
+# time. Without it, a shift of 0.1 mV either way held a search on amplifiers drawn as sources in a cycle of
+# reads landing outside the window (20 reads, void), and 0.05 mV cost up to two reads a search.
+HISTORY_SPAN_MV = 1.0
+HISTORY_GAIN = 0.5
+HISTORY_MAX_MV = 1.0  # an estimate beyond this is dropped (back to 0)
 STEP0_MV = 2.3  # a first guess of one code step at sae, only to place code 24's first read
 MAX_READS = 20  # a search that has not ended by then fails its figures
 CODE_RETRIES = 2  # re-sends of a code whose nets did not follow tm_code (see the bench's note)
@@ -55,18 +97,23 @@ FAIL = 999.0
 # The prediction is a sum of weight x offset at an earlier code; side 0 searches every amplifier, +1 only
 # those whose untrimmed offset (code 16) is positive, -1 only the negative ones (the end code that sets
 # their range margin). The three carries' codes come from their neighbours and the mean step.
+# Half-widths (reads when the prediction holds): code 16 25.6 mV (8 reads), wider than any untrimmed offset
+# seen (18.7 mV, ss); the others 3.2 mV (5 reads): with mismatch at tt the carry codes lay up to 1.95 mV
+# from their predictions and code 8 1.6 mV (sample 2 of `signoff sim signoff/pucram.toml offset --corner tt
+# --samples 2`, schematic), and a prediction missed by its window costs about log2(2u / resolution) reads
+# more, so 1.6 mV (4 reads) would have cost more than it saves.
 SLOTS = [
-    (16, [], 0.0, 16.0, 0),
-    (24, [(16, 1)], -8 * STEP0_MV, 4.0, 0),
-    (8, [(16, 2), (24, -1)], 0.0, 2.0, 0),
-    (15, [(16, 1), (8, 1 / 16), (24, -1 / 16)], 0.0, 1.0, 0),
-    (23, [(24, 15 / 16), (8, 1 / 16)], 0.0, 1.0, 0),
-    (7, [(8, 17 / 16), (24, -1 / 16)], 0.0, 1.0, 0),
-    (31, [(23, 1), (16, -1), (24, 1)], 0.0, 2.0, 1),
-    (0, [(7, 1), (8, 7 / 8), (16, -7 / 8)], 0.0, 2.0, -1),
+    (16, [], 0.0, 25.6, 0),
+    (24, [(16, 1)], -8 * STEP0_MV, 3.2, 0),
+    (8, [(16, 2), (24, -1)], 0.0, 3.2, 0),
+    (15, [(16, 1), (8, 1 / 16), (24, -1 / 16)], 0.0, 3.2, 0),
+    (23, [(24, 15 / 16), (8, 1 / 16)], 0.0, 3.2, 0),
+    (7, [(8, 17 / 16), (24, -1 / 16)], 0.0, 3.2, 0),
+    (31, [(23, 1), (16, -1), (24, 1)], 0.0, 3.2, 1),
+    (0, [(7, 1), (8, 7 / 8), (16, -7 / 8)], 0.0, 3.2, -1),
 ]
 CARRIES = [(15, 16), (7, 8), (23, 24)]
-HELD_HALF_MV = (0.5, 1.0)  # the held code's search: at a code measured in test mode, between measured codes
+HELD_HALF_MV = (0.4, 0.8)  # the held code's search (2 and 3 reads): at a code measured in test mode, between measured codes
 
 # bitline load of the 16 cells the bench leaves out: access devices off, 0.28 fF each at vdd
 # (ac run of pucram_halfcell, tt), and the array's 4.8 fF of wire
@@ -239,9 +286,11 @@ def search(indent, label, settings, check):
     """Control lines of one search on all four amplifiers at once, read by read.
 
     Each amplifier g with need{g} = 1 starts from its prediction pred{g} and half-width u{g} (volts at sae).
-    lo/hi are the bracket's ends at sae, vl/vh say whether a read has shown each (vl: a read at lo that
+    lo/hi are the window's ends at sae, vl/vh say whether a read has shown each (vl: a read at lo that
     dl lost, so the flip lies above; vh: a read at hi that dl won), alo/ahi the applied splits there. sa_q = 1
-    (dl won) puts the flip below the split at sae. With check set, the first read also checks that the
+    (dl won) puts the flip below the split at sae. Each read aims at the window's middle until the window
+    is within the resolution, then at an end no read has shown (end{g}); a read there that shows the flip
+    beyond it moves that end out by w{g}, which doubles each time. With check set, the first read also checks that the
     code nets hold `code`, and a code that did not arrive is sent again (its complement for a cycle) up to
     CODE_RETRIES times before the search gives up. ok{g} says which amplifiers ended with every read fired
     and its source cut off before sae.
@@ -258,13 +307,15 @@ def search(indent, label, settings, check):
               f"{indent}while go gt 0"]
     for g in range(GROUPS):
         lines += [f"{inner}if done{g} lt 1",
-                  f"{inner}  let end{g} = (vl{g} + vh{g}) eq 1",
-                  f"{inner}  if vl{g} * vh{g} gt 0",
+                  f"{inner}  let wide{g} = (((hi{g} - lo{g}) gt {res:g}) + ((vl{g} + vh{g}) eq 0)) gt 0",
+                  f"{inner}  let end{g} = (1 - wide{g}) * ((vl{g} + vh{g}) eq 1)",
+                  f"{inner}  if wide{g} gt 0",
                   f"{inner}    let t{g} = (lo{g} + hi{g}) / 2",
                   f"{inner}  else",
-                  f"{inner}    let t{g} = vl{g} * hi{g} + vh{g} * lo{g} + (1 - vl{g}) * (1 - vh{g}) * (lo{g} + hi{g}) / 2",
+                  f"{inner}    let t{g} = vl{g} * hi{g} + vh{g} * lo{g}",
                   f"{inner}  end",
-                  f"{inner}  let ap{g} = (n{g} eq 0) * t{g} / gain{g} + (n{g} gt 0) * (ap{g} + (t{g} - sp{g}) / gain{g})",
+                  f"{inner}  let ds{g} = (1 - 2 * wl{g}) - sg{g}",
+                  f"{inner}  let ap{g} = apo{g} + (t{g} - sp{g} - hh{g} * ds{g}) / gain{g}",
                   f"{inner}  let level = vsup - (ap{g} lt 0) * (-ap{g})",
                   f"{inner}  alter vsbl{g} dc = $&level",
                   f"{inner}  let level = vsup - (ap{g} gt 0) * ap{g}",
@@ -323,16 +374,24 @@ def search(indent, label, settings, check):
                   f"{body}      let hi{g} = lo{g} + w{g}", f"{body}      let vh{g} = 0", f"{body}      let w{g} = 2 * w{g}",
                   f"{body}    end",
                   f"{body}  end",
-                  "* the ratio of split at sae to applied split, from two reads of this search far enough apart",
-                  f"{body}  if n{g} gt 0",
+                  "* the ratio of split at sae to applied split, from two reads far enough apart at sae (the last read",
+                  "* of one search and the first of the next, or the first reads of code 16's); the shift that the",
+                  "* earlier decisions give a read's split (hh x ds) from two reads close together",
+                  f"{body}  if seen{g} gt 0",
                   f"{body}    let da = ap{g} - apo{g}",
-                  f"{body}    if abs(da) gt 0.3m",
-                  f"{body}      let ratio = (split - sp{g}) / da",
+                  f"{body}    let dsplit = split - sp{g} - hh{g} * ds{g}",
+                  f"{body}    if (abs(da) gt 0.3m) * (abs(split - sp{g}) ge {RATIO_SPAN_MV * 1e-3:g})",
+                  f"{body}      let ratio = dsplit / da",
                   f"{body}      if ((ratio gt 0.1) * (ratio lt 2)) gt 0",
                   f"{body}        let gain{g} = ratio",
                   f"{body}      end",
                   f"{body}    end",
+                  f"{body}    if (abs(ds{g}) gt 1) * (abs(split - sp{g}) lt {HISTORY_SPAN_MV * 1e-3:g})",
+                  f"{body}      let hh{g} = hh{g} + {HISTORY_GAIN:g} * (dsplit - gain{g} * da) / ds{g}",
+                  f"{body}      let hh{g} = hh{g} * (abs(hh{g}) lt {HISTORY_MAX_MV * 1e-3:g})",
+                  f"{body}    end",
                   f"{body}  end",
+                  f"{body}  let sg{g} = 1 - 2 * wl{g}", f"{body}  let wl{g} = won", f"{body}  let seen{g} = 1",
                   f"{body}  let apo{g} = ap{g}", f"{body}  let sp{g} = split", f"{body}  let sc{g} = split_cut",
                   f"{body}  let n{g} = n{g} + 1",
                   f"{body}  let bad{g} = bad{g} + (1 - fired)",
@@ -416,7 +475,8 @@ def begin(cycles):
             "let half = vsup / 2",
             "let level_sae = 0.1 * vsup",
             "let lead_min = 1",
-            *[f"let gain{g} = {RATIO0:g}\nlet sp{g} = 0\nlet apo{g} = 0" for g in range(GROUPS)]]
+            *[f"let gain{g} = {RATIO0:g}\nlet sp{g} = 0\nlet apo{g} = 0\nlet hh{g} = 0\nlet wl{g} = 0.5\nlet sg{g} = 0\nlet seen{g} = 0"
+              for g in range(GROUPS)]]
 
 
 def plan_indices(plan):
@@ -487,17 +547,18 @@ def control(settings):
     lines = [*begin(400),
              *slots("", settings, plan_indices(SLOTS)),
              "",
-             "* calibration from reset: rst_n low for two cycles, tm_en falls while it is low; the pairs rest at vdd",
+             "* calibration from reset: rst_n low from this low half to the next clock fall, over one rising edge",
+             "* (the controller resets asynchronously), tm_en falls while it is low; the pairs rest at vdd",
              *[f"alter vsbl{g} dc = $&vsup\nalter vsblb{g} dc = $&vsup" for g in range(GROUPS)],
              "let minus = -vsup",
              "alter vrst_hold dc = $&minus",
              f"let t_stop = {cycle_time('cyc', 3 * CHANGE_AT)}",
              "delete all", "stop when time > $&t_stop", "resume",
              "alter vtm_en dc = 0",
-             f"let t_stop = {cycle_time('(cyc + 2)', 0)}",
+             f"let t_stop = {cycle_time('(cyc + 1)', 0)}",
              "delete all", "stop when time > $&t_stop", "resume",
              "alter vrst_hold dc = 0",
-             "let release = cyc + 2",
+             "let release = cyc + 1",
              "let cyc = release - 1",
              "* cal_cycles: rising edges after the release that still see cal_done low, as the logic bench counts",
              f"let cal_cycles = {FAIL:g}",
@@ -558,9 +619,10 @@ def control(settings):
 
 
 # The 32-code curve (make curve, outside CI), in two orders in one run: A is 16 down to 0, then 17 up to
-# 31, each code predicted one local step beyond the two before it; B is 16 up to 31, then 15 down to 0,
-# each code predicted at the offset A found there. With a trim that remembers no earlier code the two
-# orders agree within the resolution at every code.
+# 31, each code predicted one local step beyond the two before it (half-width 0.8 mV, 3 reads); B is 16
+# up to 31, then 15 down to 0, each code predicted at the offset A found there (0.4 mV, 2 reads). The
+# curve runs with no mismatch, where adjacent steps lay within 0.90 to 1.12 of the mean. With a trim
+# that remembers no earlier code the two orders agree within the resolution at every code.
 ORDER_A = [16, *range(15, -1, -1), *range(17, 32)]
 ORDER_B = [16, *range(17, 32), *range(15, -1, -1)]
 
@@ -570,18 +632,18 @@ def curve_plan():
     index_a = {}
     for position, code in enumerate(ORDER_A):
         if position == 0:
-            entry = (code, [], 0.0, 16.0, 0)
+            entry = (code, [], 0.0, 25.6, 0)
         elif code == 15:
-            entry = (code, [((index_a[16],), 1)], STEP0_MV, 2.0, 0)
+            entry = (code, [((index_a[16],), 1)], STEP0_MV, 1.6, 0)
         elif code == 17:
-            entry = (code, [((index_a[16],), 2), ((index_a[15],), -1)], 0.0, 2.0, 0)
+            entry = (code, [((index_a[16],), 2), ((index_a[15],), -1)], 0.0, 1.6, 0)
         else:
             step = 1 if code < 16 else -1
-            entry = (code, [((index_a[code + step],), 2), ((index_a[code + 2 * step],), -1)], 0.0, 1.0, 0)
+            entry = (code, [((index_a[code + step],), 2), ((index_a[code + 2 * step],), -1)], 0.0, 0.8, 0)
         index_a[code] = len(plan)
         plan.append(entry)
     for code in ORDER_B:
-        plan.append((code, [((index_a[code],), 1)], 0.0, 0.5, 0))
+        plan.append((code, [((index_a[code],), 1)], 0.0, 0.4, 0))
     return plan, index_a
 
 
@@ -629,6 +691,134 @@ def write_decks(folder, settings):
     curve = netlist(curve_control(settings), settings, cells)
     curve[0] = "pucram trim curve: offsets at all 32 codes in test mode in two orders, no calibration"
     (folder / "curve.sp").write_text("\n".join(curve) + "\n")
+
+
+# The drift run (make drift, outside CI): the calibrated offset at the other supply end. One ngspice process
+# calibrates from reset at one supply and temperature end and prints the held codes; then, since temperature
+# cannot change inside one transient, one process a reading end holds those codes through test mode
+# (tm_code) and searches each amplifier's offset at its held code. Both processes include signoff's header
+# and netlist of one corner and sample, so they hold the same mismatch draw. drift_mv is the magnitude of
+# that offset, each amplifier and reading end; the plan holds it to 8 mV.
+DRIFT_CAL_AT = (-40.0, 1.98)  # (temp C, vdd V) of the calibration
+DRIFT_READ_AT = [(125.0, 1.62), (-40.0, 1.62)]  # the opposite supply end with each temperature end
+DRIFT_HALF_MV = 12.8  # the search at a held code starts at 0 mV (calibrated) and bisects 12.8 mV either side (7 reads)
+DRIFT_CAL_CYCLES = 28  # the release at the first clock fall, 23 cycles of calibration by design, and 4 to spare
+DRIFT_LIMIT_MV = 8.0
+DRIFT_CELLS = ["pucram_precharge", "pucram_colmux", "pucram_sa", "pucram_trim", "pucram_coldec", "pucram_ctrl",
+               "pucram_saedly", "pucram_dout", "pucram_dff", "pucram_wdrv", "sky130_fd_sc_hd__buf_1",
+               "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__maj3_1", "sky130_fd_sc_hd__mux2_1",
+               "sky130_fd_sc_hd__clkdlybuf4s25_2", "sky130_fd_sc_hd__dfxtp_1"]
+
+
+def drift_deck(control_lines, settings, header, cells_file, temp, vdd):
+    """The offset bench's netlist on signoff's header and cells, at the temperature and supply given."""
+    lines = netlist(control_lines, settings, str(ROOT / "cells"))
+    leaves = {f"pucram_{cell}.spice" for cell in ("precharge", "colmux", "sa", "trim", "coldec", "ctrl", "saedly", "dout", "dff", "wdrv")}
+    kept = [line for line in lines if not (line.startswith(".include") and Path(line.split()[1]).name in leaves)
+            and not line.startswith(".param vdd=")]
+    kept = [line.replace("$ROOT", str(ROOT)) for line in kept]
+    title = "pucram offset drift: calibration at one end, the held codes read in test mode at another"
+    return [title, f".include {header}", f".include {cells_file}", f".temp {temp:g}", f".param vdd={vdd:g}", *kept[1:]]
+
+
+def drift_cal_control():
+    """Calibration from the first reset with tm_en low; prints the held codes once cal_done is high."""
+    return [".control",
+            "set num_threads=1",
+            "alter vtm_en dc = 0",
+            f"tran 0.5n {DRIFT_CAL_CYCLES * PERIOD:g}n",
+            "let half = v(vdd)[0] / 2",
+            "let at_end = length(v(vdd)) - 1",
+            "let done = v(cal_done)[at_end] gt half",
+            *[f"let held{g} = " + " + ".join(f"{1 << b}*(v(code{g}_{b})[at_end] gt half)" for b in range(5)) for g in range(GROUPS)],
+            "echo \"drift calibration: cal_done $&done, held codes $&held0 $&held1 $&held2 $&held3\"",
+            ".endc"]
+
+
+def drift_read_control(settings, held):
+    """Test mode from the first reset; a search at each distinct held code, of the amplifiers that hold it."""
+    lines = [*begin(FIRST_SLOT_CYCLE + 1 + len(set(held)) * MAX_READS * (1 + CODE_RETRIES)),
+             *[f"let dr{g} = 0\nlet dok{g} = 0" for g in range(GROUPS)]]
+    for code in dict.fromkeys(held):
+        lines += [f"* code {code}", f"let code = {code}",
+                  *[f"let need{g} = {int(held[g] == code)}\nlet pred{g} = 0\nlet u{g} = {DRIFT_HALF_MV / 1000:g}" for g in range(GROUPS)],
+                  *set_code("", "code"),
+                  *search("", f"held code {code}", settings, check=True)]
+        lines += [f"let dr{g} = (lo{g} + hi{g}) / 2\nlet dok{g} = ok{g}" for g in range(GROUPS) if held[g] == code]
+    for g in range(GROUPS):
+        lines += [f"let e1 = dr{g} * 1000", f"let e2 = dok{g}", f"echo \"drift amplifier {g}: $&e1 mV valid $&e2\""]
+    return lines + [".endc"]
+
+
+def drift_run(settings, cal_at, read_at):
+    """The command of the drift bench: two or more ngspice processes in $SIGNOFF_DIR; prints drift_mv."""
+    import subprocess
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, cells_file = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+    def simulate(name, control_lines, temp, vdd):
+        deck = folder / f"{name}.sp"
+        deck.write_text("\n".join(drift_deck(control_lines, settings, header, cells_file, temp, vdd) + [".end"]) + "\n")
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+        text = result.stdout + result.stderr
+        (folder / f"{name}.log").write_text(text)
+        errors = [line for line in text.splitlines() if line.lower().startswith("error") or "failed" in line.lower()]
+        if result.returncode or errors:
+            raise SystemExit(f"{name}: ngspice failed: {(errors or text.splitlines()[-3:])[0]}")
+        return text
+
+    held = held_codes(simulate("drift_cal", drift_cal_control(), *cal_at))
+    print(f"calibrated at {cal_at[0]:g} C, {cal_at[1]:g} V: held codes {' '.join(map(str, held))}")
+    for temp, vdd in read_at:
+        offsets = drift_offsets(simulate(f"drift_read_{temp:g}C_{vdd:g}V", drift_read_control(settings, held), temp, vdd))
+        for g, offset in enumerate(offsets):
+            print(f"read at {temp:g} C, {vdd:g} V, amplifier {g} at code {held[g]}: {offset:.3f} mV")
+            print(f"drift_mv = {abs(offset):.4f}")
+
+
+def held_codes(text):
+    """The four held codes from the calibrating process's log; fails unless cal_done was high at its end."""
+    match = re.search(r"drift calibration: cal_done (\S+), held codes (\S+) (\S+) (\S+) (\S+)", text)
+    if not match or float(match.group(1)) != 1:
+        raise SystemExit("drift: the calibration did not end")
+    codes = [float(value) for value in match.groups()[1:]]
+    if any(code != int(code) or not 0 <= code <= 31 for code in codes):
+        raise SystemExit(f"drift: held codes out of range: {codes}")
+    return [int(code) for code in codes]
+
+
+def drift_offsets(text):
+    """Each amplifier's offset at its held code (mV, signed) from a reading process's log; fails on a void search."""
+    offsets = []
+    for g in range(GROUPS):
+        found = re.search(rf"drift amplifier {g}: (\S+) mV valid (\S+)", text)
+        if not found or float(found.group(2)) != 1:
+            raise SystemExit(f"drift: amplifier {g}'s search did not end")
+        offsets.append(float(found.group(1)))
+    return offsets
+
+
+def write_drift(folder, cal_at, read_at):
+    """The drift bench's configuration, which includes the project's (make drift)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    ends = f"--cal-at={cal_at[0]:g},{cal_at[1]:g} --read-at=" + "/".join(f"{t:g},{v:g}" for t, v in read_at)
+    lines = ["# Typed out by benches/gen_offset.py --drift (make drift); not the product's configuration",
+             'include = "signoff/pucram.toml"', 'name = "pucram-drift"', "",
+             "[[bench]]", 'name = "offset_drift"', f'command = "python3 benches/gen_offset.py --drift-run {ends}"',
+             "cell = [" + ", ".join(f'"{cell}"' for cell in DRIFT_CELLS) + "]", "minutes = 90", "",
+             "[[spec]]", 'name = "offset_drift"', 'about = "Calibrated offset at the other supply end, each temperature end"',
+             'figure = "offset_drift.drift_mv"', f"max = {DRIFT_LIMIT_MV:g}", 'unit = "mV"', "samples = 8",
+             'corners = ["sf"]', ""]
+    (folder / "drift.toml").write_text("\n".join(lines))
+
+
+def ends(text):
+    """TEMP,VDD pairs separated by slashes: -40,1.98 or 125,1.62/-40,1.62."""
+    pairs = [tuple(float(value) for value in pair.split(",")) for pair in text.split("/")]
+    if any(len(pair) != 2 for pair in pairs):
+        raise argparse.ArgumentTypeError(f"{text}: give TEMP,VDD pairs separated by slashes")
+    return pairs
 
 
 # The convergence run (make convergence, outside CI; recorded on the convergence page): signoff's first mismatch samples
@@ -734,8 +924,17 @@ def main(argv=None):
     parser.add_argument("--convergence", metavar="DIR", help="write the convergence decks and configuration into DIR")
     parser.add_argument("--choose", metavar="DIR", help="print the chosen reltol's variant name from DIR's runs")
     parser.add_argument("--table", metavar="DIR", help="print the convergence table from the runs under DIR")
+    parser.add_argument("--drift", metavar="DIR", help="write the drift bench's configuration into DIR")
+    parser.add_argument("--drift-run", action="store_true", help="the drift bench's command (in signoff's run folder)")
+    parser.add_argument("--cal-at", type=ends, default=[DRIFT_CAL_AT], help="TEMP,VDD of the drift run's calibration")
+    parser.add_argument("--read-at", type=ends, default=DRIFT_READ_AT, help="TEMP,VDD of each reading, slash-separated")
     settings = parser.parse_args(argv)
-    if settings.convergence:
+    settings.cal_at = settings.cal_at[0]
+    if settings.drift_run:
+        drift_run(settings, settings.cal_at, settings.read_at)
+    elif settings.drift:
+        write_drift(settings.drift, settings.cal_at, settings.read_at)
+    elif settings.convergence:
         write_convergence(settings.convergence, settings)
     elif settings.choose:
         print(variant_name(choose(settings.choose), 1))

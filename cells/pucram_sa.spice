@@ -10,10 +10,16 @@ XMEDL dl pre_b dlb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436
 * input pass gates, open while saep = 0 (saep follows sae through the local buffer below)
 XMPA dl saep na vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ settles na to dl within the split phase; small to keep its charge kick low
 XMPB dlb saep nb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twin of XMPA
-* latch-node precharge and equalize
-XMPNA na pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores the fired node within the low clock half
-XMPNB nb pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twin of XMPNA
-XMENA na pre_b nb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equalizes na/nb
+* latch-node precharge and equalize. Each node carries about 150 fF with the trim; a fire leaves one at vss
+* and the other below vdd, and what the low clock half leaves of that difference is carried into the next
+* read as an offset that follows the last decision. At ss, -40 C, 1.62 V the first sizes (0.84 um precharge,
+* 0.42 um equalizer) left 0.89 mV on na - nb at the end of the low half, against the offset searches' 0.25 mV
+* resolution; these leave under 0.1 uV, the bench's voltage tolerance (amplifier bench, history_uv; design
+* failures, read history on the latch nodes). Their wider gates lift both nodes 10 to 14 mV more above vdd
+* as pre_b rises (lcm_read_mv), alike on both.
+XMPNA na pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ restores the fired node to vdd well within the low clock half at ss, -40 C; L 0.25 for standby leakage
+XMPNB nb pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twin of XMPNA
+XMENA na pre_b nb vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ equalizes na/nb: a difference decays at (1/Rp + 2/Re)/C (Rp, Re: precharge and equalizer), so it counts twice; 0.42 um left 0.89 mV
 * cross-coupled latch
 XMNA na nb tail vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ area 1.5 um2 for the offset sigma budget
 XMNB nb na tail vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twin of XMNA

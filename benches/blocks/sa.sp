@@ -18,6 +18,11 @@ pucram sa bench: break-before-make margin, latch float, and a read against a cal
 * - latch split and common level: na - nb and (na + nb) / 2 at tail on; input split: dl - dlb as sae
 *   crosses a tenth of the supply, just before the pass gates start to close;
 * - resolve: from sae's mid-rail rise to q of group 1 (a read with dl high) rising through mid-rail.
+* - history: what the low clock half leaves of the last decision on the latch nodes. Cycle 1's fires
+*   leave group 1 with dl won and group 2 with dlb won; history_uv is na - nb of group 1 less that of
+*   group 2 as pre_b starts to rise at the end of the next low half (a tenth of the supply);
+*   restore_mv is group 1's na or nb, whichever lies farther from vdd then, less vdd (negative: not yet
+*   restored; positive: the start of pre_b's edge coupled through the precharge devices, alike on both).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../cells/pucram_sa.spice
@@ -226,7 +231,7 @@ cload2 dout2 vss 20f
 xload3 vss dout3 vss vss vddb vddb lq3 sky130_fd_sc_hd__dfxtp_1
 cload3 dout3 vss 20f
 
-.save v(vdd) v(sae) v(xsa0.saep) v(xsa0.saet) v(q1) v(na0) v(nb0) v(dl0) v(dlb0) v(q0) v(qb0) v(dout1) v(dout2) v(dout3)
+.save v(pre_b) v(na1) v(nb1) v(na2) v(nb2) v(vdd) v(sae) v(xsa0.saep) v(xsa0.saet) v(q1) v(na0) v(nb0) v(dl0) v(dlb0) v(q0) v(qb0) v(dout1) v(dout2) v(dout3)
 .save @m.xsa0.xmt.msky130_fd_pr__nfet_01v8[id]
 .save @m.xsa0.xmpa.msky130_fd_pr__pfet_01v8[id] @m.xsa0.xmpb.msky130_fd_pr__pfet_01v8[id]
 .save @m.xsa0.xmpa.msky130_fd_pr__pfet_01v8[vth] @m.xsa0.xmpb.msky130_fd_pr__pfet_01v8[vth]
@@ -268,6 +273,14 @@ meas tran lsplit_cal find lsplit at=$&t_on_cal
 meas tran lcm_cal find lcm at=$&t_on_cal
 meas tran isplit_cal find isplit at=$&t_sae0_cal
 meas tran t_q1 when v(q1)=$&half rise=1 td=10n
+* read history (cycle 1's fires, at the end of the low half that follows)
+meas tran t_pre_end when v(pre_b)=$&tenth rise=1 td=10n
+let lsplit1 = v(na1) - v(nb1)
+let lsplit2 = v(na2) - v(nb2)
+meas tran hist1 find lsplit1 at=$&t_pre_end
+meas tran hist2 find lsplit2 at=$&t_pre_end
+meas tran na1_end find v(na1) at=$&t_pre_end
+meas tran nb1_end find v(nb1) at=$&t_pre_end
 * reads of both data on groups 1 to 3 (dout after the measured read)
 meas tran d1 find v(dout1) at=16.5n
 meas tran d2 find v(dout2) at=16.5n
@@ -289,7 +302,11 @@ let lcm_read_mv = (lcm_read - vsup) * 1e3
 let lcm_cal_mv = (lcm_cal - vsup) * 1e3
 let isplit_read_mv = isplit_read * 1e3
 let isplit_cal_mv = isplit_cal * 1e3
+let history_uv = (hist1 - hist2) * 1e6
+let restore_mv = (na1_end - vsup) * 1e3
+let restore_mv = restore_mv + ((nb1_end - vsup) * 1e3 - restore_mv) * (abs(nb1_end - vsup) gt abs(na1_end - vsup))
 print pass_at_tail_ua margin_ps float_ps float_read_ps float_cal_ps break_ps resolve_ps read_right
 print lsplit_read_mv lsplit_cal_mv lcm_read_mv lcm_cal_mv isplit_read_mv isplit_cal_mv
+print history_uv restore_mv
 .endc
 .end

@@ -108,7 +108,17 @@ xsa1 dl1 dlb1 sae pre_b cal calb q1 qb1 na1 nb1 vdd vss pucram_sa
 xsa2 dl2 dlb2 sae pre_b cal calb q2 qb2 na2 nb2 vdd vss pucram_sa
 xsa3 dl3 dlb3 sae pre_b cal calb q3 qb3 na3 nb3 vdd vss pucram_sa
 
-.save v(vdd) v(sae) v(dl0) v(dlb0) v(dout0) i(vdda)
+* node capacitance: a second trim on the same code and cal pins, on a supply of its own, its na lowered by
+* 0.1 V through 2 kOhm of poly from 7.5 ns of every cycle (in the precharge half, codes settled) and its nb at
+* vdd through the same; the charge from vnac over the dip, over 0.1 V, is the trim's part of na's capacitance
+vddc vddc 0 {vdd}
+vnac nac_src 0 pulse({vdd} {vdd-0.1} 7.5n 0.1n 0.1n 1.0n 10n)
+vnbc nbc_src 0 dc {vdd}
+xr_nac nac_src nac sky130_fd_pr__res_generic_po w=1 l=40
+xr_nbc nbc_src nbc sky130_fd_pr__res_generic_po w=1 l=40
+xtrimc nac nbc code0_0 code0_1 code0_2 code0_3 code0_4 tcal vddc vss pucram_trim
+
+.save v(vdd) v(sae) v(dl0) v(dlb0) v(dout0) i(vdda) i(vnac)
 
 .control
 set num_threads=1
@@ -173,6 +183,7 @@ let nslot = 14
 let centre = 0 * vector(14)
 let os = 0 * vector(14)
 let valid = 0 * vector(14)
+let cna = 0 * vector(14)
 let st = 3e-3
 let code = 16
 let res_end = 0.1e-3
@@ -306,6 +317,11 @@ while si lt nslot
     let dn = cl * ch * (((shi - slo) le res_end) + ((hi - lo) le res_end) gt 0)
     let r = r + 1
   end
+  * the trim's part of na's capacitance at this slot's code, over the last cycle's dip
+  let t_ca = cyc * 10n + 7.4n
+  let t_cb = cyc * 10n + 8.6n
+  meas tran qc integ i(vnac) from=$&t_ca to=$&t_cb
+  let cna[si] = qc / 0.1 * 1e15
   let centre[si] = (lo + hi) / 2
   let os[si] = (slo + shi) / 2 * 1000
   let valid[si] = dn * (bad eq 0)
@@ -356,11 +372,16 @@ let order_mv = abs(order_signed_mv)
 let held_drift_mv = abs(held_signed_mv)
 let cal_offset_mv = abs(os[12])
 let fire_energy_fj = -qa * vsup * 1e15
+* na's capacitance from the trim at codes 16, 0 (na light) and 31 (na heavy), fF
+let cna16_ff = cna[0]
+let cna0_ff = cna[7]
+let cna31_ff = cna[8]
 print search_failures
 print os0_mv os7_mv os8_mv os15_mv os16_mv os17_mv os23_mv os24_mv os31_mv
 print mean_step_mv step_7_8_mv step_15_16_mv step_16_17_mv step_23_24_mv
 print ratio_7_8 ratio_15_16 ratio_23_24 carry_dev trim_step_mv range_down_mv range_up_mv
 print half_step_mv half_ratio order_signed_mv order_mv history_mv cal_code cal_offset_mv
 print held_signed_mv held_drift_mv fire_energy_fj
+print cna16_ff cna0_ff cna31_ff
 .endc
 .end

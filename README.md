@@ -64,7 +64,7 @@ switches.
 | pucram_colmux | bl[3:0] blb[3:0] rsel[3:0] wsel[3:0] dl dlb wdl wdlb vdd vss | PMOS read mux, NMOS write mux |
 | pucram_wdrv | din wen wdl wdlb vdd vss | pulls one write line low while wen = 1 |
 | pucram_sa | dl dlb sae pre_b cal calb q qb na nb vdd vss | isolated-bitline latch; a local buffer on sae closes the PMOS pass gates, and the tail fires through two inverters of its own once they are off. It has no calibration short: in calibration its inputs are equalized by the precharge and float at sae as in a read (cal and calb are not used inside) |
-| pucram_trim | na nb code[4:0] cal vdd vss | offset-binary 5-bit trim of steered MIM pairs: each weight is two units of different width, one on na and one on nb, swapped by its bit; a cal-steered pair gives the half-step bias; nothing floats (trim page) |
+| pucram_trim | na nb code[4:0] cal vdd vss | offset-binary 5-bit trim of MIM units wired to na and nb, each loading its node when its far plate is held on vss and carrying no charge when the far plate is tied to the node; four units a bit (X and Y on each node, their widths differing by the weight), a cal-switched pair for the half-step bias, and a foot nfet a side, gated by the node, that takes the units off a node falling below its threshold; nothing floats (trim page) |
 | pucram_slice | bl[3:0] blb[3:0] rsel[3:0] wsel[3:0] wdl wdlb pre_b sae cal calb code[4:0] q qb vdd vss | one column group |
 | pucram_saedly | in out vdd vss | sense-enable chain: a replica of the decoder path from wlen to a word line, two inverters, and an AND with its input |
 | pucram_ctrl | clk ce we cal_done cal sae fire pre_b wlen wen dlat calb vdd vss | cycle timing from a delayed clk; wen starts six inverters later, once the column decoder has settled |

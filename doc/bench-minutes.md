@@ -22,10 +22,8 @@ What was measured about run time in this round (one run each, failures page):
 - macro: 0.2 ns and 0.1 ns largest steps cost 7 % and 25 % more iterations over the first 400 ns,
   and gear integration took 381 s against 266 s, so it keeps trapezoidal steps of at most 0.5 ns.
 - offset: without device bypass a run at tt took 249 s against 161 s for the same figures within
-  0.04 mV. A run at tt has about 90 clock cycles (5 to enter test mode, about 53 for the searches
-  of seven codes with a settle read each, 26 for reset and calibration, 6 for the held-code search)
-  and about 100 accepted time points a cycle, 4.3 Newton iterations a point and 1.8 ms an iteration
-  for its 1,246 MOSFETs. Halving it needs fewer judged reads, not faster cycles.
+  0.04 mV (at reltol 1e-3, on an earlier bench). At reltol 1e-4 the time per cycle is set by
+  truncation error, and the run is cut by cycles (next section).
 
 Not met: macro, access, offset and leak are over their budgets, and CI is over its 40 minutes
 (ci_time on the pending list). Memory holds CI to six runs at a time: a whole-macro or access run
@@ -40,3 +38,41 @@ in CI add about 200 CPU-minutes to the 350 of the CI run of 4520cc4, so CI is ex
 minutes at six runs at a time. CI was not run whole on this round. The trim's block bench takes 2.5
 to 3.3 minutes a corner (four corners in CI) and the amplifier's 3 to 5 minutes a corner with a load
 of about 12.
+
+## Offset bench: minutes a run
+
+The offset bench's run at tt with no mismatch (`signoff sim signoff/pucram.toml offset --corner tt
+--samples 0`, schematic, 27 C, 1.8 V, reltol 1e-4, one ngspice thread), with others' simulations
+keeping a load of 4.4 to 6 on the eight cores, wall minutes from signoff's start to its end:
+
+| deck | judged reads | cycles | minutes | time a cycle |
+|---|---|---|---|---|
+| before the search rework | 49 | 81 | 9.4 | 6.9 s |
+| window bisection, ratio rule, shorter entry and reset | 42 | 72 | 8.4 | 7.0 s |
+| and the decision shift allowed for (committed) | 43 | 73 | 9.6 | 7.9 s |
+
+The time a cycle moves with the load (4.4 to 5.6 over these runs) by more than the reads saved, so
+the cycles are the measure of the cut: 10 % fewer.
+
+A cycle holds about 335 time points at reltol 1e-4, 88 % of them in the 2 ns after the clock falls and the 3 ns after it rises. The reads,
+time points and cuts are on the convergence page, and the mismatch runs below.
+
+With mismatch (`signoff sim signoff/pucram.toml offset --corner tt --samples 2`, schematic, signoff's
+first two samples; the earlier deck's runs one at a time, the committed deck's two at a time, load 3
+to 6): 14.1 and 13.1 minutes before (84 and 74 judged reads), 13.0 and 11.8 minutes after (57 and 48
+reads). Calibration costs the same in both; the reads saved are worth about a minute a run
+at tt, more with mismatch than without.
+
+The plan's budget is 3 minutes a run at tt, alone on the machine; it is not met. Entering test mode,
+the reset and the controller's 23 calibration cycles alone take 29 cycles, about 3.4 minutes at
+this load. At about 9 minutes a run, the 40 CI runs (8 samples at 5 corners) hold about 360
+CPU-minutes at tt's rate, more at ss: about 60 minutes of CI at six runs at a time by themselves,
+so CI does not come under 60 minutes with the offset bench as it is (ci_time on the pending list).
+
+## Offset drift run (make drift, outside CI)
+
+`make drift DRIFT_READ=125,1.62` at sf (schematic; signoff's first two mismatch samples, two runs at
+a time, with others' simulations keeping a load of about 4 on the eight cores): each run is two
+ngspice processes, the calibration at -40 C, 1.98 V (28 cycles, 4.2 to 4.5 minutes) and the reading at
+125 C, 1.62 V (a search at each distinct held code, 7 reads or more each, 4.6 to 5.0 minutes): 9.6
+minutes for both samples. With both reading ends (the default) a run takes about 15 minutes.

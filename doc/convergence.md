@@ -170,12 +170,119 @@ run by ngspice alone from a run folder's deck with `rusage`, took
 | 1e-4 | 70 | 97.7 s | 3,780 | 1,369 | 25,538 |
 | 1e-5 | 7 | 173 s for the first 15 cycles | 10,074 | 4,199 | 49,413 |
 
-and loading the models costs about 38 s a run. A run is about 80 cycles: 5 to enter test mode, 49
-judged reads at tt (eight searches and the held code's), 2 of reset and 24 of calibration. The
-searches already start from brackets predicted from the codes measured before them and bisect in the
-split at sae, there is no settle read, and the held code's search starts at the offset that test mode
-found at that code (3 reads at tt): 49 reads in all, where the earlier bench read 47 times and settled 7.
-Even with no test-mode read at all, calibration and start-up at 1e-4 take about 3 minutes, so the
-budget cannot be met at this tolerance by fewer reads alone. A looser truncation-error factor at
-reltol 1e-4 (xtrtol 70: the same time points as 1e-3, Newton at 1e-4) would cut a cycle by 37 %;
-it has not been through this run and is not used.
+and loading the models costs about 38 s a run. The looser truncation-error factor of the third row
+(xtrtol 70 at reltol 1e-4) has not been through this page's rule and is not used.
+
+## Where a run's time goes
+
+Measured on the committed deck before the searches were reworked (`signoff sim signoff/pucram.toml
+offset --corner tt --samples 0`, schematic, tt, 27 C, 1.8 V, no mismatch; 9.4 minutes, 562 s of
+CPU, one ngspice thread, with others' simulations keeping a load of 4.4 to 6 on the eight cores),
+and the same run folder's deck run again by ngspice alone with `rusage` and its time points written
+out (551 s of analysis, 379 s of it loading the devices; 27,195 accepted and 12,165 rejected time
+points; 147,305 Newton iterations, 3.7 a time point):
+
+| part of the run | cycles | share of the time points | time points a cycle |
+|---|---|---|---|
+| entering test mode | 5 | 3.8 % | 206 |
+| test-mode searches (46 judged reads) | 46 | 62.1 % | 367 |
+| second reset and calibration | 26 | 29.6 % | 310 |
+| held-code search (3 reads) | 4 | 4.5 % | 307 |
+
+Within a cycle, 39 % of the time points lie in the 2 ns after the clock falls (precharge, the latch
+and trim nodes restored) and 49 % in the 3 ns after it rises (the read); the quiet rest of each half
+holds 12 %, most of it the 10 to 12 points after the low-half stop where the searches alter their
+sources. The steps there are already at the 0.5 ns largest step, so fewer time points in the quiet
+parts could save a few per cent at most, and that cut was not made.
+
+The steps in the busy parts are set by truncation error, not by Newton: 15 cycles of fixed reads
+(test mode, code 16, fixed applied splits; the run folder's netlist run by ngspice alone) took 4,759
+accepted and 2,160 rejected time points at reltol 1e-4, xtrtol 7, and exactly the same with
+`itl4 = 30`, and 4,753 and 2,164 with `maxord = 3`. At xtrtol 14 the same cycles took 3,632 and
+1,568 (65 s against 79 s), but the splits at sae moved by up to 32 uV and the swing of a read's
+split with the previous decision grew from 0.10 to 0.17 mV: a change of tolerance, which this page's
+rule would have to judge, so it was not taken either. The time per cycle therefore stays, and the
+run is cut by cycles.
+
+## What was cut (benches/gen_offset.py says why beside each setting)
+
+- Bisection inside the predicted window. Each search now bisects the window p - u to p + u from its
+  first read at p, reading an end no read has shown only once the window is within the resolution;
+  before, its second read went to p - u or p + u to close the bracket first. Each half-width is
+  0.1 mV x a power of two (code 16 25.6 mV, the others 3.2 mV, the held code 0.4 mV at a measured
+  code and 0.8 mV between them), so that the last window is 0.2 mV and a read that lands up to
+  0.05 mV beside its aim still ends the search.
+- The ratio of split at sae to applied split is taken again only from two reads 4 mV or more apart
+  at sae. A read's split at sae moves by about 0.1 mV with the decision of the read before it (fixed
+  applied splits, tt, no mismatch: +50 uV after a read that dl lost, -50 uV after one it won), so
+  the earlier rule (reads 0.3 mV apart in applied split, 0.07 mV at sae) could take a ratio off by a
+  factor of two, and sent the first read of the next search, tens of mV away, mV from its aim.
+- Each read steps from the last read of the run and allows for the shift its split at sae takes from
+  the decisions before it: the change of sign times a shift learnt from reads less than 1 mV apart
+  (half of each residual at a time, starting at 0). On amplifiers drawn as sources (the search tests),
+  a shift of 0.1 mV either way held the window bisection without it in a cycle of reads landing
+  outside the window until its 20 reads ran out (void figures); with it every search ends within two
+  reads of its count. The search before this rework ended there too, at its own counts.
+- Test mode starts one cycle earlier (reset released at the first clock fall, 10 ns), and the second
+  reset, before calibration, holds rst_n low over one rising edge instead of two. The controller's
+  23 calibration cycles are unchanged.
+
+The reads of each search in the run at tt with no mismatch, before and after (the largest count of
+the four amplifiers; the search ends when all four have):
+
+| deck | 16 | 24 | 8 | 15 | 23 | 7 | 0 | held | all | cycles | minutes |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| before | 8 | 7 | 7 | 6 | 5 | 5 | 8 | 3 | 49 | 81 | 9.4 |
+| window bisection, ratio rule, shorter entry and reset | 8 | 5 | 5 | 5 | 5 | 5 | 6 | 3 | 42 | 72 | 8.4 |
+| and the decision shift allowed for (committed) | 8 | 5 | 5 | 5 | 5 | 5 | 6 | 4 | 43 | 73 | 9.6 |
+
+The minutes follow the load others' simulations put on the machine as much as the cycles: the last
+two decks' runs took 7.0 and 7.9 s a cycle at load averages of about 5 to 5.6.
+
+Figures of the same run before and after (`signoff sim signoff/pucram.toml offset --corner tt
+--samples 0`, schematic, tt, 27 C, 1.8 V, no mismatch; all four amplifiers alike; mV):
+
+| deck | raw_offset_mv | cal_offset_mv | trim_step_mv | range_margin_mv | held codes | minutes |
+|---|---|---|---|---|---|---|
+| before | 0.0150 | 0.0360 | 2.5550 | 37.4569 | 16 16 16 16 | 9.4 |
+| window bisection, ratio rule, shorter entry and reset | 0.0442 | 0.0170 | 2.5031 | 37.4780 | 16 16 16 16 | 8.4 |
+| and the decision shift allowed for (committed) | 0.0442 | 0.0548 | 2.3852 | 37.4320 | 16 16 16 16 | 9.6 |
+| committed less before | 0.029 | 0.019 | -0.170 | -0.025 | | |
+
+The differences are the searches' own: two brackets of 0.25 mV or less around one flip put their
+middles up to 0.25 mV apart, and a flip in the split at sae is itself only defined to about 0.1 mV,
+the shift that the decision before a read gives its split. The largest is at code 15 (2.540 mV
+before, 2.293 after): the 15/16 carry (2.555 mV) set the largest step before, the 7/8 carry (2.183
+before, 2.385 after) sets it now.
+
+With mismatch, signoff's first two samples at tt (`signoff sim signoff/pucram.toml offset --corner tt
+--samples 2`, schematic, 27 C, 1.8 V; before one run at a time, after two at a time; mV, amplifiers 0
+to 3):
+
+| sample | figure | before | committed | committed less before |
+|---|---|---|---|---|
+| 1 | raw_offset_mv | 7.5591 0.0376 6.1779 2.8790 | 7.6547 0.0604 6.3085 2.8007 | +0.096 +0.023 +0.131 -0.078 |
+| 1 | cal_offset_mv | 1.4604 0.0483 2.2617 0.4112 | 1.5059 0.0315 2.2628 0.3170 | +0.046 -0.017 +0.001 -0.094 |
+| 1 | trim_step_mv | 4.1005 4.1781 4.7348 1.7691 | 3.9540 4.1811 4.5969 1.5943 | -0.146 +0.003 -0.138 -0.175 |
+| 1 | range_margin_mv | 31.3467 36.2659 29.5607 36.3814 | 31.3140 37.7294 29.5308 36.1725 | -0.033 +1.463 -0.030 -0.209 |
+| 2 | raw_offset_mv | 0.3558 1.6286 7.0082 12.0497 | 0.3397 1.8052 7.0162 12.0664 | -0.016 +0.177 +0.008 +0.017 |
+| 2 | cal_offset_mv | 1.9169 1.9789 0.3222 0.1600 | 2.0262 1.8527 0.2587 0.0045 | +0.109 -0.126 -0.063 -0.155 |
+| 2 | trim_step_mv | 3.4771 3.7240 3.0694 2.0249 | 3.3799 3.6291 3.1286 2.0485 | -0.097 -0.095 +0.059 +0.024 |
+| 2 | range_margin_mv | 36.5381 35.4595 28.1286 25.8089 | 36.6292 35.5126 28.1631 25.9164 | +0.091 +0.053 +0.034 +0.107 |
+
+The held codes are the same (14 16 19 17 and 17 15 19 11), and every figure lies within 0.25 mV of
+the earlier run's but one: amplifier 1's range margin in sample 1. Its untrimmed offset lies within
+the resolution of zero (+0.038 mV before, -0.060 mV after), so the earlier run measured its margin at
+code 31 (36.27 mV) and this one at code 0 (37.73 mV); both are margins of that amplifier, on the side
+its search found. Judged reads, the largest count of the four amplifiers summed over the searches:
+84 before and 57 after in sample 1 (12 of them at code 8, where amplifier 2's offset lay 4.8 mV from
+its prediction), 74 and 48 in sample 2; minutes 14.1 and 13.0, 13.1 and 11.8.
+
+## Budget
+
+The plan's budget is 3 minutes a run at tt, alone on the machine. At this load a cycle costs 7 to
+8 s, and 29 of a run's 73 cycles (entering test mode, reset and calibration) are fixed by the
+controller, about 3.4 minutes by themselves; every test-mode search needs its reads to 0.25 mV. The
+budget is not met at reltol 1e-4 on this netlist: 3 minutes for 73 cycles is 2.5 s a cycle, a third
+of what a cycle costs here, which only a tolerance or netlist change could give (xtrtol above, or
+fewer devices switching in each cycle), and either must pass this page's rule first.

@@ -518,12 +518,41 @@ monotonic in the code (16: -10.2, 23: -7.5, 24: -12.8 mV). The trim's block benc
 reads each follow a 150 mV read that dl wins, sees none of this at ss (carries within 3 % of the
 mean step, search ends on 16).
 
-Cause: not found. The trim's block bench shows the offset at ss depending on the data of the read
-before by 1.3 mV, and with 1.68/0.25 um latch-node precharge and equalize devices that fell to 0.04
-mV (one run, trim page), so the latch nodes (about 158 fF at ss, -40 C) not returning to vdd within
-the low half is the first suspect. Not yet checked in the offset bench.
+Cause: the bench read dout before it had settled. It sampled dout 4.5 ns after the clock rise, but at
+ss, -40 C a read near the flip changes dout 4.33 to 5.75 ns after the rise (the latch resolves slowly
+from a split of a few tenths of a mV). A read whose decision differed from the last was read as the
+last: in every search of amplifier 0 exactly one read of 82 was misread, and it was the bracket end the
+search reported (code 16: the latch decided dlb at -10.27 mV, dout still read 1.20 V). The latch's own
+decisions were consistent in every search, and the controller samples dout at the next rising edge,
+about 10 ns after the fire, so calibration was right. Read from the waveforms of a copy of the run deck
+with na, nb, dl, dlb, pre_b, sae and dout saved (ss, -40 C, 1.62 V, no mismatch).
 
-Fix: none yet; offset_calibrated and trim_step stay pending.
+Fix: the bench samples dout 6.8 ns after the rise, 1.8 ns into the next low half, where the dout latch
+still holds the read and before the bench halts to change splits and codes. In that copy of the deck
+(with the stronger latch-node precharge below): 0 of 48 reads misread, held code 16, cal_offset_mv
+0.015 mV, raw_offset_mv 0.077 mV, offsets monotonic in the code (0: +21.93, 7: +12.18, 8: +10.90, 15:
++1.30, 16: -0.08, 23: -9.62, 24: -10.94 mV) and carry steps 1.28, 1.38 and 1.32 mV against a mean of
+1.37 mV. The search tests' amplifiers now hold their decision from sae to the next sae, as the dout
+latch does.
+
+## Read history on the latch nodes at the slow corner
+
+Symptom: at ss, -40 C, 1.62 V the amplifier's bench left 0.89 mV on na - nb at the end of the low half
+between a fire that dl won and one that dlb won (history_uv, a figure added for this). With the dout
+sample moved later, the offset bench read code 16 at +0.26 and -0.46 mV in two searches of one run, and
+carry steps of 0.74 to 1.91 mV.
+
+Cause: a 0.84/0.25 um precharge and a 0.42/0.25 um equalizer on nodes of about 150 fF do not finish
+restoring within the 5 ns low half at ss, -40 C: the node that lost was still 10 mV below vdd when
+pre_b rose. A difference between the nodes decays at (1/Rp + 2/Re)/C, so the equalizer counts twice.
+
+Fix: precharge and equalizer 1.68/0.25 um. History 0.081 uV at ss, -40 C and 0.17 uV at ss, 125 C
+(amplifier bench at its corners; under 0.003 uV elsewhere); code 16 repeats within 0.07 mV in the
+offset bench at ss and its carries lie within 7 % of the mean step. sa_break_margin 49.9 ps (was 50.8)
+and sa_float 151.4 ps (was 152.4) stay met. Cost: about 5.7 fF more on pre_b an amplifier, 1.4 fF on
+each latch node, both nodes lifted 10 to 14 mV more above vdd as pre_b rises, and about 16 fJ a read an
+amplifier (estimates from one-device runs at tt). Cheaper sizes (1.26/1.26, or 0.84 precharge with a
+1.68 equalizer) left 2.0 and 1.4 uV at ss, -40 C in the amplifier bench and were not run further.
 
 ## Trim carries follow the switches' threshold mismatch
 
@@ -551,3 +580,50 @@ reaches dl through the bitline and column mux, and na follows dl through the pas
 
 Fix: none kept. An extra 47 fF hard-wired on each node cut the step by 15 % but raised the read history
 to 24.7 mV at ss, -40 C.
+
+## Offset searches spent reads missing their aims
+
+Symptom: at tt with no mismatch the offset bench judged 49 reads where its brackets promised 39; with
+mismatch, up to 12 reads a search.
+
+Cause: the ratio of split at sae to applied split was taken again from reads 0.07 mV apart at sae,
+while a read's split moves by about 50 uV with the decision before it, so the ratio could be off by a
+factor of 2 and a search's first reads landed mV from their aim.
+
+Fix: the ratio is taken only from reads at least 4 mV apart at sae, and each search bisects a
+predicted window of 0.1 mV x 2^k half-width, starting at its prediction. Two mismatch samples at tt:
+84 and 74 reads became 57 and 48, every figure within 0.25 mV of the earlier run but one range margin
+measured at the other end code (below).
+
+## Window bisection cycled when a read's split follows the last decision
+
+Symptom: on the search tests' amplifiers with a 0.1 mV shift after each decision the searches never
+ended (20 reads, void); with 0.05 mV they took up to two reads more, as at tt sample 1 (11 reads at
+code 16).
+
+Cause: each aim stepped from the last read, whose split carried the opposite shift, and the landing
+error exceeded half the last window.
+
+Fix: each aim allows for the shift, learnt per amplifier from its reads.
+
+## Range margin taken at the other end code near a zero offset
+
+Symptom: tt sample 1, amplifier 1: range_margin_mv 36.27 mV in one run and 37.73 mV in the next.
+
+Cause: its untrimmed offset lies within the resolution of zero (+0.038 and -0.060 mV), and the sign of
+the code-16 offset picks the end code (31 or 0) whose range is measured.
+
+Fix: none needed: each value is right for its side, and both are far above zero.
+
+## Offset bench run time stays near 9 minutes
+
+Symptom: at reltol 1e-4 a run at tt with no mismatch takes 8.4 to 9.6 minutes (3 in the plan), after
+the read cuts above took the run from 81 to 73 clock cycles.
+
+Cause: about 335 accepted time points a cycle, set by the truncation error in the 2 ns after each clock
+edge (39 % of the points after the fall, 49 % after the rise; Newton is not the limit: itl4 and maxord
+moved nothing), and 29 fixed cycles (test-mode entry, reset and the controller's 23-cycle calibration),
+about 3.4 minutes on their own. xtrtol 14 was 18 % faster but moved splits at sae by up to 32 uV, a
+tolerance change for the convergence rule to judge. Profile of one run deck with ngspice alone.
+
+Fix: none within the convergence rule; the offset runs are the largest share of CI (ci_time pending).

@@ -8,190 +8,248 @@ split (dl above dlb) and lowers the offset os = v(dl) - v(dlb) at which sa_q fli
 
 Every figure on this page is from the schematic. "Block bench" is the trim's own bench (one
 amplifier with its trim, its dout latch and the sense-enable chain, three more amplifiers on sae;
-offsets searched to 0.1 mV at sae, reltol 1e-4), run as `signoff sim signoff/pucram.toml trim
---corner C --at temp=T --samples 0`; `make trim` runs it at the five corners and both temperature
-ends.
+offsets searched to 0.1 mV at sae, reltol 1e-4; a second trim on the same code pins gives the trim's
+part of na's capacitance), run as `signoff sim signoff/pucram.toml trim --corner C --samples N`
+(N = 0: no mismatch; N = 2: the nominal run and signoff's mismatch draws 1 and 2). Corners are
+signoff's: tt 1.80 V 27 C; ss 1.62 V -40 C, cap high; ff 1.98 V 125 C, cap low; sf 1.62 V 125 C;
+fs 1.62 V -40 C.
 
-## Steered pairs
+## Switched far plates
 
-Every MIM unit is always connected to na or to nb through a closed pfet switch, and its bottom plate
-(metal3) is on vss. Each weight is a pair of units whose capacitances differ, steered oppositely by
-one control bit: with the bit set the larger unit (X) sits on na and the smaller (Y) on nb, and with
-the bit clear the two swap. Both nodes carry the same units at every code and only the difference
-moves. No trim node floats from one cycle to the next: a unit on the losing node follows it down
-until its switch cuts off (the plate then rests near 1.0 to 1.2 V for the rest of that cycle) and the
-precharge restores it through the same switch, so the offset at a code does not depend on the codes
-set before it.
+Every MIM unit's bottom plate (metal3, the near plate) is wired straight to its latch node; no switch
+is in series with the signal. Its top plate (capm, the far plate) is the output of a small inverter
+whose nfet source is vss and whose pfet source is the unit's own latch node:
 
-| pair | steered by | X on na when | X | Y | weight D = C(na) - C(nb) |
-|---|---|---|---|---|---|
-| bit k (0 to 4) | code k | code k = 1 | (2.00 + 0.05 x 2^k) x 2.00 um | 2.00 x 2.00 um | +/- 2^k d |
-| half step | cal | cal = 0 | 2.15 x 2.35 um | 2.00 x 2.50 um | +0.49 d in reads, -0.49 d in calibration |
-| fixed | none | never (X always on nb) | 2.40 x 2.40 um | 2.00 x 2.80 um | -1.49 d |
+- enable high: the nfet holds the far plate on vss, at full gate drive and with almost no voltage
+  across it, and the unit loads the node fully;
+- enable low: the pfet ties the far plate to the node, both plates sit at one potential, the unit
+  carries no charge, and only the far plate's parasitic (its two drains) loads the node.
 
-Here d = Ca x 0.05 um x (2.00 um + dw) is the capacitance of 0.05 um of width on a 2.00 um long
-unit (0.215 fF typical, 0.25 fF cap high, 0.18 fF cap low). Adding the rows gives D = d (2 code - 32)
-in reads, zero at code 16 (offset binary, 16 = no trim), and D = d (2 code - 33) while cal = 1. One
-code step is 2 d. While calibrating, nb is heavier by half a step than in a read at the same code, so
-the offset the controller sees is half a step higher, and its successive approximation, which keeps
-a bit while os is still positive, ends on the code whose read offset is nearest zero.
+Each bit has four units, so each node carries one unit of every bit at every code:
 
-The bits' widths are on the 0.05 um grid at a common length, so their ratios hold at every cap
-corner. The half-step and fixed weights (d/2 and 1.5 d) are not on that grid, so they are pairs of
-equal perimeter: for units of equal w + l the dw terms of C = Ca (w + dw)(l + dw) cancel and the
-difference is Ca times the area difference, 0.0525 um2 (half) and 0.16 um2 (fixed), the least such
-pairs that make 0.49 d and 1.49 d. Against the bits they drift by at most 6 % of their own weight
-between cap corners (dw 0.055 to 0.245 um), which moves the centre by under 0.05 of a step.
-
-## Why w0 = 0.05 um and l = 2.00 um: the offset per femtofarad (review T4)
-
-Before sizing, the present amplifier was run with a symmetric stand-in load: one 19.85 x 2.00 um MIM
-unit on each latch node (86 fF typical; 101 fF cap high, 73 fF cap low) and the slice's wire, with a
-width imbalance of +/- 0.25 um between the two units, the dout latch and the sense-enable chain as in
-the amplifier's bench, splits on dl/dlb through 2 kOhm of poly, 20 ns cycles so that the precharge
-leaves nothing of the last read, and a bisection of the split at sae to 0.05 mV (one ngspice run a
-corner and temperature, reltol 1e-4, 4 amplifiers with 0, +0.5, -0.5 and +1.6 um of imbalance).
-
-| corner | -40 C, mV/fF | 125 C, mV/fF | step at w0 = 0.05, l = 2.00 (2 d), mV, -40 / 125 C |
+| units | on | enabled by | size (um) |
 |---|---|---|---|
-| tt 1.80 V | 5.51 | 6.47 | 2.37 / 2.78 |
-| ss 1.62 V, cap high | 3.94 | 4.83 | 1.97 / 2.42 |
-| ff 1.98 V, cap low | 7.49 | 8.62 | 2.74 / 3.15 |
-| sf 1.62 V | 4.56 | 5.77 | 1.96 / 2.48 |
-| fs 1.62 V | 4.11 | 4.98 | 1.77 / 2.14 |
+| X_k, bit k (0 to 4) | na | code k | (2.00 + 0.05 x 2^k) x 2.00 |
+| Y_k | na | not code k | 2.00 x 2.00 |
+| X_k | nb | not code k | (2.00 + 0.05 x 2^k) x 2.00 |
+| Y_k | nb | code k | 2.00 x 2.00 |
+| XH, half step | na / nb | not cal / cal | 2.15 x 2.35 |
+| YH | na / nb | cal / not cal | 2.00 x 2.50 |
+| XF, fixed | nb | always | 2.40 x 2.40 |
+| YF, fixed | na | always | 2.00 x 2.80 |
 
-The offset per femtofarad is linear over the whole range (+1.6 um gave the same slope within 3 %)
-and about three times the plan's estimate: the common mode falls by about 0.6 V before the latch
-regenerates, so one femtofarad in 140 fF is worth 4 to 9 mV. At w0 = 0.10 um (the least width step
-the plan allowed, so that d/2 and 1.5 d stay on the grid) a step would be 4 to 6 mV, over the 4.0 mV
-limit at most corners; w0 = 0.05 um with the two equal-perimeter pairs is the least step the grid
-gives. A longer common length l only raises the step (d grows with l + dw faster than the node), so l
-stays at 2.00 um, the least the kit's generator draws. Every unit is one the generator makes: both
-sides at least 2.00 um, on the 0.05 um grid.
+A set bit puts X on na and Y on nb, a clear bit Y on na and X on nb, so D = C(na) - C(nb) = +/- 2^k d
+per bit, with d = Ca x 0.05 um x (2.00 um + dw) (0.215 fF typical, 0.250 fF cap high, 0.183 fF cap
+low), and both nodes carry the same total at every code. The half-step pair adds +0.49 d in reads and
+-0.49 d while cal = 1, and the fixed pair -1.49 d: D = d (2 code - 32) in reads (code 16: none) and
+d (2 code - 33) in calibration, half a step towards nb, so the search (a trial bit kept while
+sa_q = 0) ends on the code whose read offset is nearest zero. The half-step and fixed pairs are
+equal-perimeter pairs (w + l equal, so the dw terms cancel and the difference is Ca times 0.0525 and
+0.16 um2); against the bits they drift by at most 6 % of their own weight between cap corners. Every
+unit is one the kit's generator draws (sides at least 2.00 um, on the 0.05 um grid).
 
-The step's spread over the corners (ff at 125 C against sf at -40 C, 2.4 x with the trim in place,
-below) is far wider than the 1.13 x window between the range (15.5 s >= 33 mV, s >= 2.13 mV) and the
-step budget (s <= 2.40 mV nominal for 3.0 mV with the carry mismatch). The trim cannot narrow it:
-the spread is the amplifier's (overdrive of the latch pair), and the cap corners already cancel (d
-and the node scale together). What gives way, at w0 = 0.05 um:
+No trim node floats from one cycle to the next: in every precharge each far plate is on vss through a
+conducting nfet or on its node (at vdd) through a conducting pfet. Within a fire, once the node falls
+below the tie pfet's threshold, a disabled unit's far plate follows the node through the unit.
 
-- the step budget of 3.0 mV: 3.36 mV at ff, 125 C (the limit 4.0 mV holds with no mismatch);
-- the 1.5 mV stretch of the calibrated offset at fast and hot corners (half a step, 1.68 mV at ff);
-- the range budget: 21.1 mV above code 16 and 22.4 mV below at sf, -40 C (24 to 25 mV at ss and fs,
-  -40 C), which covers untrimmed offsets up to about 16 mV with 5 mV to spare, not the 28 mV of four
-  sigma at 7 mV. The largest untrimmed offset the offset bench has printed is 16.6 mV (ff, sample 2,
-  CI run of 4520cc4).
+### Why the far plate, and why the top plate
 
-## Switches (review T1 and T5)
+The previous version's steered pairs reached their node through a pfet switch, and every unit lagged its node
+through that switch while the latch decided, so its weight followed the switch's current and the
+switches' threshold mismatch scattered the carries (design failures). A weight is a small difference
+of two large units, so a small error in the large units swamps it. With the far plate switched, the
+signal path of an enabled unit is the unit alone, and its far plate sits on vss through an nfet at
+full gate drive with almost no voltage across it: at ss, -40 C, 1.62 V a 0.84/0.15 um nfet is
+1.1 kOhm (2.7 kOhm at 0.42 um; `.op` of the kit's models, a scratch deck), so a unit's R C is about
+10 ps, and its far plate moved by at most 28 mV while the latch decided (waveforms of a scratch copy of
+the block bench at ss, code 16, a 2 mV split). The nfet's mismatch then moves a unit's effective capacitance by a small
+fraction of a small fraction.
 
-Each unit has two pfet switches of the same size, one to na and one to nb, and exactly one is on.
-The gates are the code bits and their complements from six inverters in the trim (five code bits and
-cal); the fixed pair's gates are tied to vss and vdd. Every switch is off at some code and in some
-standby state, so all have L = 0.25 um (T5); at ff, 125 C, 1.98 V a pfet_01v8 leaks 0.03 nA per um
-there, so the 56 open switches of the macro leak about 2 nA in all.
+The switched plate is the one with less parasitic to the substrate. The kit models no plate
+parasitic, so this is reasoned from the layers: the bottom plate (metal3) is larger than the top plate
+and lies between it and the substrate, so the top plate (capm, reached through via3 from metal4) sees
+almost none, and the bottom plate carries the unit's whole plate-to-substrate capacitance. Wired to the
+node, the bottom plate's parasitic is a fixed load, the same on na and nb at every code (each node
+always carries one X and one Y of each pair); switched, it would come and go with the enable and add
+to every weight in proportion to the unit.
 
-A unit lags its node through its switch while the latch decides, and loses part of its capacitance
-in proportion to R C / T. Each unit's switches are therefore as wide as its capacitance asks: 1.075
-um for the 9.245 fF of a 2.00 x 2.00 um unit, and 0.025 um more per d of the unit's excess (1.100,
-1.125, 1.175, 1.275 and 1.475 um for X0 to X4; 1.340 and 1.325 um for the half-step pair, 1.515 and
-1.475 um for the fixed pair). Every unit then has the same R C, so the binary ratios hold at any
-switch strength, and the switch parasitics (about 3.7 fF a um of width: channel, junctions and
-overlap) add to every weight in the same proportion (the weights are 1.43 times their MIM part at
-tt). The width steps are on the 0.005 um grid, so X_k - Y_k is exactly 2^k x 0.025 um.
+### Sizes
 
-How wide: at ss, -40 C, 1.62 V a 1.075/0.25 um switch is 6.6 kOhm with the node at vdd and 10.7 kOhm
-at 1.4 V, so the least unit's R C is 0.07 to 0.12 ns against a decision of about 0.3 to 0.5 ns there:
-the review's 0.1 T is not met. It was traded against the node and the read history:
-
-| Y switch (um) | node at tt (fF) | ss, -40 C: carries / mean | fs, -40 C: carries / mean | ff, 125 C: carries / mean |
-|---|---|---|---|---|
-| 0.43 | 117 | -1.1 to 1.0, search ends on 19 | 0.61 to 5.0 | 0.87 to 2.15 |
-| 0.86 | 134 | -0.26 to 1.14 | 0.28 to 0.92 | 1.05 to 1.17 |
-| 1.075 | 142 | 0.97 to 1.01 | 0.99 to 1.03 | 0.99 to 1.00 |
-| 1.29 | 151 | 0.99 to 1.01, read history 1.6 mV | 0.97 to 1.01 | 0.99 |
-| 2.15 | 186 | 0.24 to 1.20 | 0.93 to 0.99 | 0.96 to 0.99; mean step 3.98 mV |
-
-(Block bench variants with every switch scaled alike, no mismatch, one run each; the 1.075 um row,
-the 0.86 um row at ss and the 1.29 um row at ss are from the bench with its conditioning read, the
-others from its first form without it, where the read history of the next section also moves the
-slow corners. Narrower switches let the units drop out of the decision at the cold corners; wider
-ones add node capacitance, which the amplifier's precharge does not restore in a clock half, and
-raise the step at ff, 125 C towards the 4.0 mV limit.)
-
-With 1.075 um the review's T1 case holds: no mismatch, at ss, -40 C, 1.62 V the 7/8, 15/16 and
-23/24 steps are 1.004, 0.995 and 1.000 of the mean step and the search ends on code 16; at ff, 125 C,
-1.98 V 1.016, 1.001 and 0.999, code 16 (block bench, `signoff sim ... trim --corner ss,ff`).
+- Far-plate nfets (L 0.15 um): 0.84 um for a 2.00 x 2.00 um unit (9.245 fF typical), and every other
+  unit's nfet as wide as its capacitance asks (0.02 um more per d: 0.86, 0.88, 0.92, 1.00 and 1.16 um
+  for X0 to X4; 1.045 and 1.035 um for XH and YH, 1.18 and 1.15 um for XF and YF), so every unit has
+  the same R C. With one nfet size for every unit the lag of a unit grows with R C^2, which is not
+  binary: the 15/16 carry was 0.81 of the mean step at tt (design failures); with the widths scaled it
+  is 0.95, within the bench's resolution. 0.84 um rather than 0.42 um keeps R C near 0.02 of the
+  decision at ss, -40 C, 1.62 V instead of about 0.05, for little node load: the nfet's drain loads the
+  node only through a disabled unit's far plate.
+- Tie pfets: 0.42/0.25 um, least width, one size for every unit: each carries only a far plate's
+  parasitic (18 kOhm at ss, -40 C, 1.62 V; a far plate settles to its node in a few tens of ps, and a
+  unit that is disabled between reads loses its charge through it in about 0.2 ns), and L 0.25 um
+  because it is off at some codes and in standby.
+- Code and cal complements: six inverters, nfet 0.42/0.15 um and pfet 0.84/0.25 um (off in standby
+  with the bit set), each driving two nfet and two pfet gates.
+- Every MOSFET carries ad, as, pd and ps (0.29 um of diffusion beyond the gate).
 
 ## Results: block bench, no mismatch
 
-These runs were made in a copy of the tree whose amplifier still drove its pass gates from sae itself and still had its calibration short; `signoff sim ... trim` on the present amplifier is in the results table of the README.
+`signoff sim signoff/pucram.toml trim --corner C --samples 0 -j 1` on the far-plate trim (schematic,
+each corner at its own supply, temperature and passives; the tt row is from the nominal run of
+`--samples 2`; sf at -40 C with `--corner sf --at temp=-40`). The steered-pair rows are the previous
+version's cell in a scratch copy of the tree with this bench. Offsets in mV at sae. "Carries" is the 7/8, 15/16 and 23/24 steps over the mean step
+(os(0) - os(31)) / 31; "half" is the offset change with the trim's cal pin high in a read, over the
+mean step; "order" is code 16 searched again after codes 31 and 0; "held" the held code after 100
+reads of alternating data; "history" code 16 after reads that dlb won against after reads that dl won;
+"energy" one amplifier with its trim, supply charge over a read of 150 mV and its precharge, times vdd.
 
-`make trim` (`signoff sim signoff/pucram.toml trim --corner tt,ss,ff,sf,fs --at temp=-40,125
---samples 0 -j 2`), each corner at its own supply and passives; offsets in mV at sae. "Carries" is
-the 7/8, 15/16 and 23/24 steps over the mean step (os(0) - os(31)) / 31; "half" is the offset
-change with the trim's cal pin high in a read, over the mean step; "order" is code 16 searched again
-after codes 31 and 0; "held" is the held code after 100 reads of alternating data; "history" is code
-16 after reads that dlb won against after reads that dl won.
-
-| corner | temp | mean step | carries | range below / above 16 | half | end code | order | held | history | energy fJ |
+| corner | trim | mean step | carries 7/8, 15/16, 23/24 (ratio) | range below / above 16 | half | end code | order | held | history | energy fJ |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 2.09 | 0.99 to 0.99 | 33.4 / 31.3 | 0.57 | 16 | 0.03 | 0.03 | 0.03 | 375 |
-| tt | 125 | 2.85 | 0.99 to 1.01 | 45.7 / 42.8 | 0.54 | 16 | 0.03 | 0.03 | 0.03 | 428 |
-| ss | -40 | 1.54 | 1.00 to 1.00 | 24.4 / 23.2 | 0.55 | 16 | 0.04 | 0.04 | 1.31 | 258 |
-| ss | 125 | 2.34 | 1.01 to 1.01 | 37.4 / 35.2 | 0.53 | 16 | 0.04 | 0.04 | 1.12 | 316 |
-| ff | -40 | 2.59 | 0.97 to 0.98 | 41.4 / 38.7 | 0.57 | 16 | 0.04 | 0.04 | 0.04 | 479 |
-| ff | 125 | 3.36 | 1.00 to 1.02 | 53.7 / 50.4 | 0.55 | 16 | 0.03 | 0.03 | -0.03 | 541 |
-| sf | -40 | 1.41 | 0.99 to 1.03 | 22.4 / 21.1 | 0.57 | 16 | 0.03 | 0.03 | 0.72 | 253 |
-| sf | 125 | 2.34 | 0.98 to 1.01 | 37.4 / 35.1 | 0.56 | 16 | 0.04 | 0.04 | 0.45 | 310 |
-| fs | -40 | 1.58 | 0.97 to 1.01 | 25.2 / 23.8 | 0.55 | 16 | 0.03 | 0.03 | 0.03 | 288 |
-| fs | 125 | 2.22 | 1.00 to 1.00 | 35.5 / 33.2 | 0.56 | 16 | 0.03 | 0.03 | 0.03 | 334 |
+| tt, 1.80 V, 27 C | far plates | 2.23 | 1.00, 0.95, 1.00 | 35.6 / 33.5 | 0.47 | 16 | 0.03 | 0.03 | -0.03 | 560 |
+| tt, 1.80 V, 27 C | steered pairs | 2.31 | 1.00, 1.00, 1.00 | 37.0 / 34.7 | 0.55 | 16 | 0.03 | 0.03 | 0.03 | 473 |
+| ss, 1.62 V, -40 C | far plates | 1.68 | 1.02, 0.95, 1.01 | 26.6 / 25.5 | 0.45 | 15 | 0.03 | 0.03 | 7.85 | 400 |
+| ss, 1.62 V, -40 C | steered pairs | 1.44 | 1.02, 0.98, 1.01 | 22.9 / 21.7 | 0.56 | 16 | 0.04 | 0.04 | 0.76 | 323 |
+| ff, 1.98 V, 125 C | far plates | 2.76 | 1.01, 0.97, 0.99 | 44.2 / 41.5 | 0.51 | 16 | 0.03 | 0.04 | -0.03 | 671 |
+| ff, 1.98 V, 125 C | steered pairs | 3.27 | 1.01, 1.00, 1.01 | 52.3 / 49.0 | 0.56 | 16 | 0.03 | 0.03 | -0.03 | 635 |
+| sf, 1.62 V, 125 C | far plates | 2.15 | 1.00, 0.97, 1.00 | 34.3 / 32.3 | 0.49 | 16 | 0.04 | 0.04 | 0.30 | 440 |
+| sf, 1.62 V, 125 C | steered pairs | 2.22 | 1.00, 1.03, 1.00 | 35.6 / 33.3 | 0.56 | 16 | 0.04 | 0.04 | 0.32 | 375 |
+| fs, 1.62 V, -40 C | far plates | 1.53 | 1.00, 0.93, 0.97 | 24.5 / 23.1 | 0.47 | 15 | 0.03 | 0.03 | 2.09 | 430 |
+| sf, 1.62 V, -40 C | far plates | 1.68 | 1.00, 0.93, 1.00 | 26.7 / 25.4 | 0.45 | 15 | 0.04 | 0.03 | 4.17 | 379 |
 
-Convergence (block bench at tt, 27 C and ss, -40 C, reltol 1e-3, 1e-4 and 1e-5, no mismatch): 1e-4
-lies within 0.19 mV of 1e-5 at every searched code (0.06 mV at ss), 1e-3 up to 5.5 mV away at tt
-(code 0). The bench runs at 1e-4, 2.5 to 3.3 minutes a corner on one thread with other runs on the
-machine. Its searches halt in the precharge half, set the split, and read one cycle at a time; each
-judged read follows a read of 150 mV that dl wins, so every search starts from the same history.
+Offset per femtofarad of MIM weight (mean step over 2 d): tt 5.18 mV/fF (d 0.215 fF), ss 3.35 (0.250 fF, cap high), ff 7.55 (0.183 fF,
+cap low), fs 3.57 (0.215 fF), sf 5.00 (0.215 fF), sf at -40 C 3.90 (0.215 fF). These are with the disabled units' far-plate parasitic taken off
+every weight alike (the nfet drains scale with the units), so they are a little below the offset
+per femtofarad of the node itself.
 
-## Read history at the slow corners (the amplifier's precharge)
+### The step against the range (review T4)
 
-At ss the offset at a code depends on the data of the read before it: 1.31 mV at -40 C and 1.12 mV
-at 125 C between reads that follow a read dlb won and reads that follow one dl won (sf: 0.72 and 0.45
-mV; tt, ff and fs: 0.03). The latch-node precharge (0.84/0.25 um) and equalizer (0.42/0.25 um) of the
-amplifier restore the 158 fF node of ss with a time constant of about 1 ns, so 5 ns of precharge
-leave about 0.5 mV of the last decision on na - nb at the next sae. With the precharge devices at
-1.68/0.25 um and the equalizer at 1.68/0.25 um the history at ss, -40 C fell to 0.04 mV and the mean
-step rose from 1.58 to 1.89 mV (block bench with that amplifier, one run). The amplifier is not part
-of the trim; until it changes, a read at ss carries +/- 0.65 mV of the last read's data, and a
-calibration at ss is held within it.
+With no mismatch the mean step runs from 1.53 mV (fs, -40 C, 1.62 V; 1.68 mV at sf, -40 C) to 2.76 mV (ff, 125 C,
+1.98 V): the largest is within the 3.0 mV budget. The range above code 16 is least at fs (23.1 mV;
+25.4 mV at sf, -40 C), which covers an untrimmed offset of about 18 mV with 5 mV to spare, not the 28 mV of four
+sigma at 7 mV. The step's spread over the corners (1.8 x) is wider than the window between the two
+budgets (s >= 2.1 mV where the offset per fF is least, s <= about 2.1 mV where it is largest, for
+3.0 mV with carries up to 1.43 of the mean, as measured below), and d cannot move on the common-length grid: 0.05 um of width at
+2.00 um length is the least, and a larger d puts ff over the step budget. At this d what gives way is
+the range budget at the cold 1.62 V corners. The step budget at ff with mismatch is the other at risk:
+the units' own mismatch spreads the 15/16 carry by about a fifth of a step (next section), so a carry
+at ff can reach about 1.4 x 2.76 = 3.9 mV, under the 4.0 mV limit and over the 3.0 mV budget (not
+run with mismatch at ff).
 
-## Node capacitance and energy (review T2 and T3)
+## Results: mismatch
 
-Small-signal capacitance of na at 100 MHz with na and nb at vdd (trim alone; amplifier alone with sae
-high; slice wire 9 fF):
+`signoff sim signoff/pucram.toml trim --corner C --samples 2 -j 1` (schematic; draws 1 and 2 of
+signoff's fixed seeds, with the kit's mismatch on every device of the bench). The draws are taken by
+seed, not by device, so the amplifier's own draw differs between the two trims at the same seed;
+the carries are what the trim decides. Steps in mV.
 
-| | trim, code 16 | trim, heavy side at code 0 or 31 | amplifier | total, code 16 | total, heavy side |
-|---|---|---|---|---|---|
-| tt, 27 C | 117.7 fF | 122.6 fF | 15.5 fF | 142 fF | 147 fF |
-| ss, -40 C, cap high | 133.0 fF | 138.5 fF | 15.9 fF | 158 fF | 163 fF |
-| ff, 125 C, cap low | 105.5 fF | 109.9 fF | 15.5 fF | 130 fF | 134 fF |
+| corner | draw | trim | 7/8 | 15/16 | 16/17 | 23/24 | mean | end code (offset there, mV) | half | history |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | far plates | 2.00 | 2.22 | 2.03 | 1.95 | 2.26 | 14 (0.37) | 0.68 | 0.03 |
+| tt | 1 | steered pairs | 0.06 | 0.28 | 2.98 | 0.06 | 2.32 | 14 (2.17) | 0.18 | -0.03 |
+| tt | 2 | far plates | 1.73 | 2.97 | 1.98 | 1.78 | 2.23 | 19 (1.06) | 0.48 | 0.03 |
+| tt | 2 | steered pairs | 0.00 | 1.66 | 2.46 | 0.06 | 2.35 | 20 (2.65) | 1.24 | 0.03 |
+| ss | 1 | far plates | 1.31 | 1.70 | 1.51 | 1.36 | 1.70 | 15 (5.50) | 0.69 | 7.67 |
+| ss | 1 | steered pairs | -1.74 | -1.11 | 2.27 | -1.73 | 1.44 | 14 (0.80) | -0.32 | 0.94 |
+| ss | 2 | far plates | 1.25 | 2.40 | 1.45 | 1.30 | 1.67 | 19 (1.48) | 0.49 | 7.76 |
+| ss | 2 | steered pairs | -1.41 | 0.40 | 1.66 | -1.45 | 1.49 | 21 (2.02) | 1.83 | 0.73 |
 
-Of the trim's 118 fF at tt, 74 fF are the seven MIM units on the node and 44 fF the switches. The
-plan's 90 fF latch-node budget is exceeded by about 60 %; a budget that includes this trim is 165 fF.
+At both corners and in both draws the far plates' carries stay positive and within 0.75 to 1.43 of
+the mean step; the steered pairs' 7/8 and 23/24 carries vanish at tt (0.00 to 0.06 mV) and reverse at
+ss (-1.41 to -1.74 mV). At tt the far plates' calibration ends within half a step of zero (0.37 and
+1.06 mV against s / 2 of 1.13 and 1.11 mV), the steered pairs' 2.17 and 2.65 mV away. At ss the far
+plates' search ends 5.50 mV away in draw 1, through the read history of the next section.
+
+The far plates' remaining spread follows the draw, not the corner (draw 2 has its 15/16 carry high at
+both, 1.33 and 1.43 of the mean), and is about what the units' own mismatch gives: 0.47 % / sqrt(um2)
+is 0.020 fF for a 2.00 x 2.00 um unit, and the 15/16 carry changes all 20 steered units, so its sigma
+is about 0.09 fF against a step of 2 d = 0.43 fF, a fifth of a step. The far-plate nfets add less (R C
+over the decision about 0.05 at tt, about 1 % of R a sigma). A carry that changes fewer units (the
+upper bits in unary segments) would narrow it, at more units on the node.
+
+## Latch regeneration and read history at ss, 1.62 V, -40 C
+
+The far-plate trim keeps its whole capacitance on the node through the latch's regeneration, where the
+steered pairs' switches cut their units off once the node fell below their threshold. At tt this costs
+little; at ss, 1.62 V, -40 C, where both nodes fall to about 0.8 V before the pair regenerates, it is
+large. Code 16, a 2 mV split, one fire (a scratch copy of the block bench's ss run, first read only,
+waveforms of na and nb):
+
+| trim | na - nb past 50 mV | past 200 mV | past vdd / 2 | na, nb as sae falls |
+|---|---|---|---|---|
+| steered pairs | 0.34 ns | 0.45 ns | 0.63 ns | 1.53 V, 0.00 V |
+| far plates | 0.99 ns | 2.18 ns | not within the fire | 0.83 V, 0.51 V |
+
+(times from the tail's gate passing vdd / 2). The block bench's searches still close at ss, but the
+read history there is 7.85 mV with the far plates against 0.76 mV with the steered pairs (code 16
+after reads that dlb won against after reads that dl won; no mismatch), and the calibration search
+ends on code 15 instead of 16 (its reads follow other data than the bench's searches). The
+amplifier's precharge is not the cause: with its latch-node precharge and equalizer widened to
+1.68/0.25 um (a scratch copy of the tree, `signoff sim signoff/pucram.toml trim --corner ss`) the
+history was 8.32 mV. Two scratch reads at ss with equal inputs, after two reads of 150 mV either way
+(code 16), show where the memory is: na - nb is +/-0.2 mV as the tail turns on, and only 22 mV as
+sae falls, both nodes near 0.75 V. The dout latch sets or clears only when q or qb rises and holds
+while both stay low, so a read that the latch has not resolved by then keeps the last read's data:
+the history is the dout latch's hold showing through a latch that has not resolved. At fs and sf,
+-40 C, 1.62 V it is 2.09 and 4.17 mV (calibration ends on code 15 at both); 0.03 mV at tt and ff and 0.30 mV at sf (results table).
+
+So the far-plate trim fixes the carries but cannot be used at 1.62 V, -40 C with the present
+amplifier: either the latch regenerates faster there with about 130 fF on each node at ss (the amplifier's
+to change), or the trim takes its units off the node once the decision is made, without a switch in
+the signal path while it is being made. Neither is done.
+
+## Node capacitance and energy
+
+The trim's part of na's capacitance is measured in the block bench by a second trim on the same code
+and cal pins whose na is lowered by 0.1 V through 2 kOhm of poly in each precharge half (charge over
+0.1 V; na and nb near vdd, so a disabled unit's tie pfet conducts). Far plates against steered pairs,
+fF, at code 16 (at code 0, na light, and 31, na heavy):
+
+| corner | far plates | steered pairs |
+|---|---|---|
+| tt | 89.0 (85.6, 92.0) | not run on this bench (117.7 at code 16 by the earlier ac measurement) |
+| ss, cap high | 103.4 (99.9, 106.7) | 124.0 (119.7, 128.0) |
+| ff, cap low | 75.6 (72.7, 78.2) | 102.3 (98.0, 106.3) |
+| sf | 89.2 (86.1, 91.7) | 114.3 (110.1, 118.3) |
+
+With the amplifier's own 15.5 fF (ac at tt, sae high, an earlier measurement on this page) and the
+slice's 9 fF of wire, na is about 114 fF at tt: 24 fF over the plan's 90 fF latch-node budget (142 fF
+with the steered pairs). Of the trim's 89 fF, the seven enabled units are about 74 fF; the rest is the
+disabled units' far plates (through their tie pfets) and the twelve tie pfets' sources.
 
 Energy of one amplifier with its trim per fire (its supply charge over a read of 150 mV and the
-precharge that follows, times vdd; block bench): the last column of the results table, 253 fJ (sf, -40 C) to 541 fJ (ff, 125 C), 375 to 428 fJ at tt, against the plan's 60 fJ an amplifier. Four amplifiers at about 0.4 pJ a read are about 80 uW at 100 MHz under alternating read and write: the whole-macro bench at tt gave p_rw_uw = 656 uW with this trim against 594 uW with the first cut's (power_rw on the pending list).
+precharge that follows, times vdd; block bench, no mismatch), fJ:
 
-## Mismatch
+| corner | far plates | steered pairs |
+|---|---|---|
+| tt | 560 | 473 |
+| ss | 400 | 323 |
+| ff | 671 | 635 |
+| sf | 440 | 375 |
 
-With mismatch, the offset bench at tt (8 samples, reltol 1e-4, the tt runs of a clean-clone CI run of the committed tree) measured carry steps from 1.07 to 6.32 mV, 11 of 32 over the 4.0 mV limit, and calibrated offsets up to 5.64 mV, against carries within 3 % of the mean with no mismatch. The kit's MIM mismatch (0.47 % / sqrt(um2)) gives a carry error of about 0.15 fF, under a tenth of a step, so the spread is not the units'. Its cause is not found yet (trim_step and offset_calibrated on the pending list); the searches' brackets and the read history above are where to look first.
+The far plates cost more although the node is smaller: every enabled unit on the losing node now
+swings from vdd to 0 V with the node, where a steered unit stopped following once its switch cut off
+(near 1.0 to 1.2 V). Both are far above the plan's 60 fJ an amplifier.
+
+## Not run
+
+- Mismatch beyond draws 1 and 2, and mismatch at ff, sf and fs (the budget's worst step is at ff, the
+  largest step with no mismatch).
+- The offset bench (the slice with the controller) on the far-plate trim, at any corner; the whole-
+  macro, access and power benches on it. The slice's larger step against the block bench (design
+  failures) is not measured for this trim.
+- ff and fs at -40 C, tt at both ends (the older page's ten-row table); the bench's convergence at
+  reltol 1e-5 on this trim.
+- A drawn unit and its plate parasitics (the kit's models have none): the far-plate argument above is
+  from the layers, not from an extraction.
+- A fix for the slow regeneration and the read history at the cold 1.62 V corners (ss, fs and sf at
+  -40 C).
+- Plots of the curves (the block bench prints figures only; no plot was made).
 
 ## What replaced what
 
-The first cut switched series stacks of 1 x 1 um units onto na and let open plates float. The kit's
-generator turns a 1 x 1 um request into 2 x 2 um, so those stacks could not be drawn as simulated,
-and the floating middle and far-plate nodes carried charge from one code to the next (the curve
-differed by up to 2.7 mV between two search orders at tt with no mismatch). A reset pulse for the
-floating nodes was the other way open: it needs a timing signal from ctrl in every cycle where a code
-can change and drawable fractions of a unit, which 2 x 2 um units cannot give without a series
-stack of a dozen units for the least bit. In the block bench at ss, -40 C the first cut's trim
-returned to code 16 1.36 mV away after codes 31 and 0, and its calibration ended on 15.
+The first cut switched series stacks of 1 x 1 um units onto na and let open plates float; the kit's
+generator turns a 1 x 1 um request into 2 x 2 um, so those stacks could not be drawn as simulated, and
+the floating nodes carried charge from one code to the next. The steered pairs that followed (each
+unit on na or nb through one of two pfet switches, L 0.25, about 1.1 um wide) had no floating node and
+met every no-mismatch row, but their carries followed the switches' threshold mismatch. The
+switched far plates keep the steered pairs' weights and their equal-perimeter half-step and fixed
+pairs, and take every switch out of the signal path.
