@@ -316,6 +316,78 @@ weights' ratio at both cap corners found no fault. Its five findings follow.
        cycle to the next
      - leak bench
 
+Review of the far-plate trim
+----------------------------
+
+The steered pairs' carries followed their switches' threshold mismatch (failures page), and the trim
+was changed to units wired to the latch nodes with switched far plates and a foot nfet a side gated by
+its node (trim page). One reviewer who had only the specification and a page describing the changed
+trim worked cases by hand, after the design work and before the CI run of this round. It found the
+sign chain, the weights, the code-16 balance, the half-step and fixed pairs, drawability, equal R*C
+per unit, the range at ss and the absence of state carried between cycles sound. Its findings follow;
+the figures marked as estimates are the reviewer's, from hand models, not runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - Once a losing node falls below the foot nfet's threshold the foot and the enabled far plates
+       float and the node drags them below vss: estimated -0.3 V at ff, 125 C to -0.6 V at ss,
+       -40 C, so the enabled far-plate nfets see about 2.2 to 2.3 V gate to source (model range
+       1.95 V), body bias beyond +0.3 V, and forward-biased junctions in every read
+     - serious
+     - Far-plate nfet sources on vss (no feet), or shed by tying the far plate to the node, never
+       by floating it
+     - transients at tt, ss, ff and sf reading the least foot and far-plate voltage
+   * - V2
+     - The step in mV is not sized against the 4 mV limit at ff, 125 C: an estimated 3.4 mV least
+       step there, and the major carry's MIM mismatch (about 0.22 of a step, one sigma) could take
+       a step to 5 mV
+     - serious
+     - Take mV per fF from a code sweep at five corners; at ff keep the least step at about 2.1 mV
+       (equal-perimeter pairs for the low bits), then check the range at ss
+     - offset against code at ff and ss with mismatch; trim_step over the samples
+   * - V3
+     - The latch node is 114 fF against 90 fF, and the trim's 89 fF is charged in every fire:
+       about 0.36 pJ an amplifier a fire (estimate), 72 to 144 uW for four
+     - serious
+     - Fire sae only in reads; drop the fixed pair (about 13 fF a node) and set the balance with
+       the cal-switched units; power and access budgets from the real node
+     - power by block at tt; access at ss and fs, -40 C
+   * - V4
+     - A disabled unit's far-plate net loads its node and an enabled one's does not, so any
+       difference between the X and Y far-plate nets of a bit adds to its weight: about 7 um of
+       metal4 more on X0 would make bit 0 reverse
+     - serious
+     - The same far-plate net for every unit (its switch beside it, X and Y of a bit mirrored),
+       equalized from the extraction
+     - extracted far-plate capacitance per unit; code sweep on the extracted slice
+   * - V5
+     - Calibration fires from inputs at vdd and a read from vdd less half its split, so the trim's
+       strength differs slightly: about 0.55 mV at ss, -40 C for a 14 mV correction (estimate)
+     - minor
+     - Judge the calibrated offset at a read's common level, or lower the shorted inputs by half a
+       split in calibration
+     - offset at the held code with both common levels at ss and ff
+   * - V6
+     - The trim's strength follows temperature while the mismatch it cancels does not: a 14 mV
+       correction made at -40 C is about 4 mV off at 125 C (estimate)
+     - minor
+     - Say so in the datasheet, or recalibrate on request
+     - drift run: calibrate at one temperature end, read at the other
+   * - V7
+     - Any pfet of the output inverters or the dout latch at L 0.15 that holds off vdd in standby
+       leaks about 94 nA at ff, 125 C, 1.98 V
+     - minor
+     - L of 0.25 um or more for every such pfet
+     - leak bench at ff, 125 C
+
 Where each case stands
 ----------------------
 
@@ -432,15 +504,15 @@ signoff/pending with its reason.
        yet (pending trim_nodes)
    * - G3 calibration and read fire different amplifiers
      - offset bench at tt with no mismatch, search path of amplifier 0
-     - shown on the working tree of this round: the search runs 16, 24, 20, 18, 17 and ends on 16,
-       calibrated 0.014 mV on a 2.33 mV step; the bench's reads float at sae (split source cut off
-       through a transmission gate driven from fire), the amplifier has no calibration short
-       (inputs equalized by the precharge only), and the trim is the same circuit on na and nb
+     - shown on the far-plate trim (offset bench, no mismatch, `signoff sim ... offset --corner tt` and
+       `--corner ss`): the search runs 16, 24, 20, 18, 17 and ends on 16 at both; calibrated 0.127 mV
+       on a 1.93 mV step at tt and 0.383 mV on a 1.17 mV step at ss. At ss the earlier disagreement
+       (-10.2 mV at code 16) was the bench reading dout before it settled (failures page)
    * - G4 steps at ss over 3 mV
      - trim block bench (carry rows); trim_step on the offset bench at every corner
-     - with no mismatch the carry steps lie within 5 % of the mean at every corner and both ends
-       (trim bench); with mismatch at tt the steps measured by the offset bench spread from 1.07
-       to 6.32 mV, cause not found (pending trim_*)
+     - far-plate trim: with signoff's draws 1 and 2 the block bench's carries at ss stay within 0.75 to
+       1.43 of the mean (1.25 to 2.40 mV), where the steered pairs' reversed; trim_step over every
+       corner and sample is from this round's CI run (results table)
    * - G7 trim not drawable
      - every MIM unit of the trim
      - shown: every unit is 2.00 um or more on each side, widths and lengths on the 0.05 um grid
@@ -460,21 +532,51 @@ signoff/pending with its reason.
        6.6 ps at ff, 125 C
    * - T1 switch RC against the decision
      - trim bench, rows trim_carry_ratio and trim_cal_code
-     - switch widths scale with each unit's capacitance (trim page); carry steps within 5 % of the
-       mean and the search ends on 16 at every corner run (trim bench, no mismatch)
+     - superseded by the far-plate trim, which has no switch in the signal path; its far-plate nfets scale
+       with each unit's capacitance, so every unit has the same R*C (trim page); carries within 0.06 to
+       0.11 of the mean at tt, ss, ff and sf, -40 C (trim bench, no mismatch)
    * - T2 amplifier energy
      - power by block
      - p_rw_uw 656 uW at tt with the steered trim (594 before); the table by block is not rerun
        (pending power_rw)
    * - T3 latch node over 90 fF
      - access bench at every corner and both ends
-     - read access 3.75 ns at ss, -40 C (limit 4.0), sae_split at least 31.1 mV; codes 0 and 31 in
-       the access bench are not run
+     - read access 3.97 ns at ss, -40 C on the far-plate trim (3.75 ns on the steered pairs), sae_split
+       at least 31.0 mV (ff, 125 C), every corner and both ends (this round's CI run); the trim's part
+       of na is 81 fF (ff) to 108 fF (ss) at code 16; codes 0 and 31 in the access bench are not run
    * - T4 step window
      - trim bench at every corner; trim_step and trim_range on the offset bench
-     - mean step 1.41 mV (sf, -40 C) to 3.36 mV (ff, 125 C) with no mismatch (trim bench); range
-       margin at tt at least 15.84 mV; with mismatch the measured steps exceed 4 mV (pending trim_*)
+     - far-plate trim: mean step 1.49 mV (ss, -40 C) to 2.65 mV (ff, 125 C) with no mismatch (trim bench);
+       range at ss 18.4 mV with no mismatch on the offset bench, least at the cold 1.62 V corners;
+       trim_step and trim_range over every corner and sample are from this round's CI run
    * - T5 switch length and the word "floats"
      - trim netlist; leak bench
      - every trim switch has L = 0.25 um; the plan's rule reads "no trim node floats from one
        cycle to the next"; the leak bench on the steered trim is left to CI
+   * - V1 feet drag the far plates below vss
+     - trim block bench decks with the feet and far plates saved
+     - shown, open: least foot and far-plate voltage -0.58 V at ss, -40 C and -0.44 V at ff, 125 C
+       (2.20 and 2.42 V from gate to source on the enabled far-plate nfets); a tie of each foot to
+       its node through an inverter of the node was tried and not kept (-0.51 V at ss); failures page
+   * - V2 step at ff against the limit
+     - trim_step at every corner and sample
+     - with no mismatch the least step at ff is 2.65 mV (trim bench); the values over the samples are
+       from this round's CI run (results table)
+   * - V3 node over 90 fF, energy
+     - power by block; access at the cold corners
+     - 584 fJ an amplifier a fire at tt (trim bench); p_rw_uw 701 uW at tt (this round's CI run);
+       access 3.97 ns at ss, -40 C and 3.17 ns at fs, -40 C; not repaired (the cycle-timing work
+       ends sae in writes and the bitline swing)
+   * - V4 far-plate net matching
+     - extraction of the drawn slice
+     - not built (the drawn slice is later work)
+   * - V5 common level of calibration and read
+     - offset at the held code at two common levels
+     - not run
+   * - V6 temperature after calibration
+     - drift run on the far-plate trim
+     - not run on this trim (make drift ran once on the steered pairs at sf: 0.12 to 2.31 mV)
+   * - V7 output pfets in standby
+     - the amplifier and dout netlists; leak bench
+     - every pfet of the amplifier and of the dout latch has L 0.25 um (netlists read); standby_leakage from this
+       round's CI run (results table)

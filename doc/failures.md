@@ -566,9 +566,13 @@ weight follows the switch's current. Widening one switch by 4.4 % (about one sig
 mismatch) moved the 15/16 step from 2.43 to 4.20 mV. The MIM mismatch alone is under a tenth of a
 step.
 
-Fix: none found. Switches two to three times wider narrowed the scatter by a third to a half, at the
-cost of 186 to 229 fF latch nodes and more read history at the slow corners. A further trim change is
-needed (for one, units that do not lag their node while the latch decides).
+Fix: switches two to three times wider narrowed the scatter by a third to a half, at the cost of 186 to
+229 fF latch nodes and more read history at the slow corners, and were not kept. The trim was redrawn
+with no switch in the signal path (far plates switched; trim page): with signoff's draws 1 and 2 its
+carries stay within 0.75 to 1.43 of the mean step at tt and ss in the block bench, where the steered
+pairs' carries vanished at tt and reversed at ss (-1.74 to 0.40 mV). The estimate above that MIM
+mismatch is under a tenth of a step was low: the 15/16 carry changes 20 units, about a fifth of a step
+(trim page).
 
 ## Trim step of the whole slice over the limit at ff, 125 C
 
@@ -627,3 +631,62 @@ about 3.4 minutes on their own. xtrtol 14 was 18 % faster but moved splits at sa
 tolerance change for the convergence rule to judge. Profile of one run deck with ngspice alone.
 
 Fix: none within the convergence rule; the offset runs are the largest share of CI (ci_time pending).
+
+## Upper trim carries short with one far-plate nfet size
+
+Symptom: on the far-plate trim with every far-plate nfet 0.84 um, the 15/16 carry was 0.81 of the mean
+step at tt with no mismatch (1.78 against 2.20 mV; trim block bench).
+
+Cause: each unit lags its node by its R C, and the charge it loses grows with R C^2, so the larger units
+of the upper bits lose proportionally more weight with one nfet size.
+
+Fix: each nfet as wide as its unit's capacitance asks (0.84 um plus 0.02 um per d), so every unit has
+the same R C: the 15/16 carry is 0.95 of the mean, within the bench's 0.1 mV resolution.
+
+## Far-plate trim: the latch stalls at the cold 1.62 V corners
+
+Symptom: with the far-plate trim and no feet, the trim's block bench at ss, -40 C, 1.62 V showed 7.85 mV
+of read history (8.32 mV with the stronger latch-node precharge) and calibration ending on code 15;
+4.17 mV at sf, -40 C and 2.09 mV at fs. A 2 mV split had not reached vdd / 2 when sae fell (na 0.83 V,
+nb 0.51 V), where the steered pairs took 0.63 ns.
+
+Cause: the far plates keep the trim's whole capacitance on the node while the latch regenerates; at
+ss, -40 C both nodes fall to about 0.8 V, where the cross-coupled nfets are near threshold and the
+pfets not yet on, and there the full node capacitance stalls the decision. The steered pairs' switches
+had cut their units off once the node fell below about 1.0 V. The dout latch holds while q and qb are
+both low, so an unresolved fire shows as the last read's data.
+
+Fix: a foot nfet a side, gated by its own node, between the far-plate nfets and vss: a node that falls
+below its threshold sheds its units. History at ss, -40 C 1.50 mV, code 16 at -0.75 mV against -4.48
+mV without feet, calibration at sf, -40 C on code 16; the offset bench at ss holds code 16 at 0.38 mV
+with no mismatch. Still open: the block bench's calibration at ss ends on code 15 (trim_cal_code
+pending), and access at ss, -40 C is 3.97 ns against 3.75 ns with the steered pairs (trim page).
+
+## A scratch copy of a run deck ran at the wrong supply
+
+Symptom: a scratch probe of an ss run showed the latch nodes precharged to 1.80 V.
+
+Cause: the deck signoff composes sets the corner's supply in a `.param vdd` after `.endc`; a copy cut
+at `.control` lost it and kept only the bench's own `.param vdd=1.8`.
+
+Fix: scratch copies take the corner's supply from the run folder's deck, not from the bench's text.
+signoff's own runs were at the right supply.
+
+## The trim's feet drag the far plates below vss (review V1)
+
+Symptom: in the trim's block bench the least voltage of foota, footb and the enabled far plates over a
+whole run is -0.58 V at ss, -40 C, 1.62 V and -0.44 V at ff, 125 C, 1.98 V (scratch copies of the
+committed bench's run decks with the foot and four far plates saved, ngspice alone), while na itself
+goes no lower than -8 mV. The enabled far-plate nfets (gate at vdd) then see 2.20 V and 2.42 V from
+gate to source, beyond the 1.8 V devices' rating, and their junctions are forward-biased in every read
+that the node loses.
+
+Cause: once a node falls below its foot's threshold the foot and the enabled far plates float, and the
+node drags them down through the units by the rest of its fall.
+
+Fix: none yet. One attempt, not kept: an inverter on each node (0.42/0.15 nfet, 0.42/0.25 pfet) gating
+a 1.0/0.15 um nfet that ties the foot to its node once the node has fallen. The least foot and far-plate
+voltage rose to -0.14 to -0.24 V at ff, 125 C, but stayed at -0.51 to -0.53 V at ss, -40 C, where the
+inverter trips too late (same scratch decks with the trim's subcircuit replaced). The far plates must
+follow the node once shed, not float; the other way is no feet and a latch that does not stall at the
+cold 1.62 V corners. Open, on the review page (V1).

@@ -52,6 +52,17 @@ No trim node floats from one cycle to the next: in every precharge each far plat
 conducting nfet or on its node (at vdd) through a conducting pfet. Within a fire, once the node falls
 below the tie pfet's threshold, a disabled unit's far plate follows the node through the unit.
 
+Feet. The enabled units' nfets do not go to vss directly: each side's far-plate nfets have their
+sources on one foot node, which reaches vss through one nfet (4.0/0.15 um) whose gate is that side's
+own latch node. While the latch decides both nodes are near vdd and the feet conduct fully (about 0.23
+kOhm at ss, -40 C, 1.62 V, the 0.84 um nfet's 1.1 kOhm scaled by width: 17 ps on a side's 75 fF of
+enabled units); a node that falls below the nfet's threshold in a fire sheds its units and regenerates
+on the latch alone, as the steered pairs' switches did once their node fell below theirs. One foot
+carries all of a side's units, so its mismatch scales them alike and the weights keep their ratios;
+its gate adds an estimated 6 fF to each node, alike on both. In every precharge the node is at vdd and
+its foot conducts, so nothing is carried into the next cycle. Without feet the far plates could not be
+used at the cold 1.62 V corners (the section on latch regeneration below).
+
 ### Why the far plate, and why the top plate
 
 The previous version's steered pairs reached their node through a pfet switch, and every unit lagged its node
@@ -89,9 +100,18 @@ to every weight in proportion to the unit.
   because it is off at some codes and in standby.
 - Code and cal complements: six inverters, nfet 0.42/0.15 um and pfet 0.84/0.25 um (off in standby
   with the bit set), each driving two nfet and two pfet gates.
+- Feet: one nfet 4.0/0.15 um a side, gate on its own node; wide enough that its R C on the side's
+  enabled units (about 17 ps at ss, -40 C, 1.62 V, estimated by width from the 0.84 um nfet) stays
+  near the units' own 10 ps. Its width was not swept: a narrower foot would shed the units sooner and
+  load the node less, at more lag while the latch decides.
 - Every MOSFET carries ad, as, pd and ps (0.29 um of diffusion beyond the gate).
 
 ## Results: block bench, no mismatch
+
+The tables of this section and the next were run on the far plates before the feet were added, with
+the amplifier's earlier latch-node precharge (0.84/0.25 um) and equalizer (0.42/0.25 um); the runs of
+the committed cell (feet, and the amplifier's 1.68/0.25 um precharge and equalizer) are in the section
+on latch regeneration and in the results on the slice.
 
 `signoff sim signoff/pucram.toml trim --corner C --samples 0 -j 1` on the far-plate trim (schematic,
 each corner at its own supply, temperature and passives; the tt row is from the nominal run of
@@ -191,10 +211,54 @@ while both stay low, so a read that the latch has not resolved by then keeps the
 the history is the dout latch's hold showing through a latch that has not resolved. At fs and sf,
 -40 C, 1.62 V it is 2.09 and 4.17 mV (calibration ends on code 15 at both); 0.03 mV at tt and ff and 0.30 mV at sf (results table).
 
-So the far-plate trim fixes the carries but cannot be used at 1.62 V, -40 C with the present
-amplifier: either the latch regenerates faster there with about 130 fF on each node at ss (the amplifier's
-to change), or the trim takes its units off the node once the decision is made, without a switch in
-the signal path while it is being made. Neither is done.
+So without feet the far-plate trim fixes the carries but cannot be used at 1.62 V, -40 C with the
+present amplifier. Two ways were open: a latch that regenerates faster there with about 130 fF on each
+node, or a trim that takes its units off a node once the decision is made, with no switch in the
+signal path while it is being made. The feet are the second: a node that falls below the foot's
+threshold sheds its units. Block bench, no mismatch, on the amplifier with its 1.68/0.25 um
+latch-node precharge and equalizer in both columns (`signoff sim signoff/pucram.toml trim --corner C
+--samples 0`, schematic; scratch copies of the tree with and without the feet):
+
+| corner | feet | history mV | end code | os(15), os(16) mV | mean step | half | trim's part of na, code 16 | energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C | no | 8.32 | 15 | -2.81, -4.48 | 1.85 | 0.44 | 103.3 fF | 494 |
+| ss, 1.62 V, -40 C | yes | 1.50 | 15 | +0.58, -0.75 | 1.49 | 0.44 | 108.3 fF | 448 |
+| sf, 1.62 V, -40 C | yes | 0.99 | 16 | +0.99, -0.43 | 1.51 | 0.48 | 94.5 fF | 431 |
+| tt, 1.80 V, 27 C | yes | -0.03 | 16 | +2.04, +0.13 | 2.03 | 0.49 | 94.7 fF | 584 |
+| ff, 1.98 V, 125 C | yes | -0.03 | 16 | +2.79, +0.29 | 2.65 | 0.50 | 81.1 fF | 709 |
+
+With feet every row of the block bench is met at tt, ff and sf at -40 C (carries within 0.06 to 0.11 of
+the mean, order and held drift within 0.04 mV). At ss, -40 C the history falls from 8.32 to 1.50 mV,
+but the block bench's calibration still ends on code 15: its reads put code 15 at +0.58 mV and 16 at
+-0.75 mV, so 15 is the nearer code on those reads, and those reads carry 1.5 mV of history from fires
+that the latch has not resolved within the bench's sae. The offset bench at ss, whose fires are the
+macro's (the slice, the cycle timing and the controller's own sampling at the next rising edge), holds
+16 with 0.38 mV (next section), so the two benches disagree at ss by about half a step. trim_cal_code
+at ss stays pending with this reason. The feet cost 5 fF on each node at ss (the trim's part 108.3
+against 103.3 fF) and save about 46 fJ a fire there, since the losing node sheds its units.
+
+## Results on the slice: offset and access benches
+
+The committed cell (feet), the amplifier with its 1.68/0.25 um precharge and equalizer, and the offset
+bench reading dout 6.8 ns after the clock rise (schematic; `signoff sim signoff/pucram.toml offset
+--corner C --samples N`, reltol 1e-4):
+
+| run | raw_offset_mv | cal_offset_mv | trim_step_mv | range_margin_mv |
+|---|---|---|---|---|
+| tt, no mismatch (held code 16 on all four) | 0.087 | 0.127 | 1.93 | 28.6 |
+| ss, no mismatch (held code 16 on all four) | 0.105 | 0.383 | 1.17 | 18.4 |
+| tt, signoff's samples 1 and 2 (8 values) | 0.11 to 12.27 | 0.27 to 1.23 | 1.62 to 2.60 | 16.6 to 30.9 |
+
+At tt with no mismatch calibration ends on code 16 with 0.13 mV, well within half the 1.93 mV step,
+and at ss with 0.38 mV of a 1.17 mV step: there the reads and the calibration agree. Every value at tt
+with mismatch meets offset_calibrated (3 mV) and its 1.5 mV stretch, trim_step (4 mV) and trim_range.
+The range is least at ss (18.4 mV with no mismatch), where an untrimmed offset over about 18 mV would
+not be covered. The offset bench's step at tt and ss is 0.95 and 0.79 of the block bench's mean step.
+
+Access (`signoff sim signoff/pucram.toml access --corner ss --at temp=-40`, schematic): 3.97 ns at ss,
+-40 C, 1.62 V against 3.75 ns with the steered pairs, within the 4.0 ns limit by 34 ps; sae_split
+42.6 mV. The units stay on the falling node until it passes the feet's threshold, so the latch
+resolves more slowly than with the steered pairs, whose switches cut off higher.
 
 ## Node capacitance and energy
 
@@ -231,6 +295,9 @@ swings from vdd to 0 V with the node, where a steered unit stopped following onc
 
 ## Not run
 
+(Of the committed cell with feet: mismatch at ss, ff, sf and fs in the block bench, and the offset
+bench at the corners other than tt with mismatch before this round's CI run; the curve in both orders.)
+
 - Mismatch beyond draws 1 and 2, and mismatch at ff, sf and fs (the budget's worst step is at ff, the
   largest step with no mismatch).
 - The offset bench (the slice with the controller) on the far-plate trim, at any corner; the whole-
@@ -252,4 +319,5 @@ the floating nodes carried charge from one code to the next. The steered pairs t
 unit on na or nb through one of two pfet switches, L 0.25, about 1.1 um wide) had no floating node and
 met every no-mismatch row, but their carries followed the switches' threshold mismatch. The
 switched far plates keep the steered pairs' weights and their equal-perimeter half-step and fixed
-pairs, and take every switch out of the signal path.
+pairs, and take every switch out of the signal path; the feet give back what the steered pairs'
+switches did for the latch's speed, shedding the units from a node that has fallen.
