@@ -493,10 +493,9 @@ signoff/pending with its reason.
        (failures page); pending (late_sae)
    * - G1 offset bench not converged
      - convergence run (make convergence, convergence page); offset bench at reltol 1e-4
-     - run on the first-cut trim: at tt reltol 1e-4 lies within 0.21 mV of 1e-5, at ss the codes
-       reached after a trim bit was switched off differ by up to 10.4 mV through that trim's
-       memory; the bench runs at 1e-4; the run on the steered-pair trim is not made yet (pending
-       offset_convergence)
+     - on the far-plate trim (convergence page, searches to 0.05 mV, signoff's samples 1 and 2): at tt
+       reltol 1e-4 lies within 0.04 mV of 1e-5 on every figure, and 1e-3 voids searches; at ss 1e-4 and 1e-5 agree within 0.02 mV on the untrimmed offsets but not on the rest: one held code a step apart (calibrated -1.25 against +0.51 mV) and a range margin 0.97 mV apart, so the rule is not met at ss; the
+       bench runs at 1e-4; the bypass-off run is not made (pending offset_convergence)
    * - G2 trim memory
      - trim block bench, row trim_order; make curve in both orders
      - steered-pair trim, no floating plate: code 16 re-searched after codes 31 and 0 within

@@ -79,52 +79,48 @@ trial bit when sa_q = 0.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet). The sense amplifier, the trim
-and the offset bench changed in this round, and CI was not run whole on them. Rows marked "this
-round" come from `signoff sim signoff/pucram.toml BENCH` runs of the working tree that was committed
-(the access bench at every corner and both ends, the macro bench at tt, the offset bench at tt with
-no mismatch, the amplifier and trim benches at their rows' corners); the sense
-amplifier's tail precharge (XMPT) was added after the access, macro and offset runs were started;
-the access bench was run again on it at ss and ff, both ends (the figures below), the macro bench
-was not. The offset rows at tt with 8 samples are from the tt runs of a clean-clone CI run of
-f622686, which had not finished when these figures were written.
-The other rows are from the CI run of commit 4520cc4 in a clean clone (`signoff run -j 6
-signoff/pucram.toml`, 57 minutes), which ended SIGNOFF OPEN. Everything that failed stands in
-`signoff/pending`.
+Every figure below comes from the schematic (no block is drawn yet). This round changed the trim
+(units with switched far plates and feet, trim page), the amplifier's latch-node precharge and the
+offset bench's dout sample (failures page). The macro, access and offset rows at tt, ss and ff are
+from a clean-clone CI run of a99b9ed (the same cells and benches as aade5d3), stopped after those
+runs to correct the pending list; a clean-clone CI run of aade5d3 (`.ci/run`, empty HOME,
+`signoff run -j 6 signoff/pucram.toml`) had not finished when this was written. The amplifier and trim rows are from this round's
+`signoff sim` runs at their rows' corners; read_snm and write_margin are from the CI run of 4520cc4
+(the bitcell has not changed since). Everything that failed stands in `signoff/pending`.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
 | function_tt: 64 words from reset at tt | at least 64 | 64 words | tt | met |
 | write_read_64: 64 words at every corner | at least 64 | 64 words | every corner | met |
-| read_access (this round) | at most 4.0 ns | 3.75 ns | ss, -40 C | met |
-| read_access_3ns (stretch, this round) | at most 3.0 ns | 3.75 ns | ss, -40 C | missed (stretch) |
+| read_access | at most 4.0 ns | 3.97 ns | ss, -40 C | met |
+| read_access_3ns (stretch) | at most 3.0 ns | 3.97 ns | ss, -40 C | missed (stretch) |
 | read_snm, mean - 3 sigma of 30 | at least 90 mV | 231 mV | sf, 125 C | met |
-| hold_snm, mean - 3 sigma (reported) | none | 506 mV | sf, -40 C | reported |
-| offset_calibrated, every sample (this round, tt only) | at most 3.0 mV | 5.64 mV, 2 of 32 values over at tt | tt, sample 7 | missed, pending |
-| offset_untrimmed (reported, this round, tt only) | none | 17.4 mV the largest | tt | reported |
-| trim_step (this round, tt only) | at most 4.0 mV | 6.32 mV, 11 of 32 values over at tt | tt, sample 4 | missed, pending |
-| trim_range (margin over the untrimmed offset, this round, tt only) | at least 0 | 15.84 mV | tt, sample 4 | met at tt |
+| offset_calibrated, every amplifier of every sample | at most 3.0 mV | 2.24 mV | ff, sample 3 | met at tt, ss and ff (sf and fs not yet run) |
+| offset_calibrated_1p5 (stretch) | at most 1.5 mV | 2.24 mV, 11 of 96 values over at tt, ss and ff | ff, sample 3 | missed (stretch) |
+| offset_untrimmed (reported) | none | 22.9 mV the largest | ff, sample 4 | reported at tt, ss and ff (sf and fs not yet run) |
+| trim_step | at most 4.0 mV | 3.88 mV | ff, sample 2 | met at tt, ss and ff (sf and fs not yet run) |
+| trim_range (margin over the untrimmed offset) | at least 0 | 2.5 mV | ss, sample 6 | met at tt, ss and ff (sf and fs not yet run) |
 | cal_cycles_transistors | at most 48 | 23 cycles | every corner | met |
-| standby_leakage, clk low and high, dout 0000 and 1111 | at most 6.0 uA | 0.45 uA | ff, 125 C, 1.98 V | met |
-| power_rw, alternating read and write (this round) | at most 250 uW | 656 uW | tt | missed, pending |
+| standby_leakage, clk low and high, dout 0000 and 1111 | at most 6.0 uA | 0.45 uA (CI run of 4520cc4, before this round) | ff, 125 C, 1.98 V | met then; not rerun on this round's cells |
+| power_rw, alternating read and write | at most 250 uW | 701 uW | tt | missed, pending |
 | logic, flow and model rows | | | | benches not built, pending |
 | write_margin (project), mean - 3 sigma of 30 | at least 0 | 340 mV | fs, 125 C | met |
-| sae_split (project), latch split at sae (this round) | at least 25 mV | 31.1 mV | ff, 125 C | met |
-| break_before_make (project), pass-gate current at tail turn-on | at most 0.25 uA | 0.0058 uA | fs, 125 C, 1.98 V | met (this round) |
-| sa_break_margin (project), pass gates off to tail on (this round) | at least 30 ps | 50.8 ps | ff, 125 C, 1.98 V | met |
-| sa_float (project), latch nodes floating before the tail (this round) | at most 300 ps | 152 ps | ss, -40 C | met |
-| trim_carry_ratio (project), carry steps against the mean, no mismatch (this round) | at most 0.25 | 0.026 | sf | met |
-| trim_cal_code (project), code the search ends on, no mismatch (this round) | 16 | 16 | tt, ss, ff | met |
-| trim_half_step (project), half-step bias over the mean step (this round) | 0.25 to 0.75 | 0.551 to 0.557 | tt, ss, ff | met |
-| trim_order and trim_held_drift (project), code 16 after 31 and 0, held code after 100 reads (this round) | at most 0.25 mV | 0.036 mV | ss, sf | met |
+| sae_split (project), latch split at sae | at least 25 mV | 31.0 mV | ff, 125 C | met |
+| break_before_make (project), pass-gate current at tail turn-on | at most 0.25 uA | 0.0039 uA | every corner and end run | met |
+| sa_break_margin (project), pass gates off to tail on | at least 30 ps | 49.9 ps | ff, 125 C, 1.98 V | met |
+| sa_float (project), latch nodes floating before the tail | at most 300 ps | 151.4 ps | ss, -40 C | met |
+| trim_carry_ratio (project), carry steps against the mean, no mismatch | at most 0.25 | 0.105 | ss, -40 C | met |
+| trim_cal_code (project), code the search ends on, no mismatch | 16 | 15 at ss | ss, -40 C | missed at ss, pending |
+| trim_half_step (project), half-step bias over the mean step | 0.25 to 0.75 | 0.44 to 0.50 | | met |
+| trim_order and trim_held_drift (project) | at most 0.25 mV | 0.036 mV | | met |
 | cells_defined, cells_defined_access, cells_defined_leak (project) | at most 0 cells mid-rail | 0 | every run | met |
 | access_reads, leak_state (project) | all reads right | 6 and 2 | every run | met |
 
-Read access is 1.49 ns at the fastest (ff, -40 C). The break-before-make amplifier (pass gates off
-before its tail turns on) cost trim linearity at ss: trim_step was 4.70 mV at the most in the
-previous CI run and is 8 to 22 mV at ss now (failures page). The macro bench also prints, without a
-row yet, order_reads_ok (4 of 4 at every corner) and wl_unselected_mv (1655 to 2033 mV: a full word
-line in the deselected cycle after an access, the review's F3, still open).
+Read access is 1.67 ns at the fastest (ff, -40 C). The macro bench also prints, without a row yet,
+order_reads_ok (4 of 4 at every corner) and wl_unselected_mv (1656 to 2026 mV: a full word line in
+the deselected cycle after an access, the review's F3, still open). Open faults found by review
+and not yet repaired (review page): the trim's feet drag its far plates below vss in every fire
+(V1), and the cycle timing (F3, G5, G6).
 
 ## Build and test
 
@@ -143,7 +139,9 @@ make test       # the Python tests (installs pytest, numpy, scipy, matplotlib in
 of it and then `signoff run` on each configuration in `signoff/`, and prints the pending list.
 Outside CI, `make power` gives the supply power of each block at tt, `make curve` the trim's
 offset at all 32 codes at the five corners in two orders, `make trim` the trim's block bench at
-both ends of every corner, `make convergence` the offset bench's three-tolerance run, `make review-runs` the two checker runs (a deliberate
+both ends of every corner, `make convergence` the offset bench's three-tolerance run, `make offset`
+the offset bench at tt with its search tests, `make drift` the calibrated offset read at the other
+supply end with each temperature end, `make review-runs` the two checker runs (a deliberate
 test bug each, on a copy of the tree), and `make other-end` the 64-word test at the other
 temperature end of every corner.
 

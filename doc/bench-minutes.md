@@ -29,15 +29,28 @@ Not met: macro, access, offset and leak are over their budgets, and CI is over i
 (ci_time on the pending list). Memory holds CI to six runs at a time: a whole-macro or access run
 holds 3.6 GB (about 0.5 MB a MOSFET instance, from the kit's per-instance model cards).
 
-## This round
+## The round of the steered pairs
 
-The offset bench now runs at reltol 1e-4 with its split source cut off before sae (convergence
-page). One run at tt with no mismatch took 8.0 minutes with other runs keeping a load of 2.6 to 5.4
-on the eight cores, and 17.5 minutes with a load of about 11; the plan's budget is 3. Its 40 runs
-in CI add about 200 CPU-minutes to the 350 of the CI run of 4520cc4, so CI is expected near 100
-minutes at six runs at a time. CI was not run whole on this round. The trim's block bench takes 2.5
-to 3.3 minutes a corner (four corners in CI) and the amplifier's 3 to 5 minutes a corner with a load
-of about 12.
+The offset bench ran at reltol 1e-4 with its split source cut off before sae (convergence page). One
+run at tt with no mismatch took 8.0 minutes with other runs keeping a load of 2.6 to 5.4 on the eight
+cores, and 17.5 minutes with a load of about 11; the plan's budget is 3. The clean-clone CI run of
+f622686 took 6174 s (103 minutes).
+
+## The round of the far-plate trim
+
+From the file times of the run folders of two clean-clone CI runs on the same cells and benches:
+a99b9ed (started 12:06, stopped after the macro, access and the tt, ss and ff offset runs, to correct
+the pending list) and aade5d3 (started 13:12, not finished when this was written). Both ran `signoff run -j 6` with two runs of the
+convergence page beside them, so eight simulations shared the eight cores.
+
+| bench | minutes a run | runs in CI | budget a run |
+|---|---|---|---|
+| macro | 24 to 26 (a99b9ed) | 5 | 20 |
+| access | 2.5 to 4.3 (a99b9ed, ten runs one after another in one slot) | 10 | 2.5 |
+| offset | 6.3 to 8.6 at tt (aade5d3, six at a time) | 40 | 3 |
+
+The offset runs are the largest share: at about 7 minutes each, 40 of them are about 280 CPU-minutes,
+against 125 for the five macro runs.
 
 ## Offset bench: minutes a run
 

@@ -286,3 +286,44 @@ controller, about 3.4 minutes by themselves; every test-mode search needs its re
 budget is not met at reltol 1e-4 on this netlist: 3 minutes for 73 cycles is 2.5 s a cycle, a third
 of what a cycle costs here, which only a tolerance or netlist change could give (xtrtol above, or
 fewer devices switching in each cycle), and either must pass this page's rule first.
+
+## The run on the far-plate trim
+
+The same three tolerances on the committed cells of this round (far-plate trim with feet, the
+amplifier's 1.68/0.25 um latch-node precharge and equalizer) and the committed searches, with dout
+read 6.8 ns after the clock rise: `python3 benches/gen_offset.py --convergence DIR`, then `signoff sim
+DIR/convergence.toml conv_r5 conv_r4 conv_r3 --corner tt,ss --samples 2 -j 2` (the first two steps of
+`make convergence`; signoff's mismatch samples 1 and 2, searches bisecting to 0.05 mV; schematic; two
+runs at a time beside a CI run). mV, amplifiers 0 to 3; "void" is a search that did not end (999).
+
+| run | figure | reltol 1e-3 | 1e-4 | 1e-5 | largest 1e-4 less 1e-5 |
+|---|---|---|---|---|---|
+| tt sample 1 | raw_offset_mv | 6.83 void 4.72 1.30 | 6.76 2.93 4.68 1.34 | 6.76 2.91 4.67 1.32 | 0.02 |
+| tt sample 1 | cal_offset_mv | 0.59 0.68 0.52 1.19 | 0.48 0.66 0.51 1.16 | 0.48 0.64 0.54 1.19 | 0.02 |
+| tt sample 1 | trim_step_mv | 2.10 void 2.34 2.46 | 2.11 1.61 2.34 2.51 | 2.13 1.60 2.32 2.47 | 0.04 |
+| tt sample 1 | range_margin_mv | void void 25.99 void | 25.18 27.36 25.75 30.68 | 25.18 27.36 25.72 30.64 | 0.04 |
+| tt sample 2 | raw_offset_mv | 0.22 void 2.84 12.41 | 0.18 7.76 2.78 12.25 | 0.18 7.78 2.76 12.26 | 0.01 |
+| tt sample 2 | cal_offset_mv | 0.23 0.42 1.12 0.86 | 0.19 0.27 1.17 0.91 | 0.17 0.29 1.19 0.94 | 0.03 |
+| tt sample 2 | trim_step_mv | 2.16 void 1.74 2.44 | 2.14 2.60 1.76 2.46 | 2.15 2.58 1.75 2.44 | 0.02 |
+| tt sample 2 | range_margin_mv | 30.93 void 27.55 16.51 | 30.95 21.11 27.81 16.57 | 30.93 21.11 27.77 16.56 | 0.04 |
+| ss sample 1 | raw_offset_mv | 5.72 1.68 3.67 0.90 | 5.80 1.73 3.85 0.87 | 5.80 1.73 3.83 0.87 | 0.02 |
+| ss sample 1 | cal_offset_mv | 0.14 1.05 0.37 0.66 | 0.42 1.24 0.05 0.68 | 0.47 1.25 0.00 0.71 | 0.05 |
+| ss sample 1 | trim_step_mv | 1.63 1.05 1.25 1.17 | 1.41 0.97 1.50 1.34 | 1.73 1.13 1.57 1.37 | 0.32 |
+| ss sample 1 | range_margin_mv | 15.19 17.88 16.38 19.12 | 15.18 18.21 15.87 19.76 | 15.26 17.24 15.89 19.94 | 0.97 |
+| ss sample 2 | raw_offset_mv | 0.02 6.71 3.11 10.84 | 0.02 6.70 3.07 10.33 | 0.02 6.69 3.08 10.33 | 0.01 |
+| ss sample 2 | cal_offset_mv | 0.40 1.31 0.11 0.55 | 0.40 1.25 0.32 0.30 | 0.36 0.51 0.33 0.30 | 0.74 |
+| ss sample 2 | trim_step_mv | 1.18 0.85 void 1.33 | 1.56 1.59 1.14 1.37 | 1.47 1.67 1.17 1.29 | 0.09 |
+| ss sample 2 | range_margin_mv | 18.77 12.55 17.30 8.09 | 19.68 12.26 17.52 8.47 | 19.64 13.03 17.49 8.44 | 0.77 |
+
+Reltol 1e-3 voids searches at tt (three of amplifier 1's four figures in both samples, and the range
+of amplifiers 0 and 3 in sample 1) and one step at ss, so it is no setting for this bench. At tt, 1e-4 lies within 0.04 mV of 1e-5 on every figure. At ss it does not: the untrimmed offsets
+agree within 0.02 mV, but amplifier 1 of sample 2 calibrates to code 22 at 1e-4 and to 21 at 1e-5
+(calibrated -1.25 against +0.51 mV, codes a step apart near a tie of the votes), and the range
+margin and the step move by up to 0.97 and 0.32 mV (the end-code and carry searches of sample 1,
+amplifier 1). So no tolerance looser than 1e-5 meets the rule at ss, and 1e-5 took 23 to 26 minutes a
+run here against 11 for 1e-4 (two at a time beside a CI run): 40 runs at 1e-5 would put CI far past
+the 120 minutes a landing allows. The bench stays at 1e-4, and its ss figures carry up to about 1 mV
+of solver error, and a held code can differ by one; offset_convergence stays pending with these
+figures.
+The bypass-off run at the chosen tolerance (the last step of `make convergence`) was not made this
+round. The curve bench uses the offset bench's setting and was not run on this trim.
