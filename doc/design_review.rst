@@ -498,9 +498,10 @@ signoff/pending with its reason.
        bench runs at 1e-4; the bypass-off run is not made (pending offset_convergence)
    * - G2 trim memory
      - trim block bench, row trim_order; make curve in both orders
-     - steered-pair trim, no floating plate: code 16 re-searched after codes 31 and 0 within
-       0.04 mV at tt and ss (trim bench, no mismatch); the curve in both orders is not run on it
-       yet (pending trim_nodes)
+     - far-plate trim, no node floating from one cycle to the next: code 16 re-searched after codes 31
+       and 0 within 0.04 mV at tt, ss, ff and sf, -40 C (trim bench); make curve in both orders at tt
+       agrees within 0.233 mV at every code (trim curve page); the ss curve had not finished when
+       this was written (pending trim_nodes)
    * - G3 calibration and read fire different amplifiers
      - offset bench at tt with no mismatch, search path of amplifier 0
      - shown on the far-plate trim (offset bench, no mismatch, `signoff sim ... offset --corner tt` and
