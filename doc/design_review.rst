@@ -500,8 +500,8 @@ signoff/pending with its reason.
      - trim block bench, row trim_order; make curve in both orders
      - far-plate trim, no node floating from one cycle to the next: code 16 re-searched after codes 31
        and 0 within 0.04 mV at tt, ss, ff and sf, -40 C (trim bench); make curve in both orders at tt
-       agrees within 0.233 mV at every code (trim curve page); the ss curve had not finished when
-       this was written (pending trim_nodes)
+       agrees within 0.233 mV at every code, but at ss the orders differ by up to 1.36 mV (trim curve
+       page; pending trim_nodes)
    * - G3 calibration and read fire different amplifiers
      - offset bench at tt with no mismatch, search path of amplifier 0
      - shown on the far-plate trim (offset bench, no mismatch, `signoff sim ... offset --corner tt` and

@@ -79,14 +79,12 @@ trial bit when sa_q = 0.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet). This round changed the trim
-(units with switched far plates and feet, trim page), the amplifier's latch-node precharge and the
-offset bench's dout sample (failures page). The macro, access and offset rows at tt, ss and ff are
-from a clean-clone CI run of a99b9ed (the same cells and benches as aade5d3), stopped after those
-runs to correct the pending list; a clean-clone CI run of aade5d3 (`.ci/run`, empty HOME,
-`signoff run -j 6 signoff/pucram.toml`) had not finished when this was written. The amplifier and trim rows are from this round's
-`signoff sim` runs at their rows' corners; read_snm and write_margin are from the CI run of 4520cc4
-(the bitcell has not changed since). Everything that failed stands in `signoff/pending`.
+Every figure below comes from the schematic (no block is drawn yet), from the clean-clone CI run of
+commit aade5d3 (`.ci/run`, empty HOME; `signoff run -j 6 signoff/pucram.toml`), which ended SIGNOFF
+OPEN with exit 0 in 90 minutes; the amplifier's and trim's rows are from the same run. Commits after
+it change docs and pending reasons only. This round changed the trim (units with switched far plates
+and feet, trim page), the amplifier's latch-node precharge and the offset bench's dout sample
+(failures page). Everything that failed stands in `signoff/pending`.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
@@ -95,24 +93,24 @@ runs to correct the pending list; a clean-clone CI run of aade5d3 (`.ci/run`, em
 | read_access | at most 4.0 ns | 3.97 ns | ss, -40 C | met |
 | read_access_3ns (stretch) | at most 3.0 ns | 3.97 ns | ss, -40 C | missed (stretch) |
 | read_snm, mean - 3 sigma of 30 | at least 90 mV | 231 mV | sf, 125 C | met |
-| offset_calibrated, every amplifier of every sample | at most 3.0 mV | 2.24 mV | ff, sample 3 | met at tt, ss and ff (sf and fs not yet run) |
-| offset_calibrated_1p5 (stretch) | at most 1.5 mV | 2.24 mV, 11 of 96 values over at tt, ss and ff | ff, sample 3 | missed (stretch) |
-| offset_untrimmed (reported) | none | 22.9 mV the largest | ff, sample 4 | reported at tt, ss and ff (sf and fs not yet run) |
-| trim_step | at most 4.0 mV | 3.88 mV | ff, sample 2 | met at tt, ss and ff (sf and fs not yet run) |
-| trim_range (margin over the untrimmed offset) | at least 0 | 2.5 mV | ss, sample 6 | met at tt, ss and ff (sf and fs not yet run) |
+| offset_calibrated, every amplifier of every sample | at most 3.0 mV | 2.24 mV | ff, sample 3 | met |
+| offset_calibrated_1p5 (stretch) | at most 1.5 mV | 2.24 mV, 12 of 160 values over | ff, sample 3 | missed (stretch) |
+| offset_untrimmed (reported) | none | 22.9 mV the largest | ff, sample 4 | reported |
+| trim_step | at most 4.0 mV | 3.88 mV | ff, sample 2 | met |
+| trim_range (margin over the untrimmed offset) | at least 0 | 2.5 mV | ss, sample 6 | met |
 | cal_cycles_transistors | at most 48 | 23 cycles | every corner | met |
-| standby_leakage, clk low and high, dout 0000 and 1111 | at most 6.0 uA | 0.45 uA (CI run of 4520cc4, before this round) | ff, 125 C, 1.98 V | met then; not rerun on this round's cells |
+| standby_leakage, clk low and high, dout 0000 and 1111 | at most 6.0 uA | 0.47 uA | ff, 125 C, 1.98 V | met |
 | power_rw, alternating read and write | at most 250 uW | 701 uW | tt | missed, pending |
 | logic, flow and model rows | | | | benches not built, pending |
 | write_margin (project), mean - 3 sigma of 30 | at least 0 | 340 mV | fs, 125 C | met |
 | sae_split (project), latch split at sae | at least 25 mV | 31.0 mV | ff, 125 C | met |
-| break_before_make (project), pass-gate current at tail turn-on | at most 0.25 uA | 0.0039 uA | every corner and end run | met |
-| sa_break_margin (project), pass gates off to tail on | at least 30 ps | 49.9 ps | ff, 125 C, 1.98 V | met |
-| sa_float (project), latch nodes floating before the tail | at most 300 ps | 151.4 ps | ss, -40 C | met |
+| break_before_make (project), pass-gate current at tail turn-on | at most 0.25 uA | 0.0046 uA | ff, 125 C | met |
+| sa_break_margin (project), pass gates off to tail on | at least 30 ps | 49.5 ps | ff, 125 C, 1.98 V | met |
+| sa_float (project), latch nodes floating before the tail | at most 300 ps | 151.6 ps | ss, -40 C | met |
 | trim_carry_ratio (project), carry steps against the mean, no mismatch | at most 0.25 | 0.105 | ss, -40 C | met |
 | trim_cal_code (project), code the search ends on, no mismatch | 16 | 15 at ss | ss, -40 C | missed at ss, pending |
-| trim_half_step (project), half-step bias over the mean step | 0.25 to 0.75 | 0.44 to 0.50 | | met |
-| trim_order and trim_held_drift (project) | at most 0.25 mV | 0.036 mV | | met |
+| trim_half_step (project), half-step bias over the mean step | 0.25 to 0.75 | 0.44 to 0.50 | ss to ff | met |
+| trim_order and trim_held_drift (project) | at most 0.25 mV | 0.036 mV | ss | met |
 | cells_defined, cells_defined_access, cells_defined_leak (project) | at most 0 cells mid-rail | 0 | every run | met |
 | access_reads, leak_state (project) | all reads right | 6 and 2 | every run | met |
 

@@ -40,14 +40,18 @@ f622686 took 6174 s (103 minutes).
 
 From the file times of the run folders of two clean-clone CI runs on the same cells and benches:
 a99b9ed (started 12:06, stopped after the macro, access and the tt, ss and ff offset runs, to correct
-the pending list) and aade5d3 (started 13:12, not finished when this was written). Both ran `signoff run -j 6` with two runs of the
-convergence page beside them, so eight simulations shared the eight cores.
+the pending list) and aade5d3 (13:12 to 14:49, 90 minutes by its own count, SIGNOFF OPEN). Both ran `signoff run -j 6` with two runs of the
+convergence page or the curve beside them for most of their time, so eight simulations shared the
+eight cores.
 
 | bench | minutes a run | runs in CI | budget a run |
 |---|---|---|---|
-| macro | 24 to 26 (a99b9ed) | 5 | 20 |
+| macro | 23.2 to 25.1 (aade5d3; 24 to 26 in a99b9ed) | 5 | 20 |
 | access | 2.5 to 4.3 (a99b9ed, ten runs one after another in one slot) | 10 | 2.5 |
-| offset | 6.3 to 8.6 at tt (aade5d3, six at a time) | 40 | 3 |
+| offset | 7.2 to 8.9 at tt, 8.5 to 10.4 at ss, 7.1 to 8.5 at ff, 6.1 to 8.4 at sf, 7.8 to 8.9 at fs (aade5d3) | 40 | 3 |
+| leak | 4.3 (aade5d3) | 1 | 4 |
+| trim (block bench) | 5.0 to 6.2 (aade5d3) | 4 | none given |
+| sa (block bench) | 1.1 to 2.0 (aade5d3) | 10 | none given |
 
 The offset runs are the largest share: at about 7 minutes each, 40 of them are about 280 CPU-minutes,
 against 125 for the five macro runs.

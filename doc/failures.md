@@ -690,3 +690,16 @@ voltage rose to -0.14 to -0.24 V at ff, 125 C, but stayed at -0.51 to -0.53 V at
 inverter trips too late (same scratch decks with the trim's subcircuit replaced). The far plates must
 follow the node once shed, not float; the other way is no feet and a latch that does not stall at the
 cold 1.62 V corners. Open, on the review page (V1).
+
+## The ss curve follows the code searched before it
+
+Symptom: `make curve`'s run at ss, -40 C, 1.62 V on the far-plate trim (no mismatch) reads the two
+search orders up to 1.36 mV apart, with steps that pair up (0.00 to 1.96 of the 1.30 mV mean): each
+code's offset follows the code searched before it by about half a step. At tt the orders agree within
+0.233 mV.
+
+Cause: not isolated. The trim's block bench at ss shows 1.5 mV of read history from fires the latch
+has not resolved within sae; the offset bench at ss with no mismatch calibrates to code 16 at 0.38 mV.
+The waveforms of the curve run at ss were not read.
+
+Fix: none yet (trim_nodes pending).

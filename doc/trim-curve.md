@@ -109,6 +109,51 @@ then 17 up to 31; order B 16 up to 31, then 15 down to 0. The four amplifiers re
 | 31 | -28.46 | -28.51 | +0.05 |
 
 The two orders agree within 0.23 mV at every code (order_diff_mv 0.233), under the 0.25 mV the
-plan asks; the mean step is 1.91 mV and every adjacent step lies within 0.90 to 1.05 of it. The ss
-run of the same command had not finished when this was written; ff, sf and fs were not run on this
-trim.
+plan asks; the mean step is 1.91 mV and every adjacent step lies within 0.90 to 1.05 of it. ff, sf
+and fs were not run on this trim.
+
+## Far-plate trim at ss, in two orders
+
+The ss run of the same command (ss, -40 C, 1.62 V; the same figures on all four amplifiers). mV at sae:
+
+| code | order A | order B | A less B |
+|---|---|---|---|
+| 0 | 20.84 | 19.48 | +1.36 |
+| 1 | 18.35 | 19.46 | -1.11 |
+| 2 | 18.14 | 17.04 | +1.09 |
+| 3 | 15.88 | 16.97 | -1.09 |
+| 4 | 15.69 | 14.56 | +1.13 |
+| 5 | 13.21 | 14.29 | -1.08 |
+| 6 | 13.22 | 11.89 | +1.33 |
+| 7 | 10.68 | 11.92 | -1.25 |
+| 8 | 10.65 | 9.33 | +1.32 |
+| 9 | 8.11 | 9.41 | -1.30 |
+| 10 | 8.10 | 6.98 | +1.12 |
+| 11 | 5.58 | 6.86 | -1.28 |
+| 12 | 5.57 | 4.47 | +1.09 |
+| 13 | 3.25 | 4.36 | -1.11 |
+| 14 | 3.03 | 1.93 | +1.11 |
+| 15 | 0.71 | 1.52 | -0.81 |
+| 16 | 0.11 | 0.72 | -0.61 |
+| 17 | -1.79 | -0.70 | -1.09 |
+| 18 | -1.97 | -3.07 | +1.10 |
+| 19 | -4.25 | -3.15 | -1.10 |
+| 20 | -4.41 | -5.50 | +1.08 |
+| 21 | -6.67 | -5.57 | -1.10 |
+| 22 | -6.82 | -8.07 | +1.25 |
+| 23 | -9.28 | -8.18 | -1.10 |
+| 24 | -9.43 | -10.52 | +1.09 |
+| 25 | -11.87 | -10.59 | -1.28 |
+| 26 | -12.03 | -13.11 | +1.08 |
+| 27 | -14.25 | -13.17 | -1.08 |
+| 28 | -14.38 | -15.66 | +1.27 |
+| 29 | -16.80 | -15.73 | -1.07 |
+| 30 | -16.95 | -18.19 | +1.24 |
+| 31 | -19.38 | -18.33 | -1.05 |
+
+At ss the two orders differ by up to 1.36 mV (order_diff_mv 1.358), far over the plan's 0.25 mV,
+and the steps pair up: in order A codes 1 and 2, 3 and 4, and so on read nearly alike, in order B codes
+0 and 1, 2 and 3, so each code's offset follows the code searched before it by about half a step (mean
+step 1.30 mV, adjacent steps from 0.00 to 1.96 of it). This is the read history the trim's block bench
+shows at ss (1.5 mV) and the offset bench does not show in its carries; its cause is not isolated
+(design failures).
