@@ -10,7 +10,8 @@ pucram trim bench: offset at the carry and end codes, half-step bias, calibratio
 .include ../../cells/pucram_dout.spice
 .include ../../cells/pucram_saedly.spice
 .param vdd=1.8 $ signoff sets it per corner
-* tolerances from the convergence runs on the trim's design page (reltol 1e-3, 1e-4, 1e-5 at tt and ss)
+* reltol 1e-4, the offset bench's setting; this bench's own three-tolerance run was made on an earlier
+* trim only, and is not made on the far-plate trim (trim page, not run), so its figures are not shown converged
 .option reltol=1e-4
 
 vdd vdd 0 {vdd}

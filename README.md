@@ -86,6 +86,13 @@ it change docs and pending reasons only. This round changed the trim (units with
 and feet, trim page), the amplifier's latch-node precharge and the offset bench's dout sample
 (failures page). Everything that failed stands in `signoff/pending`.
 
+Tolerance: the offset bench runs at reltol 1e-4, which its convergence run shows within 0.04 mV of
+1e-5 at tt but not at ss (one held code a step apart, a range margin 0.97 mV apart; convergence
+page). So the offset rows' figures at ss, and the curve at ss, are not converged figures and may be
+about 1 mV off; the other corners were not run at three tolerances. The trim's and the amplifier's
+block benches have no convergence run on this round's cells. These stand in `signoff/pending` under
+offset_convergence.
+
 | row | limit | worst | where | state |
 |---|---|---|---|---|
 | function_tt: 64 words from reset at tt | at least 64 | 64 words | tt | met |
