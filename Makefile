@@ -114,6 +114,9 @@ curve: all
 # configuration that includes the product's; signoff's first two mismatch samples at tt and ss (signoff
 # sim takes no fewer) at each reltol with bypass, then the chosen reltol without it; prints the table
 # and the loosest reltol whose figures all lie within 0.25 mV of the tightest run's. Two runs at a time.
+# Then the integration-method check: the deck in trapezoidal and gear integration at the committed reltol,
+# searches to 0.05 mV, no mismatch, at tt and at ss, -40 C; the bench keeps trapezoidal while every figure
+# lies within 0.05 mV of gear's.
 CONV := $(B)/convergence
 convergence: $(B)/pucram_cal_cosim.vvp
 	$(PYTHON) benches/gen_offset.py --convergence $(CONV)
@@ -121,6 +124,10 @@ convergence: $(B)/pucram_cal_cosim.vvp
 	$(SIGNOFF) sim $(CONV)/convergence.toml $$($(PYTHON) benches/gen_offset.py --choose $(CONV)/runs)_nobypass \
 		--corner tt,ss --samples 2 -j 2 --out $(CONV)/runs_nobypass
 	$(PYTHON) benches/gen_offset.py --table $(CONV) | tee $(CONV)/table.md
+	$(PYTHON) benches/gen_offset.py --method-check $(B)/method
+	$(SIGNOFF) sim $(B)/method/method.toml method_trap method_gear --corner tt --samples 0 -j 2 --out $(B)/method/tt
+	$(SIGNOFF) sim $(B)/method/method.toml method_trap method_gear --corner ss --at temp=-40 --samples 0 -j 2 \
+		--out $(B)/method/ss_cold
 
 # Outside CI: a pull-down resize that must move read_snm_mv and an access run with a flipped expected
 # word that must fail, each a patch from tests/cases/review/ on a copy of the tree (recorded in

@@ -32,7 +32,9 @@ SAMPLE_AFTER_RISE = 6.8  # ns: dout read 1.8 ns into the next low half, where th
 # At ss, -40 C a read near the flip changes dout 4.3 to 5.8 ns after the rise (the latch resolves slowly
 # from a split of a few tenths of a mV), so a read at 4.5 ns took the last read's data (design failures,
 # offset bench read dout before it settled); the bench halts 7.0 ns after the rise
-FIRST_SLOT_CYCLE = 4  # test mode: cal_done rises at the fall after edge 2 (30 ns); cycle 3 reads once spare
+FIRST_SLOT_CYCLE = 3  # test mode: cal_done rises at the fall after edge 2 (30 ns), so cycle 3 (its rise at 35 ns)
+# reads; it was left spare, reading a split of 0 that no search used, and is now code 16's first read. A read
+# that did not fire voids its search (cut_lead_ns and the valid flags), so a late cal_done cannot pass unseen
 
 # Run time (bench minutes page; convergence page for the profile). A run is one transient of whole cycles,
 # each about 335 time points at reltol 1e-4, set by truncation error in the 2 ns after the clock falls and
@@ -47,11 +49,26 @@ FIRST_SLOT_CYCLE = 4  # test mode: cal_done rises at the fall after edge 2 (30 n
 #     by the decisions before it allowed for (reads that missed their aims cost one to three a search).
 # At tt with no mismatch: 49 judged reads and 81 cycles before, 43 and 73 after (42 and 72 before the
 # decisions' shift was allowed for, which keeps searches from cycling when that shift is larger).
+# Then, on the far-plate trim (profile of a run at tt with no mismatch, ngspice alone with rusage: 24,348
+# accepted and 10,869 rejected time points, 132,223 Newton iterations, 68 % of the time in loading the
+# devices; 334 points a cycle, 40 % in the 2 ns after the clock falls and 48 % in the 3 ns after it rises):
+#   - code 16's first read in cycle 3, which read a split of 0 for no search before (FIRST_SLOT_CYCLE);
+#   - code 24's prediction from the far-plate trim's step (STEP0_MV).
+# At tt with no mismatch: 43 judged reads and 73 cycles before, 41 and 70 after; the time a cycle is
+# unchanged. Tried and not kept: trapezoidal integration at the same reltol, xtrtol and bypass (METHOD;
+# 28 % fewer accepted time points and 31 % less time over the same 16 cycles at tt, splits at sae within
+# 2.1 uV, every figure within 0.05 mV of gear's at tt, but offsets 0.11 to 0.19 mV apart at ss, -40 C);
+# a 2 ns largest step (the quiet parts hold 12 % of the points; splits at sae moved by up to 8.6 uV in 9
+# cycles) and abstol 1e-11 with vntol 1e-5 (moved them by 5.6 uV), tolerances the convergence rule has
+# not judged.
 
 # Settings of the committed decks (command-line options override them for variant decks)
 RELTOL = 1e-4  # ngspice's reltol (1e-3 voids searches at 0.05 mV; see the page on the offset bench's convergence for the choice)
 BYPASS = 1  # device bypass
 XTRTOL = 7  # the truncation-error factor (ngspice's trtol, which it lowers to 1 with XSPICE devices unless set)
+METHOD = "gear"  # integration. Trapezoidal took 28 % fewer time points at the same reltol and xtrtol and held every figure
+# within 0.05 mV of gear's at tt, but at ss, -40 C it moved the offsets at codes 8, 15 and 7 by 0.11 to 0.19 mV
+# (searches to 0.05 mV; convergence page, integration method), so the bench stays on gear
 RESOLUTION_MV = 0.25  # a search ends when its two splits at sae either side of the flip are this close
 SETTLE_READS = 0  # reads after each code change before the judged ones: on the steered trim at tt one moved no
 # offset by more than 0.22 mV (convergence page), so none is spent
@@ -87,7 +104,10 @@ RATIO_SPAN_MV = 4.0
 HISTORY_SPAN_MV = 1.0
 HISTORY_GAIN = 0.5
 HISTORY_MAX_MV = 1.0  # an estimate beyond this is dropped (back to 0)
-STEP0_MV = 2.3  # a first guess of one code step at sae, only to place code 24's first read
+STEP0_MV = 1.9  # a first guess of one code step at sae, only to place code 24's first read: the far-plate trim's
+# steps at tt, no mismatch, from 16 to 24 and 8 to 16 (1.91 and 1.88 mV; 1.3 at ss, -40 C). At 2.3 mV, the
+# first cut's, code 24's prediction lay 3.0 mV from its flip at tt, at the end of its 3.2 mV window, and the
+# search took 7 reads; at 1.9 it took 5. At ss, -40 C the prediction is still 4.8 mV off (12 reads, as before)
 MAX_READS = 20  # a search that has not ended by then fails its figures
 CODE_RETRIES = 2  # re-sends of a code whose nets did not follow tm_code (see the bench's note)
 CAL_EDGES = 49  # calibration is looked for up to the 49th rising edge (the limit is 48 cycles)
@@ -161,7 +181,7 @@ def controller():
 
 def netlist(control_lines, settings, cells="../cells"):
     vdd = "{vdd}"
-    options = f".option klu bypass={settings.bypass} method=gear xtrtol={settings.xtrtol:g}"
+    options = f".option klu bypass={settings.bypass} method={getattr(settings, 'method', METHOD)} xtrtol={settings.xtrtol:g}"
     if settings.reltol:
         options += f" reltol={settings.reltol:g}"
     lines = [
@@ -173,9 +193,10 @@ def netlist(control_lines, settings, cells="../cells"):
           ("precharge", "colmux", "sa", "trim", "coldec", "ctrl", "saedly", "dout", "dff", "wdrv")],
         ".param vdd=1.8 $ signoff sets it per corner",
         "* ngspice lowers trtol to 1 when XSPICE devices are present, which more than doubles this run;",
-        "* xtrtol puts back the usual 7, and gear integration keeps the latch decisions stable at that step",
-        "* (trapezoidal steps at trtol 7 lost controller output edges in a trial run at tt); reltol and",
-        "* device bypass are the converged setting of the convergence run (make convergence)",
+        "* xtrtol puts back the usual 7. Gear integration: trapezoidal takes 28 % fewer time points at this",
+        "* reltol and xtrtol and agrees within 0.05 mV at tt, but moved offsets at ss, -40 C by up to 0.19 mV",
+        "* (make convergence runs that check). reltol and device bypass are the converged setting of the",
+        "* convergence run",
         options,
         "",
         "* supplies: the blocks', and the bench drivers' own",
@@ -854,6 +875,24 @@ def write_convergence(folder, settings):
     (folder / "convergence.toml").write_text("\n".join(lines))
 
 
+METHODS = ["trap", "gear"]
+
+
+def write_method(folder, settings):
+    """The integration-method check (the last step of make convergence): the deck in each method, searches to 0.05 mV, and a
+    configuration that includes the product's. The bench keeps its method while every figure lies within
+    0.05 mV of the other method's at tt and at ss, -40 C (convergence page)."""
+    folder = Path(folder)
+    lines = ["# Typed out by benches/gen_offset.py --method-check (make convergence); not the product's configuration",
+             'include = "signoff/pucram.toml"', 'name = "pucram-method"', ""]
+    for method in METHODS:
+        variant = argparse.Namespace(**{**vars(settings), "method": method, "resolution": CONVERGENCE_RESOLUTION_MV})
+        write_decks(folder / method, variant)
+        deck = os.path.relpath((folder / method / "offset.sp").resolve(), ROOT)
+        lines += ["[[bench]]", f'name = "method_{method}"', f'deck = "{deck}"', "minutes = 60", ""]
+    (folder / "method.toml").write_text("\n".join(lines))
+
+
 def read_runs(folder):
     """{(bench, corner): (figures by name, each a list over the amplifiers; minutes)} from signoff sim's run folders."""
     runs = {}
@@ -918,10 +957,12 @@ def main(argv=None):
     parser.add_argument("--reltol", type=float, default=RELTOL)
     parser.add_argument("--bypass", type=int, choices=(0, 1), default=BYPASS)
     parser.add_argument("--xtrtol", type=float, default=XTRTOL)
+    parser.add_argument("--method", choices=("trap", "gear"), default=METHOD, help="ngspice's integration method")
     parser.add_argument("--resolution", type=float, default=RESOLUTION_MV, help="mV at sae")
     parser.add_argument("--settle", type=int, default=SETTLE_READS)
     parser.add_argument("--trace", action="store_true", help="echo every read of amplifier 0")
     parser.add_argument("--convergence", metavar="DIR", help="write the convergence decks and configuration into DIR")
+    parser.add_argument("--method-check", metavar="DIR", help="write the integration-method check's decks and configuration")
     parser.add_argument("--choose", metavar="DIR", help="print the chosen reltol's variant name from DIR's runs")
     parser.add_argument("--table", metavar="DIR", help="print the convergence table from the runs under DIR")
     parser.add_argument("--drift", metavar="DIR", help="write the drift bench's configuration into DIR")
@@ -936,6 +977,8 @@ def main(argv=None):
         write_drift(settings.drift, settings.cal_at, settings.read_at)
     elif settings.convergence:
         write_convergence(settings.convergence, settings)
+    elif settings.method_check:
+        write_method(settings.method_check, settings)
     elif settings.choose:
         print(variant_name(choose(settings.choose), 1))
     elif settings.table:

@@ -21,8 +21,12 @@ XMPNA na pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872
 XMPNB nb pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twin of XMPNA
 XMENA na pre_b nb vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ equalizes na/nb: a difference decays at (1/Rp + 2/Re)/C (Rp, Re: precharge and equalizer), so it counts twice; 0.42 um left 0.89 mV
 * cross-coupled latch
-XMNA na nb tail vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ area 1.5 um2 for the offset sigma budget
-XMNB nb na tail vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twin of XMNA
+* At ss, -40 C, 1.62 V the nfets' threshold (0.71 V at L 0.5) and the pfets' (0.99 V at L 0.25) add to more
+* than the supply, so both nodes fall to near 0.8 V with the pfets still off and the nfet pair alone regenerates
+* there, at gm / C; at 3.0 um a split of under 0.75 mV was not resolved within sae (trim bench, 1.5 mV of read
+* history; design failures, the latch's dead zone at the cold low-supply corners)
+XMNA na nb tail vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6.0 um: twice the gm at that level for about 12 fF more gate on the other node (read history at ss, -40 C 0.17 mV, resolve 1.03 ns against 1.34); area 3.0 um2, half the first cut's offset variance
+XMNB nb na tail vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twin of XMNA
 XMLA na nb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the winning node; off until the loser falls
 XMLB nb na vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twin of XMLA
 * sense enable, break before make. sae's own edge is slow (about 0.5 ns at ss, -40 C), and the pass gates

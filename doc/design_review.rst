@@ -493,15 +493,19 @@ signoff/pending with its reason.
        (failures page); pending (late_sae)
    * - G1 offset bench not converged
      - convergence run (make convergence, convergence page); offset bench at reltol 1e-4
-     - on the far-plate trim (convergence page, searches to 0.05 mV, signoff's samples 1 and 2): at tt
-       reltol 1e-4 lies within 0.04 mV of 1e-5 on every figure, and 1e-3 voids searches; at ss 1e-4 and 1e-5 agree within 0.02 mV on the untrimmed offsets but not on the rest: one held code a step apart (calibrated -1.25 against +0.51 mV) and a range margin 0.97 mV apart, so the rule is not met at ss; the
-       bench runs at 1e-4; the bypass-off run is not made (pending offset_convergence)
+     - on the 6.0/0.5 um latch pair (convergence page, searches to 0.05 mV, signoff's samples 1 and 2):
+       reltol 1e-4 lies within 0.06 mV of 1e-5 at tt and within 0.12 mV at ss on every figure both
+       give, with the same held codes; 1e-3 voids searches; the bench runs at 1e-4. At ss the step
+       searches of the convergence decks did not end at any tolerance, so the step at ss is not shown
+       converged (pending offset_convergence); on the 3.0/0.5 um pair a held code at ss had moved a step
    * - G2 trim memory
      - trim block bench, row trim_order; make curve in both orders
      - far-plate trim, no node floating from one cycle to the next: code 16 re-searched after codes 31
-       and 0 within 0.04 mV at tt, ss, ff and sf, -40 C (trim bench); make curve in both orders at tt
-       agrees within 0.233 mV at every code, but at ss the orders differ by up to 1.36 mV (trim curve
-       page; pending trim_nodes)
+       and 0 within 0.04 mV at tt, ss, ff and sf (trim bench). make curve in both orders on the
+       6.0/0.5 um latch pair: 0.135 mV at tt, 0.170 mV at ss (0.1 mV searches), 0.122 mV at fs, 0.254 mV
+       at ff and sf (0.1 mV searches), every step within 0.81 to 1.19 of the mean (trim curve page;
+       pending trim_nodes for ff and sf). The 3.0/0.5 um pair's ss curve lay 1.36 mV apart: the
+       latch's dead zone at the cold 1.62 V corners (failures page)
    * - G3 calibration and read fire different amplifiers
      - offset bench at tt with no mismatch, search path of amplifier 0
      - shown on the far-plate trim (offset bench, no mismatch, `signoff sim ... offset --corner tt` and

@@ -19,7 +19,7 @@ SETTINGS = argparse.Namespace(resolution=gen.RESOLUTION_MV, settle=0, trace=Fals
 # Each amplifier: offset at code 16 (mV), step a code (mV, raising the code lowers the offset), an extra
 # jump at the 15/16 carry (mV), and the ratio of split at sae to applied split.
 AMPLIFIERS = [
-    (3.3, 2.3, 0.0, 0.22),
+    (3.3, 1.9, 0.0, 0.22),  # the bench's first guess of a step (STEP0_MV), as the far-plate trim at tt
     (-12.05, 2.1, 0.0, 0.30),  # a ratio far from the first guess
     (0.02, 2.5, 4.0, 0.15),  # a carry 4 mV off its prediction: the window must widen
     (30.0, 2.3, 0.0, 0.22),  # beyond code 16's half-width

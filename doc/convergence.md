@@ -327,3 +327,139 @@ of solver error, and a held code can differ by one; offset_convergence stays pen
 figures.
 The bypass-off run at the chosen tolerance (the last step of `make convergence`) was not made this
 round. The curve bench uses the offset bench's setting and was not run on this trim.
+
+## Integration method on the far-plate trim
+
+The bench had run with gear integration since trapezoidal steps lost controller output edges (when
+tm_code's sources still stepped; they now reach their buffers through 0.1 to 0.9 ns RC edges and every
+slot checks its code nets) and since, with the split source cut off before sae on the first-cut trim,
+the two methods put some offsets 4 to 9 mV apart (design failures page). On the far-plate trim both
+were run again at reltol 1e-4, xtrtol 7, device bypass, with every search bisecting to 0.05 mV. The
+last step of `make convergence` now makes this check (`benches/gen_offset.py --method-check` types out
+both decks and a configuration that includes the product's; `signoff sim` runs both at tt and at ss,
+-40 C). The runs below were made from the same decks (`benches/gen_offset.py --out DIR --resolution
+0.05`, and the same with `--method gear`) with `signoff sim CONFIG BENCH --corner tt --samples 0` and
+`--corner ss --at temp=-40 --samples 0` (schematic, no mismatch, the two methods side by side; 1.8 V
+at tt, 1.62 V at ss). Figures in mV, all four amplifiers alike with no mismatch:
+
+| corner | method | raw_offset_mv | cal_offset_mv | trim_step_mv | range_margin_mv | judged reads | minutes |
+|---|---|---|---|---|---|---|---|
+| tt, 27 C | gear | 0.1544 | 0.1533 | 1.9137 | 28.5451 | 65 | 13.6 |
+| tt, 27 C | trapezoidal | 0.1480 | 0.1761 | 1.8997 | 28.4964 | 65 | 9.9 |
+| tt, 27 C | difference | 0.006 | 0.023 | 0.014 | 0.049 | | |
+| ss, -40 C | gear | 0.0251 | 0.3248 | 1.4341 | 18.2454 | 68 | 10.3 |
+| ss, -40 C | trapezoidal | 0.0251 | stopped | 1.416 from codes 16 to 7 | stopped | 69 by code 7 | |
+
+Offsets by code at tt (gear, then trapezoidal): 16: 0.154, 0.148; 24: -15.152, -15.118; 8: 15.350,
+15.323; 15: 1.942, 1.946; 23: -13.238, -13.218; 7: 17.261, 17.208; 31: -28.545, -28.496; held code
+16: 0.153, 0.176. Every figure lies within 0.05 mV of gear's (the largest, the range margin, 0.049),
+and so does every code but 7 (0.053 mV); a bracket 0.05 mV wide puts two flips that agree exactly up
+to 0.05 mV apart, so that is the resolution of this comparison.
+
+At ss, -40 C (1.62 V) the two agree at code 16 (0.025 mV both) and code 24 (-10.401 against -10.412),
+but not at the codes reached after it: code 8 10.226 against 10.410, code 15 1.028 against 1.142,
+code 23 -8.967 against -8.996, code 7 11.229 against 11.409 mV (gear, then trapezoidal; 0.185, 0.114,
+0.029 and 0.180 mV apart). The largest carry step happened to agree (1.434 against 1.416 mV, both at
+the 23/24 carry), and the trapezoidal run was stopped after code 7 to free its core. At code 8 gear's
+first read at 10.250 mV went to dl and trapezoidal's read at 10.390 mV, after five reads below the
+flip, went to dlb. A read's decision at ss also follows the reads before it (read history, design
+failures page), and the two searches reached code 8 by different reads (code 24 took 16 reads in
+each, on different splits), so these runs do not separate the method from the search path (three gear runs on the same cells
+at ss, -40 C whose searches read different splits put code 31 at -18.245, -18.401 and -19.457 mV and
+code 24 at -10.401, -9.449 and -10.410 mV; bench minutes page);
+trapezoidal also needed 13 and 15 reads at codes 7 and 23 where gear needed 7. Whether it is the method or the search path at ss that moves those codes, the
+rule is not met at ss, -40 C, and the bench stays on gear. The fair test of both is against gear at
+reltol 1e-5 at ss, with one fixed sequence of applied splits, which was not run.
+
+Over the same 16 cycles (test-mode entry and 12 reads at fixed alternating splits of 0.3 to 1.5 mV
+applied, tt, no mismatch; the run folder's netlist run by ngspice alone with `rusage`), trapezoidal
+took 3,908 accepted and 1,694 rejected time points and 22,732 Newton iterations in 102 s, against
+5,466, 2,442, 30,273 and 148 s for gear, with every split at sae within 2.1 uV of gear's and every
+decision the same. The committed bench runs gear.
+
+
+## The run on the 6.0/0.5 um latch pair
+
+`make convergence`'s decks and configuration (`benches/gen_offset.py --convergence`, searches to
+0.05 mV) on a copy of the tree with the 6.0/0.5 um latch pair and the far-plate trim with feet, and
+the offset deck before this round's read cuts (bench minutes page); `signoff sim CONFIG conv_r3
+conv_r4 conv_r5 --corner tt,ss --samples 2 -j 5`, schematic, signoff's samples 1 and 2. Minutes are
+wall minutes with eight simulations on the eight cores.
+
+| corner | reltol | bypass | amplifier | raw | cal | step | range | largest difference from reltol 1e-5, mV | minutes |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, sample 1 | 1e-3 | on | 0 | 3.59 | 0.21 | 999.00 | -999.00 | void: a search did not end | 8.0 |
+| ss, sample 1 | 1e-3 | on | 1 | 1.98 | 0.80 | 999.00 | 14.31 | | |
+| ss, sample 1 | 1e-3 | on | 2 | 2.63 | 0.31 | 999.00 | 14.29 | | |
+| ss, sample 1 | 1e-3 | on | 3 | 1.33 | 0.05 | 999.00 | -999.00 | | |
+| ss, sample 1 | 1e-4 | on | 0 | 3.46 | 0.05 | 999.00 | 13.90 | 0.08 | 17.4 |
+| ss, sample 1 | 1e-4 | on | 1 | 1.95 | 0.72 | 999.00 | 14.57 | | |
+| ss, sample 1 | 1e-4 | on | 2 | 2.52 | 0.21 | 0.94 | 14.48 | | |
+| ss, sample 1 | 1e-4 | on | 3 | 1.36 | 0.05 | 999.00 | 16.17 | | |
+| ss, sample 1 | 1e-5 | on | 0 | 3.47 | 0.13 | 999.00 | 13.93 | 0.00 | 29.3 |
+| ss, sample 1 | 1e-5 | on | 1 | 1.95 | 0.73 | 999.00 | 14.62 | | |
+| ss, sample 1 | 1e-5 | on | 2 | 2.52 | 0.21 | 0.96 | 14.50 | | |
+| ss, sample 1 | 1e-5 | on | 3 | 1.36 | 0.00 | 999.00 | 16.12 | | |
+| ss, sample 2 | 1e-3 | on | 0 | 0.48 | 0.42 | 999.00 | 15.07 | void: a search did not end | 8.0 |
+| ss, sample 2 | 1e-3 | on | 1 | 4.44 | 0.35 | 999.00 | 11.06 | | |
+| ss, sample 2 | 1e-3 | on | 2 | 1.51 | 0.78 | 999.00 | -999.00 | | |
+| ss, sample 2 | 1e-3 | on | 3 | 6.88 | 0.49 | 999.00 | 8.84 | | |
+| ss, sample 2 | 1e-4 | on | 0 | 0.46 | 0.43 | 999.00 | 15.49 | 0.12 | 15.6 |
+| ss, sample 2 | 1e-4 | on | 1 | 4.51 | 0.30 | 999.00 | 11.41 | | |
+| ss, sample 2 | 1e-4 | on | 2 | 1.55 | 0.66 | 999.00 | 15.11 | | |
+| ss, sample 2 | 1e-4 | on | 3 | 6.88 | 0.52 | 999.00 | 9.26 | | |
+| ss, sample 2 | 1e-5 | on | 0 | 0.46 | 0.46 | 999.00 | 15.48 | 0.00 | 27.8 |
+| ss, sample 2 | 1e-5 | on | 1 | 4.39 | 0.30 | 999.00 | 11.32 | | |
+| ss, sample 2 | 1e-5 | on | 2 | 1.55 | 0.65 | 999.00 | 15.10 | | |
+| ss, sample 2 | 1e-5 | on | 3 | 6.85 | 0.46 | 999.00 | 9.22 | | |
+| tt, sample 1 | 1e-3 | on | 0 | 4.35 | 0.62 | 1.80 | 22.49 | 0.57 | 7.3 |
+| tt, sample 1 | 1e-3 | on | 1 | 2.37 | 0.44 | 1.26 | 23.16 | | |
+| tt, sample 1 | 1e-3 | on | 2 | 2.87 | 0.66 | 1.82 | 23.49 | | |
+| tt, sample 1 | 1e-3 | on | 3 | 1.40 | 0.65 | 2.02 | 25.44 | | |
+| tt, sample 1 | 1e-4 | on | 0 | 4.30 | 0.52 | 1.88 | 23.11 | 0.06 | 14.9 |
+| tt, sample 1 | 1e-4 | on | 1 | 2.33 | 0.42 | 1.37 | 23.58 | | |
+| tt, sample 1 | 1e-4 | on | 2 | 2.88 | 0.73 | 1.75 | 23.42 | | |
+| tt, sample 1 | 1e-4 | on | 3 | 1.47 | 0.64 | 2.12 | 25.89 | | |
+| tt, sample 1 | 1e-5 | on | 0 | 4.28 | 0.55 | 1.88 | 23.05 | 0.00 | 31.3 |
+| tt, sample 1 | 1e-5 | on | 1 | 2.33 | 0.43 | 1.36 | 23.56 | | |
+| tt, sample 1 | 1e-5 | on | 2 | 2.87 | 0.73 | 1.79 | 23.42 | | |
+| tt, sample 1 | 1e-5 | on | 3 | 1.46 | 0.64 | 2.12 | 25.86 | | |
+| tt, sample 2 | 1e-3 | on | 0 | 0.53 | 0.52 | 1.76 | 24.22 | 997.47 | 7.8 |
+| tt, sample 2 | 1e-3 | on | 1 | 5.54 | 0.81 | 999.00 | 19.29 | | |
+| tt, sample 2 | 1e-3 | on | 2 | 1.58 | 0.02 | 999.00 | 24.41 | | |
+| tt, sample 2 | 1e-3 | on | 3 | 8.25 | 0.22 | 2.12 | 16.39 | | |
+| tt, sample 2 | 1e-4 | on | 0 | 0.58 | 0.54 | 1.80 | 24.47 | 0.03 | 14.7 |
+| tt, sample 2 | 1e-4 | on | 1 | 5.45 | 0.71 | 2.11 | 19.34 | | |
+| tt, sample 2 | 1e-4 | on | 2 | 1.56 | 0.02 | 1.55 | 24.57 | | |
+| tt, sample 2 | 1e-4 | on | 3 | 8.13 | 0.00 | 1.97 | 16.80 | | |
+| tt, sample 2 | 1e-5 | on | 0 | 0.57 | 0.56 | 1.79 | 24.47 | 0.00 | 30.4 |
+| tt, sample 2 | 1e-5 | on | 1 | 5.47 | 0.72 | 2.08 | 19.32 | | |
+| tt, sample 2 | 1e-5 | on | 2 | 1.55 | 0.03 | 1.53 | 24.56 | | |
+| tt, sample 2 | 1e-5 | on | 3 | 8.12 | 0.02 | 1.94 | 16.81 | | |
+
+At tt, reltol 1e-4 lies within 0.06 mV of 1e-5 on every figure. At ss it now lies within 0.12 mV
+on every figure that both runs give (on the 3.0/0.5 um pair a held code moved a step and a range
+margin 0.97 mV): the held codes are the same at every tolerance. So reltol 1e-4 is the loosest setting
+within the rule at both corners, and the bench keeps it. 1e-3 voids searches at both corners. At ss
+the step is void at every tolerance in most amplifiers: code 24's search did not end within its 20
+reads at 0.05 mV (it ended 3.2 mV wide), because its prediction starts from a first guess of the step
+(2.3 mV in these decks) about five times the step at ss (trim page), so the step at ss is not shown
+converged by this run; the committed bench's searches end at 0.25 mV, where its CI runs give a step
+at ss. 1e-5 took 28 to 31 minutes a run against 15 to 17 for 1e-4.
+
+The same decks in trapezoidal and in gear integration (`benches/gen_offset.py --method-check`, the
+last step of `make convergence`; `signoff sim build/method/method.toml method_trap method_gear
+--corner tt,ss --samples 0 -j 4`, no mismatch, reltol 1e-4, searches to 0.05 mV; same copy of the
+tree with this round's read cuts), mV:
+
+| corner | method | raw_offset_mv | cal_offset_mv | trim_step_mv | range_margin_mv |
+|---|---|---|---|---|---|
+| tt, 27 C | gear | 0.1510 | 0.1738 | 1.6461 | 24.3994 |
+| tt, 27 C | trapezoidal | 0.1458 | 0.1775 | 1.6474 | 24.3089 |
+| ss, -40 C | gear | 0.0247 | 0.1353 | 1.1032 | 15.6588 |
+| ss, -40 C | trapezoidal | 0.0374 | 0.0996 | 1.1758 | 15.5680 |
+
+On the 6.0 um pair the two methods agree within 0.091 mV at both corners (range margin at tt, 0.091;
+at ss the step 0.073 and the range margin 0.091), inside the 0.25 mV rule but not within the 0.05 mV
+that the check asks before the bench leaves gear, so the bench stays on gear. Trapezoidal at 1e-4
+against gear at 1e-5 on the same samples, which would settle it, was not run.

@@ -662,6 +662,22 @@ mV without feet, calibration at sf, -40 C on code 16; the offset bench at ss hol
 with no mismatch. Still open: the block bench's calibration at ss ends on code 15 (trim_cal_code
 pending), and access at ss, -40 C is 3.97 ns against 3.75 ns with the steered pairs (trim page).
 
+## The latch's dead zone at the cold 1.62 V corners
+
+Symptom: with the feet, the trim's block bench at ss, -40 C, 1.62 V still showed 1.50 mV of read
+history and its calibration ended on code 15 (os(15) +0.58 mV, os(16) -0.75 mV; CI run of aade5d3),
+and the curve at ss paired its steps (next sections).
+
+Cause: at ss, -40 C the nfets' threshold (0.71 V at L 0.5) and the pfets' (0.99 V at L 0.25) add to
+1.70 V, more than the supply (`.op` of the kit's models), so both nodes fall to about 0.8 V with the
+pfets still off and the 3.0/0.5 um nfet pair alone regenerated, at its gm over about 150 fF. A split
+of under 0.75 mV was not resolved within sae, and the dout latch held the last read's data.
+
+Fix: the latch's nfets 6.0/0.5 um (twice the gm, about 12 fF more gate on each node): history 0.17
+mV and end code 16 at ss, -40 C; 0.04 mV and code 16 at fs, -40 C (block bench, scratch copies of
+the tree). Not kept: the 6.0 um pair without feet (history 2.10 mV, code 15) and 4.0/0.25 um latch
+pfets (1.96 mV, code 15). Trim page, the latch's nfets at the cold corners.
+
 ## A scratch copy of a run deck ran at the wrong supply
 
 Symptom: a scratch probe of an ss run showed the latch nodes precharged to 1.80 V.
@@ -691,6 +707,17 @@ inverter trips too late (same scratch decks with the trim's subcircuit replaced)
 follow the node once shed, not float; the other way is no feet and a latch that does not stall at the
 cold 1.62 V corners. Open, on the review page (V1).
 
+Ways weighed and not run: a foot for each unit between its far plate and its enable nfet keeps the
+enable nfets' sources on vss, but the far plate still falls to the junction's clamp, and the tie pfet
+on it (gate at vdd while the unit is enabled) then has 2.2 to 2.4 V from gate to drain; a detector of
+the node's fall that ties the far plate to the node (the inverter tried above) needs a pfet that
+conducts with the node near 0.8 V, which the latch's dead zone (above) forbids at ss, -40 C. The
+6.0 um latch pair does not let the feet go (the history without them is 2.10 mV at ss, -40 C). What
+is left is a shed by time: each side's foot node tied to vss through an nfet held on until a delayed
+copy of the amplifier's tail drive, then tied to its node, so no plate leaves the rails; it needs a
+port from the amplifier to the trim and the trim's weights measured against the delay at five
+corners.
+
 ## The ss curve follows the code searched before it
 
 Symptom: `make curve`'s run at ss, -40 C, 1.62 V on the far-plate trim (no mismatch) reads the two
@@ -698,8 +725,37 @@ search orders up to 1.36 mV apart, with steps that pair up (0.00 to 1.96 of the 
 code's offset follows the code searched before it by about half a step. At tt the orders agree within
 0.233 mV.
 
-Cause: not isolated. The trim's block bench at ss shows 1.5 mV of read history from fires the latch
+Cause: the trim's block bench at ss shows 1.5 mV of read history from fires the latch
 has not resolved within sae; the offset bench at ss with no mismatch calibrates to code 16 at 0.38 mV.
 The waveforms of the curve run at ss were not read.
 
-Fix: none yet (trim_nodes pending).
+Three offset-bench runs at ss, -40 C on the same cells whose searches read different splits put code
+31 at -18.25, -18.40 and -19.46 mV (bench minutes page), as that read history would (not separated).
+
+Fix: the latch's 6.0/0.5 um nfets (the latch's dead zone, above). `make curve` at ss then reads the
+two orders within 0.29 mV at 0.25 mV searches and within 0.170 mV with searches to 0.1 mV, with no
+pairing left (trim curve page).
+
+## Code 24's search spent two extra reads on the far-plate trim
+
+Symptom: at tt with no mismatch the offset bench's code 24 search took 7 judged reads where its
+window allows 5 (`signoff sim signoff/pucram.toml offset --corner tt --samples 0`, schematic).
+
+Cause: its prediction takes one step as a first guess (2.3 mV, the steered pairs' step at tt); the
+far-plate trim's step at tt is about 1.9 mV on the slice, so the prediction lay 3.0 mV off, at the
+edge of its 3.2 mV window.
+
+Fix: a first guess of 1.9 mV: 5 reads at tt. At ss, -40 C the step is about 1.0 to 1.2 mV and the
+prediction is still about 5 mV off (12 reads there).
+
+## Trapezoidal integration moves offsets at ss, -40 C
+
+Symptom: with searches to 0.05 mV, trapezoidal integration agreed with gear within 0.05 mV at tt and
+took 28 % fewer time points, but at ss, -40 C codes 8, 15 and 7 moved by 0.11 to 0.19 mV and codes 23
+and 7 took 15 and 13 reads (3.0/0.5 um latch pair; convergence page, integration method).
+
+Cause: not separated: the two runs reached those codes by different reads, and at ss a read then
+followed the reads before it (the latch's dead zone, above).
+
+Fix: the bench stays on gear; `make convergence` ends with this check, to be run again on the 6.0 um
+pair (convergence page).

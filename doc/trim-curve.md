@@ -157,3 +157,68 @@ and the steps pair up: in order A codes 1 and 2, 3 and 4, and so on read nearly 
 step 1.30 mV, adjacent steps from 0.00 to 1.96 of it). This is the read history the trim's block bench
 shows at ss (1.5 mV) and the offset bench does not show in its carries; its cause is not isolated
 (design failures).
+## Latch pair 6.0/0.5 um: five corners, two orders
+
+`make curve` on the amplifier with the 6.0/0.5 um latch pair (trim page, the latch's nfets at the cold
+corners) and the far-plate trim with feet, run from a copy of the tree with this commit's cells and
+the curve deck before this commit's read cuts (the offset bench's first read a cycle earlier, code 24's
+first guess; bench minutes page), which leave each search's resolution as it was (`signoff sim signoff/pucram.toml curve --corner tt,ss,ff,sf,fs --samples 0 -j 5`, schematic, no
+mismatch; 26 minutes with eight simulations on the eight cores). Each search ends once its bracket is
+within 0.25 mV and a code's offset is the bracket's middle, so two searches of one code can differ by
+up to 0.25 mV with no memory at all.
+
+| corner | conditions | mean step | smallest step / mean | largest step / mean | orders apart (largest) |
+|---|---|---|---|---|---|
+| tt | 1.8 V, 27 C | 1.63 mV | 0.84 | 1.11 | 0.135 mV |
+| ss | 1.62 V, -40 C | 1.04 mV | 0.86 | 1.15 | 0.288 mV |
+| ff | 1.98 V, 125 C | 2.42 mV | 0.92 | 1.09 | 0.312 mV |
+| sf | 1.62 V, 125 C | 1.59 mV | 0.90 | 1.10 | 0.288 mV |
+| fs | 1.62 V, -40 C | 0.99 mV | 0.81 | 1.19 | 0.122 mV |
+
+Every adjacent step at every corner lies within 0.81 to 1.19 of its corner's mean, inside the plan's
+0.5 to 1.5, and every curve is monotonic. The four amplifiers read alike at every code in order A (within
+0.15 mV at sf, the same brackets elsewhere). Amplifier 0 at tt and ss, mV at sae:
+
+| code | tt, order A | tt, order B | A less B | ss, order A | ss, order B | A less B |
+|---|---|---|---|---|---|---|
+| 0 | 26.17 | 26.16 | +0.01 | 16.68 | 16.58 | +0.10 |
+| 1 | 24.57 | 24.45 | +0.12 | 15.56 | 15.70 | -0.14 |
+| 2 | 22.87 | 22.93 | -0.06 | 14.54 | 14.46 | +0.09 |
+| 3 | 21.26 | 21.21 | +0.05 | 13.44 | 13.56 | -0.12 |
+| 4 | 19.76 | 19.63 | +0.13 | 12.46 | 12.37 | +0.09 |
+| 5 | 17.97 | 17.83 | +0.13 | 11.42 | 11.54 | -0.13 |
+| 6 | 16.30 | 16.40 | -0.10 | 10.50 | 10.44 | +0.07 |
+| 7 | 14.74 | 14.64 | +0.10 | 9.32 | 9.22 | +0.10 |
+| 8 | 13.12 | 13.02 | +0.10 | 8.25 | 8.40 | -0.15 |
+| 9 | 11.45 | 11.35 | +0.09 | 7.13 | 7.06 | +0.07 |
+| 10 | 9.91 | 9.82 | +0.09 | 6.15 | 6.30 | -0.14 |
+| 11 | 8.11 | 8.23 | -0.11 | 5.12 | 5.14 | -0.02 |
+| 12 | 6.65 | 6.56 | +0.09 | 4.23 | 3.94 | +0.29 |
+| 13 | 4.92 | 4.85 | +0.07 | 3.07 | 3.21 | -0.14 |
+| 14 | 3.35 | 3.27 | +0.08 | 2.06 | 2.02 | +0.04 |
+| 15 | 1.74 | 1.66 | +0.07 | 1.00 | 0.94 | +0.07 |
+| 16 | 0.09 | 0.17 | -0.08 | 0.11 | -0.00 | +0.11 |
+| 17 | -1.52 | -1.46 | -0.06 | -1.03 | -0.95 | -0.08 |
+| 18 | -3.07 | -3.00 | -0.07 | -2.08 | -2.00 | -0.07 |
+| 19 | -4.72 | -4.64 | -0.08 | -3.05 | -2.98 | -0.08 |
+| 20 | -6.30 | -6.42 | +0.11 | -4.16 | -4.08 | -0.08 |
+| 21 | -7.99 | -7.91 | -0.08 | -5.19 | -5.10 | -0.09 |
+| 22 | -9.60 | -9.68 | +0.09 | -6.14 | -6.26 | +0.12 |
+| 23 | -11.31 | -11.22 | -0.09 | -7.21 | -7.13 | -0.09 |
+| 24 | -12.94 | -12.85 | -0.09 | -8.21 | -8.32 | +0.11 |
+| 25 | -14.47 | -14.56 | +0.09 | -9.32 | -9.23 | -0.09 |
+| 26 | -16.29 | -16.18 | -0.10 | -10.34 | -10.42 | +0.08 |
+| 27 | -17.79 | -17.70 | -0.09 | -11.46 | -11.36 | -0.10 |
+| 28 | -19.56 | -19.44 | -0.13 | -12.51 | -12.41 | -0.10 |
+| 29 | -20.94 | -21.01 | +0.07 | -13.46 | -13.54 | +0.08 |
+| 30 | -22.59 | -22.71 | +0.12 | -14.51 | -14.42 | -0.09 |
+| 31 | -24.32 | -24.39 | +0.07 | -15.46 | -15.73 | +0.26 |
+
+At the 0.25 mV resolution the orders lie up to 0.29 mV apart at ss, with no pairing of steps left
+(the 3.0 um pair's ss curve paired them and lay 1.36 mV apart, previous section), and up to 0.31 and
+0.29 mV at ff and sf. Searches that end at 0.25 mV cannot tell such a gap from their own rounding, so
+the ss run was made again with every search ending within 0.1 mV (a scratch copy of the tree whose
+curve deck `benches/gen_offset.py --resolution 0.1` typed out; `signoff sim signoff/pucram.toml curve
+--corner ss --samples 0`, 39 minutes with eight simulations on the eight cores): mean step 1.04 mV, adjacent steps 0.89 to 1.11 of it, and the
+two orders within 0.170 mV at every code (at code 16; 0.10 mV or less at every other code), within the
+plan's 0.25 mV.

@@ -237,6 +237,39 @@ macro's (the slice, the cycle timing and the controller's own sampling at the ne
 at ss stays pending with this reason. The feet cost 5 fF on each node at ss (the trim's part 108.3
 against 103.3 fF) and save about 46 fJ a fire there, since the losing node sheds its units.
 
+## The latch's nfets at the cold 1.62 V corners
+
+What the feet leave at ss, -40 C is the latch itself. There the nfets' threshold (0.71 V at L 0.5) and
+the pfets' (0.99 V at L 0.25) add to 1.70 V, more than the 1.62 V supply (`.op` of the kit's models at
+ss, -40 C), so both nodes fall to about 0.8 V with the pfets still off and the nfet pair alone
+regenerates, at its gm over the node's capacitance. At 3.0/0.5 um a split of under 0.75 mV was not
+resolved within the bench's sae, and the dout latch's hold made that the read history of the table
+above. The pair is now 6.0/0.5 um: twice the gm at that level, for about 12 fF more gate on the
+other node, and an area of 3.0 um2, which halves the offset variance. Block benches, no mismatch
+(`signoff sim signoff/pucram.toml trim --corner C --samples 0`, and the amplifier's bench, schematic;
+scratch copies of the tree with the wider pair, feet kept):
+
+| corner | pair | history mV | end code | os(15), os(16) mV | mean step | range below / above 16 | half | energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C | 3.0/0.5 | 1.50 | 15 | +0.58, -0.75 | 1.49 | 23.7 / 22.4 | 0.44 | 448 |
+| ss, 1.62 V, -40 C | 6.0/0.5 | 0.17 | 16 | +1.14, +0.03 | 1.25 | 20.0 / 18.8 | 0.43 | 472 |
+| fs, 1.62 V, -40 C | 6.0/0.5 | 0.04 | 16 | +1.15, +0.14 | 1.14 | 18.2 / 17.2 | 0.48 | 476 |
+| sf, 1.62 V, 125 C | 6.0/0.5 | 0.04 | 16 | +1.79, +0.08 | 1.76 | 28.2 / 26.4 | 0.48 | 502 |
+| tt, 1.80 V, 27 C | 3.0/0.5 | -0.03 | 16 | +2.04, +0.13 | 2.03 | 32.4 / 30.5 | 0.49 | 584 |
+| tt, 1.80 V, 27 C | 6.0/0.5 | -0.03 | 16 | +1.76, +0.19 | 1.76 | 28.1 / 26.4 | 0.48 | 622 |
+| ff, 1.98 V, 125 C | 3.0/0.5 | -0.03 | 16 | +2.79, +0.29 | 2.65 | 42.3 / 39.8 | 0.50 | 709 |
+| ff, 1.98 V, 125 C | 6.0/0.5 | -0.03 | 16 | +2.46, +0.29 | 2.37 | 37.9 / 35.6 | 0.51 | 759 |
+
+(3.0/0.5 rows: the clean-clone CI run of aade5d3.) The amplifier's bench at ss, -40 C resolves in
+1.03 ns against 1.34 ns; the break-before-make margin is 49.9 ps at ff and 68.6 ps at fs (125 C,
+1.98 V) and the float 151.7 ps at ss, -40 C, as before. Access at ss, -40 C (`signoff sim
+signoff/pucram.toml access --corner ss --at temp=-40`) is 3.78 ns against 3.97 ns, sae_split 40.7
+mV. Two other ways were run at ss, -40 C and not kept: the 6.0 um pair without feet (history 2.10 mV,
+end code 15) and the 3.0 um pair with 4.0/0.25 um pfets (history 1.96 mV, end code 15). The wider
+pair shortens the mean step by about 11 to 16 % and the range with it; the untrimmed offsets shrink
+by about 29 % (the square root of the area), so the range margin gains. The sections below were
+run on the 3.0/0.5 um pair unless they say otherwise; the results table is from this round's CI run.
+
 ## Results on the slice: offset and access benches
 
 The committed cell (feet), the amplifier with its 1.68/0.25 um precharge and equalizer, and the offset
@@ -295,20 +328,14 @@ swings from vdd to 0 V with the node, where a steered unit stopped following onc
 
 ## Not run
 
-(Of the committed cell with feet: mismatch at ss, ff, sf and fs in the block bench, and the offset
-bench at the corners other than tt with mismatch before this round's CI run; the curve in both orders.)
-
-- Mismatch beyond draws 1 and 2, and mismatch at ff, sf and fs (the budget's worst step is at ff, the
-  largest step with no mismatch).
-- The offset bench (the slice with the controller) on the far-plate trim, at any corner; the whole-
-  macro, access and power benches on it. The slice's larger step against the block bench (design
-  failures) is not measured for this trim.
-- ff and fs at -40 C, tt at both ends (the older page's ten-row table); the bench's convergence at
-  reltol 1e-5 on this trim.
+- Mismatch in the block bench beyond draws 1 and 2, and at ff, sf and fs (the offset bench's runs in
+  CI carry the mismatch figures).
+- The slice's larger step against the block bench (design failures) is not measured for this trim.
+- ff and fs at -40 C and tt at both ends in the block bench on the 6.0/0.5 um latch pair; sf at
+  -40 C on it.
 - A drawn unit and its plate parasitics (the kit's models have none): the far-plate argument above is
   from the layers, not from an extraction.
-- A fix for the slow regeneration and the read history at the cold 1.62 V corners (ss, fs and sf at
-  -40 C).
+- The feet's undershoot (review V1) on the 6.0/0.5 um pair: not measured again; the feet are unchanged.
 - Plots of the curves (the block bench prints figures only; no plot was made).
 
 ## What replaced what
