@@ -771,6 +771,24 @@ def drift_read_control(settings, held):
     return lines + [".endc"]
 
 
+def ngspice_errors(text):
+    """The lines of an ngspice log that void a run: any error, and any failure but a stepping method's that a later
+    method completed (ngspice tries dynamic gmin stepping, then true gmin stepping, then source stepping, for one
+    operating point; "Dynamic gmin stepping failed" followed by "True gmin stepping completed" found it)."""
+    lines = text.splitlines()
+    errors = []
+    for i, line in enumerate(lines):
+        low = line.lower()
+        if low.startswith("error"):
+            errors.append(line)
+        elif "failed" in low:
+            stepping = "stepping failed" in low
+            rescued = any("stepping completed" in later.lower() for later in lines[i + 1:i + 4])
+            if not (stepping and rescued):
+                errors.append(line)
+    return errors
+
+
 def drift_run(settings, cal_at, read_at):
     """The command of the drift bench: two or more ngspice processes in $SIGNOFF_DIR; prints drift_mv."""
     import subprocess
@@ -783,7 +801,7 @@ def drift_run(settings, cal_at, read_at):
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
         text = result.stdout + result.stderr
         (folder / f"{name}.log").write_text(text)
-        errors = [line for line in text.splitlines() if line.lower().startswith("error") or "failed" in line.lower()]
+        errors = ngspice_errors(text)
         if result.returncode or errors:
             raise SystemExit(f"{name}: ngspice failed: {(errors or text.splitlines()[-3:])[0]}")
         return text

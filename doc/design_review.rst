@@ -514,9 +514,8 @@ signoff/pending with its reason.
        (-10.2 mV at code 16) was the bench reading dout before it settled (failures page)
    * - G4 steps at ss over 3 mV
      - trim block bench (carry rows); trim_step on the offset bench at every corner
-     - far-plate trim: with signoff's draws 1 and 2 the block bench's carries at ss stay within 0.75 to
-       1.43 of the mean (1.25 to 2.40 mV), where the steered pairs' reversed; trim_step over every
-       corner and sample is from this round's CI run (results table)
+     - far-plate trim, 6.0/0.5 um latch pair: trim_step at ss at most 1.75 mV over signoff's eight
+       samples (CI run of 4602a0a); carries within 0.11 of the mean at ss with no mismatch (trim bench)
    * - G7 trim not drawable
      - every MIM unit of the trim
      - shown: every unit is 2.00 um or more on each side, widths and lengths on the 0.05 um grid
@@ -545,14 +544,15 @@ signoff/pending with its reason.
        (pending power_rw)
    * - T3 latch node over 90 fF
      - access bench at every corner and both ends
-     - read access 3.97 ns at ss, -40 C on the far-plate trim (3.75 ns on the steered pairs), sae_split
-       at least 31.0 mV (ff, 125 C), every corner and both ends (this round's CI run); the trim's part
-       of na is 81 fF (ff) to 108 fF (ss) at code 16; codes 0 and 31 in the access bench are not run
+     - read access 3.78 ns at ss, -40 C with the 6.0/0.5 um latch pair (3.97 ns on the 3.0 um pair),
+       sae_split at least 29.1 mV (ff, 125 C), every corner and both ends (clean-clone CI run of 4602a0a);
+       the trim's part of na is 82 fF (ff) to 108 fF (ss) at code 16; codes 0 and 31 in the access
+       bench are not run
    * - T4 step window
      - trim bench at every corner; trim_step and trim_range on the offset bench
-     - far-plate trim: mean step 1.49 mV (ss, -40 C) to 2.65 mV (ff, 125 C) with no mismatch (trim bench);
-       range at ss 18.4 mV with no mismatch on the offset bench, least at the cold 1.62 V corners;
-       trim_step and trim_range over every corner and sample are from this round's CI run
+     - 6.0/0.5 um latch pair: mean step 1.14 mV (fs, -40 C) to 2.37 mV (ff, 125 C) with no mismatch
+       (trim bench); in the CI run of 4602a0a trim_step at most 3.25 mV (ff, sample 2) and the least
+       range margin 4.4 mV (fs, sample 6), the range least at the cold 1.62 V corners
    * - T5 switch length and the word "floats"
      - trim netlist; leak bench
      - every trim switch has L = 0.25 um; the plan's rule reads "no trim node floats from one
@@ -561,16 +561,19 @@ signoff/pending with its reason.
      - trim block bench decks with the feet and far plates saved
      - shown, open: least foot and far-plate voltage -0.58 V at ss, -40 C and -0.44 V at ff, 125 C
        (2.20 and 2.42 V from gate to source on the enabled far-plate nfets); a tie of each foot to
-       its node through an inverter of the node was tried and not kept (-0.51 V at ss); failures page
+       its node through an inverter of the node was tried and not kept (-0.51 V at ss); a foot for each
+       unit was weighed and not run (it moves the stress to the tie pfets); the 6.0 um latch pair still
+       needs the feet (2.10 mV of history without them); a shed by time is the way left (failures page)
    * - V2 step at ff against the limit
      - trim_step at every corner and sample
-     - with no mismatch the least step at ff is 2.65 mV (trim bench); the values over the samples are
-       from this round's CI run (results table)
+     - with no mismatch the mean step at ff is 2.37 mV on the 6.0/0.5 um latch pair (2.65 mV on the
+       3.0 um pair; trim bench); over signoff's eight samples at ff trim_step is at most 3.25 mV (CI run
+       of 4602a0a)
    * - V3 node over 90 fF, energy
      - power by block; access at the cold corners
-     - 584 fJ an amplifier a fire at tt (trim bench); p_rw_uw 701 uW at tt (this round's CI run);
-       access 3.97 ns at ss, -40 C and 3.17 ns at fs, -40 C; not repaired (the cycle-timing work
-       ends sae in writes and the bitline swing)
+     - 622 fJ an amplifier a fire at tt on the 6.0/0.5 um latch pair (584 fJ on the 3.0 um pair; trim
+       bench); p_rw_uw 712 uW at tt, access 3.78 ns at ss, -40 C and 3.03 ns at fs, -40 C (CI run of
+       4602a0a); not repaired (the cycle-timing work ends sae in writes and the bitline swing)
    * - V4 far-plate net matching
      - extraction of the drawn slice
      - not built (the drawn slice is later work)
@@ -579,7 +582,9 @@ signoff/pending with its reason.
      - not run
    * - V6 temperature after calibration
      - drift run on the far-plate trim
-     - not run on this trim (make drift ran once on the steered pairs at sf: 0.12 to 2.31 mV)
+     - make drift at sf on the 6.0/0.5 um latch pair (calibrated at -40 C, 1.98 V, read at 1.62 V at
+       125 C and -40 C, samples 1 and 2): every drift within 1.42 mV of the plan's 8 mV (trim page);
+       other corners and the samples with the largest codes not run
    * - V7 output pfets in standby
      - the amplifier and dout netlists; leak bench
      - every pfet of the amplifier and of the dout latch has L 0.25 um (netlists read); standby_leakage from this

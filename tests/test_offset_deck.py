@@ -80,3 +80,24 @@ def test_method_check_decks(tmp_path):
     config = (tmp_path / "method.toml").read_text()
     assert 'include = "signoff/pucram.toml"' in config
     assert 'name = "method_trap"' in config and 'name = "method_gear"' in config
+
+
+def test_stepping_rescued_by_a_later_method_is_no_error():
+    log = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n" \
+          "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n"
+    assert gen.ngspice_errors(log) == []
+
+
+def test_stepping_that_no_method_rescued_is_an_error():
+    log = "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n" \
+          "Warning: source stepping failed\nError: no convergence in operating point\n"
+    errors = gen.ngspice_errors(log)
+    assert "Warning: source stepping failed" in errors
+    assert "Error: no convergence in operating point" in errors
+    assert len(errors) == 4
+
+
+def test_other_failures_and_errors_void_the_run():
+    assert gen.ngspice_errors("Error: unknown subckt: x1\n") == ["Error: unknown subckt: x1"]
+    assert "tran failed" in gen.ngspice_errors("doAnalyses: TRAN:  Timestep too small; trouble with node\ntran failed\n")
+    assert gen.ngspice_errors("") == []

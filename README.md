@@ -80,48 +80,48 @@ trial bit when sa_q = 0.
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet), from the clean-clone CI run of
-commit aade5d3 (`.ci/run`, empty HOME; `signoff run -j 6 signoff/pucram.toml`), which ended SIGNOFF
-OPEN with exit 0 in 90 minutes; the amplifier's and trim's rows are from the same run. Commits after
-it change docs and pending reasons only. This round changed the trim (units with switched far plates
-and feet, trim page), the amplifier's latch-node precharge and the offset bench's dout sample
-(failures page). Everything that failed stands in `signoff/pending`.
+commit 4602a0a (`.ci/run`, empty HOME; `signoff run -j 6 signoff/pucram.toml`), which ended SIGNOFF
+OPEN with exit 0 in 82 minutes; the amplifier's and trim's rows are from the same run. Commits after
+it change docs, pending reasons and the drift bench's command (not in CI). This round widened the
+latch's nfets to 6.0/0.5 um (trim page, the latch's nfets at the cold corners; design failures, the
+latch's dead zone). Everything that failed stands in `signoff/pending`.
 
-Tolerance: the offset bench runs at reltol 1e-4, which its convergence run shows within 0.04 mV of
-1e-5 at tt but not at ss (one held code a step apart, a range margin 0.97 mV apart; convergence
-page). So the offset rows' figures at ss, and the curve at ss, are not converged figures and may be
-about 1 mV off; the other corners were not run at three tolerances. The trim's and the amplifier's
-block benches have no convergence run on this round's cells. These stand in `signoff/pending` under
-offset_convergence.
+Tolerance: the offset bench runs at reltol 1e-4, which its convergence run on this round's cells
+shows within 0.06 mV of 1e-5 at tt and within 0.12 mV at ss on every figure both give, with the same
+held codes (convergence page); the step at ss is not shown converged there, because the convergence
+decks' code-24 searches did not end at ss, and ff, sf and fs were not run at three tolerances. The
+trim's and the amplifier's block benches have no three-tolerance run on this round's cells. These
+stand in `signoff/pending` under offset_convergence.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
 | function_tt: 64 words from reset at tt | at least 64 | 64 words | tt | met |
 | write_read_64: 64 words at every corner | at least 64 | 64 words | every corner | met |
-| read_access | at most 4.0 ns | 3.97 ns | ss, -40 C | met |
-| read_access_3ns (stretch) | at most 3.0 ns | 3.97 ns | ss, -40 C | missed (stretch) |
+| read_access | at most 4.0 ns | 3.78 ns | ss, -40 C | met |
+| read_access_3ns (stretch) | at most 3.0 ns | 3.78 ns | ss, -40 C | missed (stretch) |
 | read_snm, mean - 3 sigma of 30 | at least 90 mV | 231 mV | sf, 125 C | met |
-| offset_calibrated, every amplifier of every sample | at most 3.0 mV | 2.24 mV | ff, sample 3 | met |
-| offset_calibrated_1p5 (stretch) | at most 1.5 mV | 2.24 mV, 12 of 160 values over | ff, sample 3 | missed (stretch) |
-| offset_untrimmed (reported) | none | 22.9 mV the largest | ff, sample 4 | reported |
-| trim_step | at most 4.0 mV | 3.88 mV | ff, sample 2 | met |
-| trim_range (margin over the untrimmed offset) | at least 0 | 2.5 mV | ss, sample 6 | met |
+| offset_calibrated, every amplifier of every sample | at most 3.0 mV | 1.92 mV | ff, sample 1 | met |
+| offset_calibrated_1p5 (stretch) | at most 1.5 mV | 1.92 mV, 5 of 160 values over | ff, sample 1 | missed (stretch) |
+| offset_untrimmed (reported) | none | 15.3 mV the largest | ff, sample 6 | reported |
+| trim_step | at most 4.0 mV | 3.25 mV | ff, sample 2 | met |
+| trim_range (margin over the untrimmed offset) | at least 0 | 4.4 mV | fs, sample 6 | met |
 | cal_cycles_transistors | at most 48 | 23 cycles | every corner | met |
 | standby_leakage, clk low and high, dout 0000 and 1111 | at most 6.0 uA | 0.47 uA | ff, 125 C, 1.98 V | met |
-| power_rw, alternating read and write | at most 250 uW | 701 uW | tt | missed, pending |
+| power_rw, alternating read and write | at most 250 uW | 712 uW | tt | missed, pending |
 | logic, flow and model rows | | | | benches not built, pending |
 | write_margin (project), mean - 3 sigma of 30 | at least 0 | 340 mV | fs, 125 C | met |
-| sae_split (project), latch split at sae | at least 25 mV | 31.0 mV | ff, 125 C | met |
-| break_before_make (project), pass-gate current at tail turn-on | at most 0.25 uA | 0.0046 uA | ff, 125 C | met |
-| sa_break_margin (project), pass gates off to tail on | at least 30 ps | 49.5 ps | ff, 125 C, 1.98 V | met |
-| sa_float (project), latch nodes floating before the tail | at most 300 ps | 151.6 ps | ss, -40 C | met |
-| trim_carry_ratio (project), carry steps against the mean, no mismatch | at most 0.25 | 0.105 | ss, -40 C | met |
-| trim_cal_code (project), code the search ends on, no mismatch | 16 | 15 at ss | ss, -40 C | missed at ss, pending |
-| trim_half_step (project), half-step bias over the mean step | 0.25 to 0.75 | 0.44 to 0.50 | ss to ff | met |
-| trim_order and trim_held_drift (project) | at most 0.25 mV | 0.036 mV | ss | met |
+| sae_split (project), latch split at sae | at least 25 mV | 29.1 mV | ff, 125 C | met |
+| break_before_make (project), pass-gate current at tail turn-on | at most 0.25 uA | 0.0045 uA | ff, 125 C | met |
+| sa_break_margin (project), pass gates off to tail on | at least 30 ps | 49.9 ps | ff, 125 C, 1.98 V | met |
+| sa_float (project), latch nodes floating before the tail | at most 300 ps | 151.7 ps | ss, -40 C | met |
+| trim_carry_ratio (project), carry steps against the mean, no mismatch | at most 0.25 | 0.112 | ss, -40 C | met |
+| trim_cal_code (project), code the search ends on, no mismatch | 16 | 16 | tt, ss and ff | met |
+| trim_half_step (project), half-step bias over the mean step | 0.25 to 0.75 | 0.43 to 0.51 | ss to ff | met |
+| trim_order and trim_held_drift (project) | at most 0.25 mV | 0.035 mV | tt and sf | met |
 | cells_defined, cells_defined_access, cells_defined_leak (project) | at most 0 cells mid-rail | 0 | every run | met |
 | access_reads, leak_state (project) | all reads right | 6 and 2 | every run | met |
 
-Read access is 1.67 ns at the fastest (ff, -40 C). The macro bench also prints, without a row yet,
+Read access is 1.60 ns at the fastest (ff, -40 C). The macro bench also prints, without a row yet,
 order_reads_ok (4 of 4 at every corner) and wl_unselected_mv (1656 to 2026 mV: a full word line in
 the deselected cycle after an access, the review's F3, still open). Open faults found by review
 and not yet repaired (review page): the trim's feet drag its far plates below vss in every fire

@@ -56,6 +56,24 @@ eight cores.
 The offset runs are the largest share: at about 7 minutes each, 40 of them are about 280 CPU-minutes,
 against 125 for the five macro runs.
 
+## The round of the 6.0/0.5 um latch pair
+
+From the file times of the run folders of the clean-clone CI run of 4602a0a (18:47 to 20:09, 82
+minutes by its own count, SIGNOFF OPEN; `signoff run -j 6`). For its first 6 minutes the last run
+of the convergence page's bypass-off set ran beside it until it was stopped for memory (21 GB of 23
+in use), and from 19:35 to 19:42 the two drift runs did (eight simulations on the eight cores).
+
+| bench | minutes a run | runs in CI | budget a run |
+|---|---|---|---|
+| macro | 22.1 to 24.1 | 5 | 20 |
+| access | 2.2 to 3.8 | 10 | 2.5 |
+| offset | 6.9 to 10.2 at tt, 7.8 to 10.0 at ss, 6.3 to 8.3 at ff, 4.9 to 6.4 at sf, 6.3 to 7.1 at fs | 40 | 3 |
+| leak | 3.8 | 1 | 4 |
+| trim (block bench) | 4.1 to 4.8 | 4 | none given |
+| sa (block bench) | 0.9 to 1.3 | 12 | none given |
+
+The offset runs are still the largest share (about 300 CPU-minutes against 115 for the macro runs).
+
 ## Offset bench: minutes a run
 
 The offset bench's run at tt with no mismatch (`signoff sim signoff/pucram.toml offset --corner tt
@@ -93,6 +111,11 @@ a time, with others' simulations keeping a load of about 4 on the eight cores): 
 ngspice processes, the calibration at -40 C, 1.98 V (28 cycles, 4.2 to 4.5 minutes) and the reading at
 125 C, 1.62 V (a search at each distinct held code, 7 reads or more each, 4.6 to 5.0 minutes): 9.6
 minutes for both samples. With both reading ends (the default) a run takes about 15 minutes.
+
+On the far-plate trim with the 6.0/0.5 um latch pair, `make drift` (the default ends: calibrated at
+-40 C, 1.98 V, read at 1.62 V at 125 C and at -40 C; sf, samples 1 and 2, schematic, beside a CI run
+of six simulations) took about 7 minutes for both samples, two at a time (the run folders' file times); the
+offsets at the held codes are on the trim page.
 
 ## Offset bench: where a run's time goes on the far-plate trim
 

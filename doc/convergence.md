@@ -463,3 +463,9 @@ On the 6.0 um pair the two methods agree within 0.091 mV at both corners (range 
 at ss the step 0.073 and the range margin 0.091), inside the 0.25 mV rule but not within the 0.05 mV
 that the check asks before the bench leaves gear, so the bench stays on gear. Trapezoidal at 1e-4
 against gear at 1e-5 on the same samples, which would settle it, was not run.
+
+Device bypass off at the chosen reltol 1e-4 (`signoff sim CONFIG conv_r4_nobypass --corner ss,tt
+--samples 2 -j 3`, same copy of the tree): ss samples 1 and 2 and tt sample 1 lie within 0.088, 0.078
+and 0.045 mV of the same runs with bypass on every figure they give, with the same held codes (15.0 to
+16.4 minutes a run). The tt sample 2 run was stopped after 12 minutes to leave memory to a CI run that
+had started beside it, and is not recorded. The bench keeps bypass.

@@ -759,3 +759,15 @@ followed the reads before it (the latch's dead zone, above).
 
 Fix: the bench stays on gear; `make convergence` ends with this check, to be run again on the 6.0 um
 pair (convergence page).
+
+## The drift run voided a calibration that ngspice had completed
+
+Symptom: `make drift` at sf on the 6.0/0.5 um latch pair stopped sample 1 with "drift_cal: ngspice
+failed: Warning: Dynamic gmin stepping failed", although that calibration's log ends with cal_done 1
+and held codes 14 17 18 15.
+
+Cause: the drift bench's command voided a run on any ngspice line holding "failed". For one operating
+point ngspice tries dynamic gmin stepping, then true gmin stepping; here the second completed it.
+
+Fix: a stepping method's failure voids the run only when no later method completes within the next
+lines; any error and any other failure still void it (tests in tests/test_offset_deck.py).

@@ -268,7 +268,25 @@ mV. Two other ways were run at ss, -40 C and not kept: the 6.0 um pair without f
 end code 15) and the 3.0 um pair with 4.0/0.25 um pfets (history 1.96 mV, end code 15). The wider
 pair shortens the mean step by about 11 to 16 % and the range with it; the untrimmed offsets shrink
 by about 29 % (the square root of the area), so the range margin gains. The sections below were
-run on the 3.0/0.5 um pair unless they say otherwise; the results table is from this round's CI run.
+run on the 3.0/0.5 um pair unless they say otherwise; the offset rows on the 6.0 um pair, from
+this round's CI run, are in the results of the README.
+
+## Drift after calibration at the other ends
+
+`make drift` (a command bench of its own configuration: calibration from reset at -40 C, 1.98 V in
+one ngspice process, then the held codes in test mode and each amplifier's offset searched at 1.62 V
+at 125 C and at -40 C, one process each; sf, signoff's samples 1 and 2, schematic, the 6.0/0.5 um
+latch pair and the far-plate trim with feet). mV at sae, the offset at the held code:
+
+| sample | held codes | read at 125 C, 1.62 V | read at -40 C, 1.62 V |
+|---|---|---|---|
+| 1 | 14 17 18 15 | -0.44, +0.48, -0.96, +0.62 | -1.01, +0.41, +0.04, +0.16 |
+| 2 | 16 19 15 21 | +0.49, +0.71, +0.04, +0.01 | +0.23, +1.40, -0.32, +1.42 |
+
+Every drift_mv (the calibrated offset read at the other end) lies within 1.42 mV, against the plan's
+8 mV. Only sf and these two samples were run, not the samples with the largest codes, and not the
+opposite way (calibrate hot at 1.62 V, read at 1.98 V). The first try stopped sample 1 on a solver
+message that the bench's command had read as a failure (design failures).
 
 ## Results on the slice: offset and access benches
 
