@@ -115,8 +115,8 @@ curve: all
 # sim takes no fewer) at each reltol with bypass, then the chosen reltol without it; prints the table
 # and the loosest reltol whose figures all lie within 0.25 mV of the tightest run's. Two runs at a time.
 # Then the integration-method check: the deck in trapezoidal and gear integration at the committed reltol,
-# searches to 0.05 mV, no mismatch, at tt and at ss, -40 C; the bench keeps trapezoidal while every figure
-# lies within 0.05 mV of gear's.
+# searches to 0.05 mV, no mismatch, at tt and at ss, -40 C; the bench would leave gear for trapezoidal only
+# if every figure lay within 0.05 mV of gear's.
 CONV := $(B)/convergence
 convergence: $(B)/pucram_cal_cosim.vvp
 	$(PYTHON) benches/gen_offset.py --convergence $(CONV)

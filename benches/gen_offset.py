@@ -66,9 +66,10 @@ FIRST_SLOT_CYCLE = 3  # test mode: cal_done rises at the fall after edge 2 (30 n
 RELTOL = 1e-4  # ngspice's reltol (1e-3 voids searches at 0.05 mV; see the page on the offset bench's convergence for the choice)
 BYPASS = 1  # device bypass
 XTRTOL = 7  # the truncation-error factor (ngspice's trtol, which it lowers to 1 with XSPICE devices unless set)
-METHOD = "gear"  # integration. Trapezoidal took 28 % fewer time points at the same reltol and xtrtol and held every figure
-# within 0.05 mV of gear's at tt, but at ss, -40 C it moved the offsets at codes 8, 15 and 7 by 0.11 to 0.19 mV
-# (searches to 0.05 mV; convergence page, integration method), so the bench stays on gear
+METHOD = "gear"  # integration. Trapezoidal took 28 % fewer time points at the same reltol and xtrtol. On the 3.0/0.5 um
+# latch pair it held every figure within 0.05 mV of gear's at tt but moved offsets at ss, -40 C by 0.11 to 0.19 mV; on
+# the 6.0/0.5 um pair it lay within 0.091 mV of gear's at tt and ss, -40 C (searches to 0.05 mV, no mismatch;
+# convergence page), still over the 0.05 mV the check asks before the bench leaves gear
 RESOLUTION_MV = 0.25  # a search ends when its two splits at sae either side of the flip are this close
 SETTLE_READS = 0  # reads after each code change before the judged ones: on the steered trim at tt one moved no
 # offset by more than 0.22 mV (convergence page), so none is spent
@@ -105,9 +106,11 @@ HISTORY_SPAN_MV = 1.0
 HISTORY_GAIN = 0.5
 HISTORY_MAX_MV = 1.0  # an estimate beyond this is dropped (back to 0)
 STEP0_MV = 1.9  # a first guess of one code step at sae, only to place code 24's first read: the far-plate trim's
-# steps at tt, no mismatch, from 16 to 24 and 8 to 16 (1.91 and 1.88 mV; 1.3 at ss, -40 C). At 2.3 mV, the
-# first cut's, code 24's prediction lay 3.0 mV from its flip at tt, at the end of its 3.2 mV window, and the
-# search took 7 reads; at 1.9 it took 5. At ss, -40 C the prediction is still 4.8 mV off (12 reads, as before)
+# steps at tt, no mismatch, from 16 to 24 and 8 to 16 on the 3.0/0.5 um latch pair (1.91 and 1.88 mV; 1.3 at ss,
+# -40 C). At 2.3 mV code 24's prediction lay 3.0 mV from its flip at tt, at the end of its 3.2 mV window, and the
+# search took 7 reads; at 1.9 it took 5. At ss, -40 C the prediction is still about 5 mV off (12 reads); on the
+# 6.0/0.5 um pair the step at ss is about 1.0 mV, and the convergence decks' code-24 searches at ss (0.05 mV)
+# did not end within MAX_READS (convergence page): a guess that does not follow the corner is open
 MAX_READS = 20  # a search that has not ended by then fails its figures
 CODE_RETRIES = 2  # re-sends of a code whose nets did not follow tm_code (see the bench's note)
 CAL_EDGES = 49  # calibration is looked for up to the 49th rising edge (the limit is 48 cycles)
@@ -194,8 +197,8 @@ def netlist(control_lines, settings, cells="../cells"):
         ".param vdd=1.8 $ signoff sets it per corner",
         "* ngspice lowers trtol to 1 when XSPICE devices are present, which more than doubles this run;",
         "* xtrtol puts back the usual 7. Gear integration: trapezoidal takes 28 % fewer time points at this",
-        "* reltol and xtrtol and agrees within 0.05 mV at tt, but moved offsets at ss, -40 C by up to 0.19 mV",
-        "* (make convergence runs that check). reltol and device bypass are the converged setting of the",
+        "* reltol and xtrtol but lay up to 0.091 mV from gear at tt and ss, -40 C, over the 0.05 mV its check",
+        "* asks (make convergence runs that check). reltol and device bypass are the converged setting of the",
         "* convergence run",
         options,
         "",
@@ -898,8 +901,8 @@ METHODS = ["trap", "gear"]
 
 def write_method(folder, settings):
     """The integration-method check (the last step of make convergence): the deck in each method, searches to 0.05 mV, and a
-    configuration that includes the product's. The bench keeps its method while every figure lies within
-    0.05 mV of the other method's at tt and at ss, -40 C (convergence page)."""
+    configuration that includes the product's. The bench would leave gear for trapezoidal only if every figure lay
+    within 0.05 mV of gear's at tt and at ss, -40 C (convergence page)."""
     folder = Path(folder)
     lines = ["# Typed out by benches/gen_offset.py --method-check (make convergence); not the product's configuration",
              'include = "signoff/pucram.toml"', 'name = "pucram-method"', ""]

@@ -25,7 +25,7 @@ XMENA na pre_b nb vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 
 * than the supply, so both nodes fall to near 0.8 V with the pfets still off and the nfet pair alone regenerates
 * there, at gm / C; at 3.0 um a split of under 0.75 mV was not resolved within sae (trim bench, 1.5 mV of read
 * history; design failures, the latch's dead zone at the cold low-supply corners)
-XMNA na nb tail vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6.0 um: twice the gm at that level for about 12 fF more gate on the other node (read history at ss, -40 C 0.17 mV, resolve 1.03 ns against 1.34); area 3.0 um2, half the first cut's offset variance
+XMNA na nb tail vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6.0 um: twice the gm at that level for about 12 fF more gate on the other node (estimate from the added 1.5 um2 of gate) (read history at ss, -40 C 0.17 mV, resolve 1.03 ns against 1.34); area 3.0 um2, half the first cut's offset variance
 XMNB nb na tail vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twin of XMNA
 XMLA na nb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the winning node; off until the loser falls
 XMLB nb na vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twin of XMLA

@@ -10,8 +10,9 @@ pucram trim bench: offset at the carry and end codes, half-step bias, calibratio
 .include ../../cells/pucram_dout.spice
 .include ../../cells/pucram_saedly.spice
 .param vdd=1.8 $ signoff sets it per corner
-* reltol 1e-4, the offset bench's setting; this bench's own three-tolerance run was made on an earlier
-* trim only, and is not made on the far-plate trim (trim page, not run), so its figures are not shown converged
+* reltol 1e-4, the offset bench's setting: on the far-plate trim and the 6.0/0.5 um latch pair every offset
+* it prints lies within 0.053 mV of a run at 1e-5 at tt and 0.008 mV at ss, -40 C, and 1e-3 moves them by up
+* to 1.6 mV (trim page, the bench's tolerance); ff and sf were not run at three tolerances
 .option reltol=1e-4
 
 vdd vdd 0 {vdd}

@@ -82,7 +82,8 @@ trial bit when sa_q = 0.
 Every figure below comes from the schematic (no block is drawn yet), from the clean-clone CI run of
 commit 4602a0a (`.ci/run`, empty HOME; `signoff run -j 6 signoff/pucram.toml`), which ended SIGNOFF
 OPEN with exit 0 in 82 minutes; the amplifier's and trim's rows are from the same run. Commits after
-it change docs, pending reasons and the drift bench's command (not in CI). This round widened the
+it change docs, pending reasons, comments (in the offset and curve decks, the amplifier's netlist and the
+Makefile) and the drift bench's command (not in CI), with its tests. This round widened the
 latch's nfets to 6.0/0.5 um (trim page, the latch's nfets at the cold corners; design failures, the
 latch's dead zone). Everything that failed stands in `signoff/pending`.
 
@@ -90,8 +91,9 @@ Tolerance: the offset bench runs at reltol 1e-4, which its convergence run on th
 shows within 0.06 mV of 1e-5 at tt and within 0.12 mV at ss on every figure both give, with the same
 held codes (convergence page); the step at ss is not shown converged there, because the convergence
 decks' code-24 searches did not end at ss, and ff, sf and fs were not run at three tolerances. The
-trim's and the amplifier's block benches have no three-tolerance run on this round's cells. These
-stand in `signoff/pending` under offset_convergence.
+trim's block bench at 1e-4 lies within 0.053 mV of 1e-5 at tt and ss (trim page, a run after the CI
+run); the amplifier's block bench has no three-tolerance run on this round's cells. These stand in
+`signoff/pending` under offset_convergence.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|

@@ -166,6 +166,8 @@ first guess; bench minutes page), which leave each search's resolution as it was
 mismatch; 26 minutes with eight simulations on the eight cores). Each search ends once its bracket is
 within 0.25 mV and a code's offset is the bracket's middle, so two searches of one code can differ by
 up to 0.25 mV with no memory at all.
+The curve bench runs at the offset bench's reltol 1e-4, which the convergence run shows within the
+rule at tt and ss only (convergence page); the ff, sf and fs curves are not shown converged.
 
 | corner | conditions | mean step | smallest step / mean | largest step / mean | orders apart (largest) |
 |---|---|---|---|---|---|

@@ -271,6 +271,23 @@ by about 29 % (the square root of the area), so the range margin gains. The sect
 run on the 3.0/0.5 um pair unless they say otherwise; the offset rows on the 6.0 um pair, from
 this round's CI run, are in the results of the README.
 
+## The block bench's tolerance
+
+The block bench at reltol 1e-3 and 1e-5 besides its own 1e-4 (scratch copies of the tree of 4602a0a
+with only the bench's `.option reltol` changed; `signoff sim signoff/pucram.toml trim --corner tt,ss
+--samples 0 -j 2`, schematic, no mismatch), against the 1e-4 runs of the clean-clone CI run of
+4602a0a. Largest difference over the offsets, steps, history, order and held drift it prints:
+
+| corner | 1e-3 against 1e-4 | 1e-5 against 1e-4 | end code at 1e-3, 1e-4, 1e-5 |
+|---|---|---|---|
+| tt, 1.80 V, 27 C | 1.645 mV (os(0)) | 0.053 mV (os(23)) | 16, 16, 16 |
+| ss, 1.62 V, -40 C | 0.789 mV (os(31)) | 0.008 mV (os(0)) | 16, 16, 16 |
+
+The ratios agree too at 1e-5 (carries 0.107 against 0.106 at tt, 0.112 both at ss; half step 0.483
+against 0.484, 0.433 both). So the bench's 1e-4 lies within the 0.25 mV rule at tt and ss, and 1e-3
+does not. ff and sf were not run at three tolerances, and the amplifier's block bench has no
+three-tolerance run on these cells.
+
 ## Drift after calibration at the other ends
 
 `make drift` (a command bench of its own configuration: calibration from reset at -40 C, 1.98 V in
