@@ -388,6 +388,89 @@ the figures marked as estimates are the reviewer's, from hand models, not runs.
      - L of 0.25 um or more for every such pfet
      - leak bench at ff, 125 C
 
+Review of the far-plate trim and the calibrated rows
+----------------------------------------------------
+
+One reviewer read the tree of commit 78f450e (the amplifier, trim, slice and timing netlists, the
+pending list, the review and failure pages) and the waveforms of six reads of the access bench at
+ss, -40 C, 1.62 V, and ran the offset bench on other mismatch draws than CI's (calibrated offset at
+most 1.31 mV at every corner, range at least 7.3 mV over every untrimmed offset). A second reviewer
+worked the plan changed for J1 to J5 by hand (K1 to K5). Figures marked estimates are hand figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - J1
+     - The feet and enabled far plates reach -0.61 V at ss, -40 C in every read their node loses
+       (the project's V1, still open); 2.20 to 2.42 V from gate to source on the enabled nfets
+     - serious
+     - No trim node released to follow a falling node's coupling: no feet, with a latch that
+       regenerates at the cold 1.62 V corners on a lighter node
+     - trim block bench: least trim-node voltage and largest terminal difference at ss, -40 C and
+       ff, 125 C, 1.98 V (project rows)
+   * - J2
+     - The latch node is about 126 fF; the amplifier with its trim uses 0.62 pJ a read at tt,
+       124 uW of the 250 uW limit before any other block
+     - serious
+     - Node at most 90 fF with at most 35 fF of enabled trim units; at most 0.45 pJ a read
+     - trim block bench: node capacitance and energy at tt (project rows); power by block
+   * - J3
+     - Transfer from the bitline split to na - nb at sae 0.17 to 0.2 at ss, -40 C; access 3.78 ns
+     - serious
+     - Transfer at least 0.35 at ss, -40 C with the kick held by the ratings; access at most 3.3 ns
+       on the schematic at every corner
+     - access bench: transfer and the five stage times (project row transfer_min)
+   * - J4
+     - CI 82 to 90 minutes, paid twice a round; offset runs about 300 of 540 CPU-minutes
+     - serious
+     - Offset bench at its floor, access bench's controller as RTL, eight runs at a time
+     - bench minutes from the clean-clone CI run
+   * - J5
+     - trim_step 3.76 mV at ff, 125 C on other draws (3.25 on CI's), over the plan's 3.0 mV
+     - serious
+     - Weights centred where the step is largest (ff with cap high), range kept at ss and fs
+     - trim_step on CI's draws; trim bench at ff with cap high (crossings)
+   * - J6
+     - doc/ held about 2,900 lines; today's trim and the open failures could not be found
+     - minor
+     - A failure a short note; a page today's state with its run; history in git
+     - read by the next review
+   * - K1
+     - 0.40 pJ an amplifier cannot be met on a 100 fF node: about 0.15 pJ of fixed nets plus
+       C_node x vdd^2 (estimate)
+     - serious
+     - Node at most 90 fF for at most 0.45 pJ
+     - trim bench energy at tt
+   * - K2
+     - The power table by net summed to about 280 uW
+     - serious
+     - Table rebuilt by net, cuts named; power_rw marked at risk
+     - power by block at tt
+   * - K3
+     - The latch nodes start 74 mV over vdd in reads and 66 mV in calibration at ff, 125 C, 1.98 V,
+       so devices between them and vss see more than 1.98 V; wider switches kick more
+     - serious
+     - Latch nodes at most vdd + 0.1 V at pass-gate turn-off, within 20 mV between calibration
+       and reads; a dummy switch cancels the kick
+     - amplifier block bench: lift in reads and calibration, terminal differences, forward bias
+   * - K4
+     - Binary widths on a series stack make the 15/16 carry run backwards (weights
+       1 : 1.98 : 3.87 : 7.40 : 13.65, estimate)
+     - serious
+     - Each stack sized from the exact series formula, weights monotonic within MIM mismatch
+     - curve at every corner, carries printed
+   * - K5
+     - A 3-minute offset run is below the bench's own floor of about 55 cycles (6 minutes)
+     - serious
+     - The offset run budgeted at its floor; time bought back by memory (eight runs at a time)
+     - bench minutes and runs at a time from the CI run
+
 Where each case stands
 ----------------------
 
