@@ -12,6 +12,8 @@
 #   make crossings    each block's shortest bench at the crossing corners of benches/crossings.toml (outside CI)
 #   make trim     the trim's block bench at the five corners and both temperature ends, no mismatch (outside CI)
 #   make sim-cal  the controller's self-checking Icarus bench, with the kit's Verilog model of dlclkp_1
+#   make reset-test  the controller's reset test in Icarus: no output unknown or floating after reset
+#   make flow     the controller through the kit's stock OpenROAD flow, slow and fast corners (about 2 minutes)
 #   make test     the Python tests, in a venv of the build (pytest, numpy, scipy, matplotlib from PyPI)
 #   make clean    removes what this Makefile builds
 # Nothing under build/ is committed.
@@ -60,6 +62,7 @@ GENERATED := cells/pucram_array.spice cells/pucram_top.spice benches/macro.sp be
 	benches/power.sp benches/offset.sp benches/curve.sp
 
 .PHONY: all macro power offset drift curve convergence review-runs other-end crossings trim sim-cal test clean
+.PHONY: reset-test flow
 
 all: $(GENERATED) $(B)/pucram_cal.spice $(B)/pucram_cal_cosim.vvp
 
@@ -180,6 +183,19 @@ sim-cal: $(B)/pucram_cal_tb.vvp
 	$(VVP) -n $< | tee $(B)/pucram_cal_tb.log
 	@! grep -q '^FAIL' $(B)/pucram_cal_tb.log
 	@grep -q '^failures = 0$$' $(B)/pucram_cal_tb.log
+
+# The reset test (scripts/reset_test.sh, in build/reset); fails unless no output bit was unknown.
+reset-test:
+	bash scripts/reset_test.sh
+	@grep -q '^reset_unknowns = 0$$' $(B)/reset/reset.log
+
+# The stock OpenROAD flow on the controller (scripts/flow.sh, in build/flow); fails on a violation or a
+# negative slack. signoff's flow bench runs the same script.
+flow:
+	@mkdir -p $(B)/flow
+	bash scripts/flow.sh | tee $(B)/flow/figures.txt
+	@grep -q '^violations = 0$$' $(B)/flow/figures.txt
+	@grep -Eq '^slack_ns = [0-9]' $(B)/flow/figures.txt
 
 $(VENV)/bin/python:
 	$(PYTHON) -m venv $(VENV)

@@ -1,0 +1,12 @@
+###############################################################################
+# Created by write_sdc
+###############################################################################
+current_design pucram_cal
+###############################################################################
+# Timing Constraints
+###############################################################################
+create_clock -name clk -period 10.0000 [get_ports {clk}]
+set_clock_uncertainty 0.1000 clk
+set_propagated_clock [get_clocks {clk}]
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500
