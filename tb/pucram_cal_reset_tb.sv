@@ -4,12 +4,14 @@
 // cal_done: 22 bits) is checked every 50 ps for an unknown or floating value (X or Z), through
 // four scenarios run one after the other on one instance:
 //   power-up     every input X from time 0; rst_n falls while clk is still X, clk starts in
-//                reset; sa_q toggles from the release on and goes X again after cal_done
-//   mid-search   reset asserted in the ninth cycle of a search with clk and sa_q going X at
-//                the same instant; then a full calibration
+//                reset; sa_q toggles from 7 ns before the release and goes X again after
+//                cal_done
+//   mid-search   reset asserted 3.3 ns after the ninth rising edge from a release (the search's
+//                seventh cycle), clk and sa_q going X at the same instant; then a full calibration
 //   test mode    tm_en = 1, tm_code toggling, sa_q X throughout, through reset and after
-//   toggling     tm_en, tm_code and sa_q toggling, rst_n pulsing at random widths and phases,
-//                then a release and 40 cycles with tm_en still toggling
+//   toggling     tm_en, tm_code and sa_q toggling, rst_n pulsing at random widths and phases
+//                (30 edges, 0.5 to 15 ns apart), then a release and 40 cycles with tm_en
+//                still toggling
 // Every input is unknown wherever the controller does not read it and toggles elsewhere. Three
 // are known by definition where they are read: tm_en (it selects the codes' source, so an X on
 // it makes them unknown), tm_code in test mode (the codes are tm_code) and sa_q during a search
@@ -118,7 +120,7 @@ module pucram_cal_reset_tb;
     cycles(10);
     end_scenario();
 
-    // Reset in the ninth cycle of a search, clk and sa_q going X with it.
+    // Reset 3.3 ns after the ninth rising edge from the release, clk and sa_q going X with it.
     begin_scenario("mid-search");
     sa_toggle = 1'b1;
     #3.3 rst_n = 1'b0;
@@ -148,7 +150,7 @@ module pucram_cal_reset_tb;
     cycles(30);
     end_scenario();
 
-    // Everything toggling; rst_n pulses at random widths and phases for 200 ns.
+    // Everything toggling; rst_n takes 30 edges 0.5 to 15 ns apart at random, ending low.
     begin_scenario("toggling");
     sa_toggle = 1'b1;
     tm_mode = 2;

@@ -20,7 +20,7 @@ which is to print failures and cal_cycles for the rows logic_bench and cal_cycle
 tb/pucram_cal_reset_tb.sv, with the kit's Verilog models (the clock gate) compiled as `make sim-cal`
 does. From the first assertion of rst_n, all 22 output bits are checked every 50 ps for X or Z over
 four scenarios on one instance: power-up with every input X (rst_n falls while clk is still X), a
-reset in the ninth cycle of a search with clk and sa_q going X with it, test mode with sa_q X
+reset in the seventh cycle of a search with clk and sa_q going X with it, test mode with sa_q X
 throughout, and everything toggling with rst_n pulsing at random widths and phases. An input is X
 wherever the controller does not read it and toggles elsewhere. Three inputs are known by definition
 where they are read: tm_en (it selects where the codes come from), tm_code in test mode, and sa_q
