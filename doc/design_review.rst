@@ -471,6 +471,90 @@ worked the plan changed for J1 to J5 by hand (K1 to K5). Figures marked estimate
      - The offset run budgeted at its floor; time bought back by memory (eight runs at a time)
      - bench minutes and runs at a time from the CI run
 
+Review of the series-stack trim plan
+------------------------------------
+
+Before the trim was changed to series stacks, one reviewer who read only the specification and the
+changed plan of the trim (series stacks of two equal MIM units widened together at a 2.00 um length,
+far plates switched, no fixed pair and no feet, bit 4 split 14 d on na and 18 d on nb with a
+calibration part of 1 d, a dummy pfet on each latch node) worked its cases by hand, with area and
+fringe capacitances of 2 fF/um2 and 0.2 fF/um, MIM corners of 15 and 20 %, and an offset of
+k D / C_node with k from 0.5 V (slow) to 1.2 V (fast). Every figure below is that hand estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - Range against the step's spread: 1.07 to 1.19 mV a step at the slow corner when the fast corner
+       is held to 3.0 mV, so 15 steps cover 16 to 18 mV against 4 sigma + 5 = 33 mV at sigma 7 mV; a
+       5-bit trim allows a spread of 1.36 (3.0 mV cap) to 1.82 (4.0 mV), the plan's is 2.4 to 3.1
+     - serious
+     - A trim whose gain moves less across corners, or a latch pair with sigma at most 2.5 mV
+     - range_margin on CI's draws at every corner; trim bench codes 0 and 31 at ss, -40 C with low
+       caps
+   * - M2
+     - Step cap against the node ceiling: at ff with high caps the step is 3.05 to 3.14 mV on a
+       93 to 95 fF node; 3.0 mV needs 95 to 99 fF, whose energy is 0.458 to 0.471 pJ
+     - minor
+     - Size d from the cap at ff with high caps, then check the energy
+     - trim bench at ff_cap_high (crossings) and at tt
+   * - M3
+     - A far-plate switch of about 1 kOhm bends the weights when its R C is unequal across stacks:
+       the 15/16 step 0.5 to 0.83 of a step for a decision of 30 to 100 ps
+     - serious
+     - The same R C for every stack (switch widths scaled with the stack), or R at most 300 Ohm
+     - trim bench carry rows at ss and ff; the curve
+   * - M4
+     - Ratings at 1.98 V: a node at vdd + 0.1 V puts 2.08 V across an enabled stack's off pfet and
+       the latch nfets; an enabled far plate pushed 0.13 to 0.20 V below vss through its switch as
+       its node falls gives 2.11 to 2.18 V gate to far plate
+     - serious
+     - No lift over vdd at 1.98 V (dummy sized for full cancellation), a stiff far-plate switch
+     - pairwise terminal check of every amplifier and trim MOSFET at ff, 125 C, 1.98 V and ss,
+       -40 C, 1.62 V
+   * - M5
+     - A calibration at one temperature end read at the other: a 20 % change in the trim's gain
+       leaves 5.6 mV on a 4 sigma sample
+     - serious
+     - Recalibration on a temperature or supply change (a system matter for the datasheet), or a
+       trim whose gain tracks the offset
+     - the drift run (calibrate cold, read hot), at more corners and on the largest codes
+   * - M6
+     - Calibration and reads see different circuits if a code changes after precharge ends (a stack
+       switching moves a node by up to 136 mV) or if the calibration part switches a stack on and off
+       (5.4 % of the node)
+     - minor
+     - Codes change only while the nodes are precharged; the calibration part an exchange of two
+       stacks on one node
+     - trim bench half_ratio and cal_code; offset bench cal_offset_mv
+   * - M7
+     - Standby: 88 off switches with vdd across them, 0.9 to 4.4 uA at ff, 125 C (estimate at 10 to
+       50 nA a device)
+     - minor
+     - Switch lengths for leakage
+     - leak bench at ff, 125 C, 1.98 V
+   * - M8
+     - Average power: 1.77 pJ a read for four amplifiers, twice that if sae also fires in writes
+     - minor
+     - No sense enable in writes
+     - macro bench p_rw_uw; power by block
+   * - M9
+     - Stack middles have no DC path: the operating point may be singular
+     - minor
+     - State the start (initial condition or rshunt) and show it moves nothing over a long run
+     - trim bench order and held-drift rows
+   * - M10
+     - MIM mismatch at the 15/16 carry, 20 stacks switching: 0.18 to 0.35 of a step at 0.5 to 1 %um
+     - minor
+     - Quote the kit's MIM matching; larger units if it is over 0.5 %um
+     - Monte Carlo with MIM mismatch, or a statement that the kit's model has none
+
 Where each case stands
 ----------------------
 
