@@ -119,15 +119,20 @@ def pwl_text(points):
     return f"pwl({words})"
 
 
-def head(title, pattern, test_code=None, top="pucram_top"):
+def head(title, pattern, test_code=None, top="pucram_top", extra_ports="", options=""):
+    """The deck's start: models, cells, supplies, the macro, its pin drivers and loads, the cell pattern.
+
+    extra_ports are nets of the macro's variant brought out beside the pins (the access bench's controller
+    nets); with them the synthesised controller is not included. options are added to the .option line.
+    """
     lines = [title,
              ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt",
              ".include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
              *[f".include ../cells/{cell}.spice" for cell in HEAD_CELLS],
-             ".include ../build/pucram_cal.spice",
+             *([] if extra_ports else [".include ../build/pucram_cal.spice"]),
              ".param vdd=1.8",
              "* KLU and device bypass: about three times faster on this macro than the defaults",
-             ".option klu bypass=1",
+             ".option klu bypass=1" + (f" {options}" if options else ""),
              "",
              "* supplies: the macro's, and the bench drivers' own",
              "vdd vdd 0 {vdd}",
@@ -137,7 +142,7 @@ def head(title, pattern, test_code=None, top="pucram_top"):
              "* macro",
              "xdut clk rst_n ce we " + " ".join(f"addr{i}" for i in range(6)) + " " + " ".join(f"din{g}" for g in range(4))
              + " " + " ".join(f"dout{g}" for g in range(4)) + " cal_done tm_en " + " ".join(f"tm_code{i}" for i in range(5))
-             + f" vdd vss {top}",
+             + (f" {extra_ports}" if extra_ports else "") + f" vdd vss {top}",
              "",
              "* drivers: hd buffers on their own supply, 100 ps edges at their inputs"]
     static = {pin: "0" for pin in STATIC}
@@ -301,6 +306,111 @@ def cell_saves():
     return " ".join(f"v({q}) v({qb})" for q, qb in cell_nodes())
 
 
+# The access bench's controller nets: the macro's variant brings them out as ports (top_rtl)
+CONTROLLER_NETS = [f"code{g}_{b}" for g in range(4) for b in range(5)] + ["cal"]
+STAGES = ["t_clk_wlen_ns", "t_wlen_sae_ns", "t_sae_tail_ns", "t_tail_q_ns", "t_q_dout_ns"]
+TAIL_ON = 0.9  # tail on: the tail node falls through this share of vdd (it rests at vdd, set by its precharge)
+
+
+def load_module(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def top_rtl():
+    """cells/gen_top.py's macro without the synthesised controller, its output nets brought out as ports.
+
+    The rest of the circuit (blocks, wire estimates on the code, cal and cal_done nets) is gen_top's, line
+    for line; the access bench drives these nets from the controller's RTL through bridges and hd buffers.
+    """
+    module = load_module("gen_top", Path(__file__).resolve().parent.parent / "cells" / "gen_top.py")
+    lines, dropped = [], 0
+    for line in module.netlist().splitlines():
+        if line.startswith(".subckt pucram_top "):
+            words = line.split()
+            words[1] = "pucram_top_rtl"
+            line = " ".join(words[:-2] + CONTROLLER_NETS + words[-2:])
+        elif line.startswith(".ends"):
+            line = ".ends pucram_top_rtl"
+        elif line.startswith("xcal ") or line.startswith("* calibration controller, synthesised"):
+            dropped += 1
+            continue
+        elif line.startswith("*"):
+            line = line.replace("typed out by cells/gen_top.py; edit that script, not this file",
+                                "cells/gen_top.py's netlist without the synthesised controller (its nets are ports),"
+                                " typed out by benches/gen_benches.py")
+        lines.append(line)
+    assert dropped == 2, "gen_top.py's controller lines were not found"
+    return lines
+
+
+def access_controller():
+    """The controller as its RTL through d_cosim, as the offset bench runs it (benches/gen_offset.py), with
+    the loads the synthesised controller puts on the macro's nets that move in this bench."""
+    module = load_module("gen_offset", Path(__file__).resolve().parent / "gen_offset.py")
+    lines = module.controller()
+    lines += ["* the synthesised controller's clock pin: one clock gate (dlclkp_1), enable low as in test mode",
+              "xcal_clk_load clk vss vss vss vdd vdd cal_gclk sky130_fd_sc_hd__dlclkp_1"]
+    return lines
+
+
+def access_stages(reads, expected, first_timed=1):
+    """Control lines of the access bench's timing: for each read the transfer of each amplifier, and from
+    the read first_timed on the five stages of the read path, echoed a line a read and group; then the
+    worst of each over the reads as figures.
+
+    Levels: clk, wlen, sae, q and qb at half the supply; the tail node falling through TAIL_ON x vdd (tail
+    on); dout through 90 % (rising) or 10 % (falling) of the supply. The transfer is (na - nb) / (dl - dlb)
+    as sae crosses half the supply. q here is the amplifier output that rises in the read (q when dl wins,
+    a 1; qb otherwise). The stages of a read and group add up to its access time, clk to dout.
+    """
+    lines = ["let level_half = 0.5 * v(vdd)[0]",
+             f"let level_tail = {TAIL_ON:g} * v(vdd)[0]",
+             "let level_high = 0.9 * v(vdd)[0]",
+             "let level_low = 0.1 * v(vdd)[0]",
+             "let transfer = 1e6",
+             *[f"let {stage} = -1e6" for stage in STAGES],
+             *[f"let pair_n{g} = v(xdut.xslice{g}.na) - v(xdut.xslice{g}.nb)\n"
+               f"let pair_d{g} = v(xdut.xslice{g}.dl) - v(xdut.xslice{g}.dlb)" for g in range(4)]]
+
+    def worst(name, bigger=True):
+        sign = "gt" if bigger else "lt"
+        return f"let {name} = {name} + (value - {name}) * (value {sign} {name})"
+
+    for index, cycle in enumerate(reads):
+        rise = cycle * PERIOD + RISE
+        lines += [f"* read {index}: cycle {cycle}, word {expected[index]}",
+                  f"meas tran t_clk when v(clk)=$&level_half rise=1 td={rise - 1:g}n",
+                  "meas tran t_wlen when v(xdut.wlen)=$&level_half rise=1 td=$&t_clk",
+                  "meas tran t_sae when v(xdut.sae)=$&level_half rise=1 td=$&t_clk"]
+        timed = index >= first_timed
+        if timed:
+            lines += ["let value = (t_wlen - t_clk) * 1e9", worst("t_clk_wlen_ns"), "let s1 = value",
+                      "let value = (t_sae - t_wlen) * 1e9", worst("t_wlen_sae_ns"), "let s2 = value"]
+        for group in range(4):
+            one = expected[index] >> group & 1
+            lines += [f"meas tran split_n find pair_n{group} at=$&t_sae",
+                      f"meas tran split_d find pair_d{group} at=$&t_sae",
+                      "let value = split_n / split_d", worst("transfer", bigger=False), "let tr = value"]
+            if not timed:
+                lines.append(f"echo \"access read {index} (cycle {cycle}), amplifier {group}: transfer $&tr (stages not timed)\"")
+                continue
+            rising = "q" if one else "qb"
+            edge, level = ("rise", "level_high") if one else ("fall", "level_low")
+            lines += [f"meas tran t_tail when v(xdut.xslice{group}.xsa.tail)=$&level_tail fall=1 td=$&t_clk",
+                      f"meas tran t_q when v(xdut.{rising}{group})=$&level_half rise=1 td=$&t_clk",
+                      f"meas tran t_dout when v(dout{group})=$&{level} {edge}=1 td={rise:g}n",
+                      "let value = (t_tail - t_sae) * 1e9", worst("t_sae_tail_ns"), "let s3 = value",
+                      "let value = (t_q - t_tail) * 1e9", worst("t_tail_q_ns"), "let s4 = value",
+                      "let value = (t_dout - t_q) * 1e9", worst("t_q_dout_ns"), "let s5 = value",
+                      "let total = (t_dout - t_clk) * 1e9",
+                      f"echo \"access read {index} (cycle {cycle}), amplifier {group}: transfer $&tr, clk to wlen $&s1,"
+                      f" wlen to sae $&s2, sae to tail on $&s3, tail on to {rising} $&s4, {rising} to dout $&s5, clk to dout $&total ns\""]
+    return lines + ["print transfer " + " ".join(STAGES)]
+
+
 def access():
     """Writes of opposite words to far rows and columns, then reads that move every dout both ways.
 
@@ -308,6 +418,14 @@ def access():
     where calibration holds 15 or 16 (offset bench, tt), and its reads fire on splits far above any
     trimmed offset, so its figures need no calibration; cutting it saves 21 of 37 cycles. The
     whole-macro bench calibrates from reset at every corner and checks 64 reads after it.
+
+    What is cut, and why: the synthesised controller (2,080 of the macro's 4,700 MOSFETs, hd cells) is
+    replaced by its RTL in Icarus through d_cosim, as in the offset bench, so that a run holds about
+    2 GB instead of 3.6 and takes less time. In test mode the controller only holds the codes at tm_code,
+    cal low and cal_done high once reset is over; its bridges leave 0.35 ns after a clock edge with 100 ps
+    edges into an hd buffer on each net, and its input gates load dout and clk as the synthesised cells
+    do. Its static inputs (rst_n, tm_en, tm_code) keep their bench buffers but not the controller's gate
+    load, which no figure of this bench sees. The whole-macro bench keeps the synthesised controller.
     """
     words = [(address(0, 0), 0x0), (address(15, 3), 0xF), (address(10, 2), 0x0), (address(5, 1), 0xF)]
     pattern = Pattern()
@@ -318,13 +436,19 @@ def access():
     reads = [pattern.add(ce=1, we=0, **bits("addr", addr, 6)) for addr, _ in order]
     pattern.idle(1)
     stop = len(pattern.cycles) * PERIOD
-    nodes = " ".join(f"v(xdut.xslice{g}.na) v(xdut.xslice{g}.nb)" for g in range(4))
-    lines = head("pucram access bench: test mode at code 16, opposite words, reads that move every dout both ways", pattern, test_code=16)
+    nodes = " ".join(f"v(xdut.xslice{g}.na) v(xdut.xslice{g}.nb) v(xdut.xslice{g}.dl) v(xdut.xslice{g}.dlb)"
+                     f" v(xdut.xslice{g}.xsa.tail) v(xdut.q{g}) v(xdut.qb{g})" for g in range(4))
+    # xtrtol: ngspice lowers trtol to 1 when XSPICE devices are present (offset bench); 7 is its usual value,
+    # the one this bench ran at with the synthesised controller
+    lines = head("pucram access bench: test mode at code 16, opposite words, reads that move every dout both ways;"
+                 " the controller as its RTL", pattern, test_code=16, top="pucram_top_rtl",
+                 extra_ports=" ".join(CONTROLLER_NETS), options="xtrtol=7")
+    lines += top_rtl() + ["", *access_controller(), ""]
     # largest step 0.1 ns: at 0.5 ns the four-inverter delayed clock came out 0.13 ns early in one
     # cycle at sf, -40 C, and that read's split at sae was 22 mV against 154 mV at 0.1 ns (160 mV at
     # 0.2 ns), in no more run time (iterations 12127 at 0.5 ns, 10545 at 0.1 ns)
     lines += [tran(stop, largest=0.1),
-              f".save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(vdd) v(xdut.sae) {nodes} {cell_saves()}",
+              f".save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(vdd) v(xdut.sae) v(xdut.wlen) {nodes} {cell_saves()}",
               ".control",
               "run",
               "let level_high = 0.9 * v(vdd)[0]",
@@ -335,7 +459,7 @@ def access():
               "let sae_split_mv = 1e6",
               *[f"let latch_split{g} = v(xdut.xslice{g}.na) - v(xdut.xslice{g}.nb)" for g in range(4)],
               *mid_rail_check()]
-    # the first read follows calibration, whose last fire left dout at no known word: it is checked, not timed
+    # no fire comes before the first read in test mode, so dout starts at no known word: it is checked, not timed
     for index, cycle in enumerate(reads):
         rise = cycle * PERIOD + RISE
         expected = order[index][1]
@@ -354,6 +478,7 @@ def access():
                           "let t_access_ns = t_access_ns + (value - t_access_ns) * (value gt t_access_ns)"]
     # read_check linearizes into a new plot, so the timing figures are printed first
     lines += ["print t_access_ns sae_split_mv",
+              *access_stages(reads, [data for _, data in order]),
               *read_check(reads, [data for _, data in order], [addr for addr, _ in order]),
               "let access_words_ok = words_ok",
               "print access_words_ok",
