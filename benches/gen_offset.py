@@ -61,6 +61,10 @@ FIRST_SLOT_CYCLE = 3  # test mode: cal_done rises at the fall after edge 2 (30 n
 # a 2 ns largest step (the quiet parts hold 12 % of the points; splits at sae moved by up to 8.6 uV in 9
 # cycles) and abstol 1e-11 with vntol 1e-5 (moved them by 5.6 uV), tolerances the convergence rule has
 # not judged.
+# Then the bench at its floor (test mode, reset and calibration as before): test mode searches only the codes
+# its figures need, 16, the end code on the offset's side (31 or 0) and the carry 15/16 (SLOTS), and the held
+# code's search predicts from those; the run prints its length in cycles (cycles). At tt with no mismatch the
+# test-mode searches take 19 judged reads where they took 38 (codes 24, 8, 23 and 7 are no longer searched).
 
 # Settings of the committed decks (command-line options override them for variant decks)
 RELTOL = 1e-4  # ngspice's reltol (1e-3 voids searches at 0.05 mV; see the page on the offset bench's convergence for the choice)
@@ -117,25 +121,30 @@ CAL_EDGES = 49  # calibration is looked for up to the 49th rising edge (the limi
 FAIL = 999.0
 
 # Test-mode slots of the offset bench, in order: (code, prediction, constant mV, half-width mV, side).
-# The prediction is a sum of weight x offset at an earlier code; side 0 searches every amplifier, +1 only
-# those whose untrimmed offset (code 16) is positive, -1 only the negative ones (the end code that sets
-# their range margin). The three carries' codes come from their neighbours and the mean step.
+# The prediction is a sum of weight x offset at an earlier code, each term optionally gated by the validity
+# of a third code's search (a term (code, weight, gate) counts only for the amplifiers whose search at the
+# gate code ended); side 0 searches every amplifier, +1 only those whose untrimmed offset (code 16) is
+# positive, -1 only the negative ones (the end code that sets their range margin).
+# The bench searches only what its figures need (its floor): the untrimmed offset at code 16, the end code on
+# the offset's side (31 or 0, the range margin), the carry 15/16 (the step) and, after calibration, the held
+# code. The carry is the one where all five bits change: every unit of the trim switches, so its step holds
+# the sum of every unit's error, where 7/8 and 23/24 hold four; the trim's block bench judges the 7/8, 15/16
+# and 23/24 steps against the mean (trim_carry_ratio) and the curve bench every step. Codes 24, 8, 23 and 7,
+# searched before only to place the next predictions and for two more carries, cost 20 judged reads at tt.
 # Half-widths (reads when the prediction holds): code 16 25.6 mV (8 reads), wider than any untrimmed offset
-# seen (18.7 mV, ss); the others 3.2 mV (5 reads): with mismatch at tt the carry codes lay up to 1.95 mV
-# from their predictions and code 8 1.6 mV (sample 2 of `signoff sim signoff/pucram.toml offset --corner tt
-# --samples 2`, schematic), and a prediction missed by its window costs about log2(2u / resolution) reads
-# more, so 1.6 mV (4 reads) would have cost more than it saves.
+# seen (18.7 mV, ss); the end codes 12.8 mV (7 reads) about 15 or 16 steps of END_STEP_MV, which covers steps
+# of 0.85 to 2.55 mV at sae (about 1.0 at ss, -40 C and 1.9 at tt on the far-plate trim); code 15 1.6 mV (4
+# reads) about one mean step from code 16, taken from the end code's search (a carry lay within 0.25 of a step
+# of the mean in the trim's block bench, 0.5 mV at tt). A prediction missed by its window costs about
+# log2(2u / resolution) reads more.
+END_STEP_MV = 1.7
 SLOTS = [
     (16, [], 0.0, 25.6, 0),
-    (24, [(16, 1)], -8 * STEP0_MV, 3.2, 0),
-    (8, [(16, 2), (24, -1)], 0.0, 3.2, 0),
-    (15, [(16, 1), (8, 1 / 16), (24, -1 / 16)], 0.0, 3.2, 0),
-    (23, [(24, 15 / 16), (8, 1 / 16)], 0.0, 3.2, 0),
-    (7, [(8, 17 / 16), (24, -1 / 16)], 0.0, 3.2, 0),
-    (31, [(23, 1), (16, -1), (24, 1)], 0.0, 3.2, 1),
-    (0, [(7, 1), (8, 7 / 8), (16, -7 / 8)], 0.0, 3.2, -1),
+    (31, [(16, 1)], -15 * END_STEP_MV, 12.8, 1),
+    (0, [(16, 1)], 16 * END_STEP_MV, 12.8, -1),
+    (15, [(16, 1), (16, 1 / 15, 31), (31, -1 / 15, 31), (16, -1 / 16, 0), (0, 1 / 16, 0)], 0.0, 1.6, 0),
 ]
-CARRIES = [(15, 16), (7, 8), (23, 24)]
+CARRIES = [(15, 16)]
 HELD_HALF_MV = (0.4, 0.8)  # the held code's search (2 and 3 reads): at a code measured in test mode, between measured codes
 
 # bitline load of the 16 cells the bench leaves out: access devices off, 0.28 fF each at vdd
@@ -446,7 +455,8 @@ def slots(indent, settings, plan):
     """Control lines that run the test-mode slots of a plan in turn: set the code, predict, search, store.
 
     A plan is a list of (code, terms, constant mV, half-width mV, side); a term (slot index, weight) adds
-    weight x the offset found in an earlier slot. The offsets at sae go to os[slot * 4 + amplifier] (volts),
+    weight x the offset found in an earlier slot, and a term (slot index, weight, gate slot index) adds it
+    only where that amplifier's search in the gate slot ended (valid). The offsets at sae go to os[slot * 4 + amplifier] (volts),
     their validity to valid[...].
     """
     count = len(plan)
@@ -455,9 +465,12 @@ def slots(indent, settings, plan):
                "slot_const": [c / 1000 for _, _, c, _, _ in plan],
                "slot_u": [u / 1000 for *_, u, _ in plan],
                "slot_side": [side for *_, side in plan]}
+    gated = any(len(term) > 2 for _, t, *_ in plan for term in t)
     for j in range(terms):
         columns[f"slot_k{j}"] = [t[j][0] if j < len(t) else -1 for _, t, *_ in plan]
         columns[f"slot_w{j}"] = [t[j][1] if j < len(t) else 0 for _, t, *_ in plan]
+        if gated:
+            columns[f"slot_g{j}"] = [t[j][2] if j < len(t) and len(t[j]) > 2 else -1 for _, t, *_ in plan]
     inner = indent + "  "
     lines = [table(name, values) for name, values in columns.items()]
     lines += [f"{indent}let os = 0 * vector({count * GROUPS})", f"{indent}let valid = os",
@@ -470,9 +483,17 @@ def slots(indent, settings, plan):
                   f"{inner}let pred{g} = slot_const[si]", f"{inner}let u{g} = slot_u[si]"]
         for j in range(terms):
             lines += [f"{inner}if slot_k{j}[si] ge 0",
-                      f"{inner}  let kk = slot_k{j}[si] * {GROUPS} + {g}",
-                      f"{inner}  let pred{g} = pred{g} + slot_w{j}[si] * os[kk]",
-                      f"{inner}end"]
+                      f"{inner}  let kk = slot_k{j}[si] * {GROUPS} + {g}"]
+            if gated:
+                lines += [f"{inner}  let gate = 1",
+                          f"{inner}  if slot_g{j}[si] ge 0",
+                          f"{inner}    let kg = slot_g{j}[si] * {GROUPS} + {g}",
+                          f"{inner}    let gate = valid[kg]",
+                          f"{inner}  end",
+                          f"{inner}  let pred{g} = pred{g} + slot_w{j}[si] * os[kk] * gate"]
+            else:
+                lines.append(f"{inner}  let pred{g} = pred{g} + slot_w{j}[si] * os[kk]")
+            lines.append(f"{inner}end")
     lines += [f"{inner}if (need0 + need1 + need2 + need3) gt 0",
               *set_code(inner + "  ", "code"),
               *(run_on(inner + "  ", settings.settle) if settings.settle else []),
@@ -504,16 +525,19 @@ def begin(cycles):
 
 
 def plan_indices(plan):
-    """A plan with its terms' codes replaced by slot indices (the first slot of that code before it)."""
+    """A plan with its terms' codes (and gate codes) replaced by slot indices (the last slot of that code before it)."""
     out = []
     for index, (code, terms, const, half, side) in enumerate(plan):
         resolved = []
-        for ref, weight in terms:
+        for ref, weight, *gate in terms:
             if isinstance(ref, tuple):  # (order, code) in the curve's two orders
                 slot = ref[0]
             else:
                 slot = max(i for i in range(index) if plan[i][0] == ref)
-            resolved.append((slot, weight))
+            if gate:
+                resolved.append((slot, weight, max(i for i in range(index) if plan[i][0] == gate[0])))
+            else:
+                resolved.append((slot, weight))
         out.append((code, resolved, const, half, side))
     return out
 
@@ -546,28 +570,63 @@ def calibration_path(indent=""):
 def held_prediction(g):
     """Control lines: pred{g} and u{g} of the held code's search, from the offsets found in test mode.
 
-    Between two measured codes the prediction is linear in the code; beyond 7 or 24 it runs on at the mean
-    step of that half. The half-width is the smaller one at a measured code.
+    From code 16 up and from code 15 down the prediction runs at the amplifier's mean step, measured over
+    the half it searched to its end code: (os(16) - os(31)) / 15, or (os(0) - os(15)) / 15. The half-width
+    is the smaller one at a measured code (15 or 16, or the end code searched).
     """
     slot_of = {code: index for index, (code, *_) in enumerate(SLOTS)}
 
     def m(code):
         return f"os[{slot_of[code] * GROUPS + g}]"
-    measured = [7, 8, 15, 16, 23, 24]
-    parts = [f"(h lt 7) * ({m(7)} + (7 - h) * ({m(8)} - {m(16)}) / 8)",
-             f"(h gt 24) * ({m(24)} - (h - 24) * ({m(16)} - {m(24)}) / 8)",
-             f"(h ge 7) * (h le 8) * ({m(7)} + (h - 7) * ({m(8)} - {m(7)}))"]
-    for low, high in zip(measured[1:], measured[2:]):
-        parts.append(f"(h gt {low}) * (h le {high}) * ({m(low)} + (h - {low}) * ({m(high)} - {m(low)}) / {high - low})")
-    at_measured = " + ".join(f"(h eq {code})" for code in measured)
+
+    def v(code):
+        return f"valid[{slot_of[code] * GROUPS + g}]"
+    step = f"({v(31)} * ({m(16)} - {m(31)}) + {v(0)} * ({m(0)} - {m(15)})) / 15"
+    at_measured = f"(h eq 15) + (h eq 16) + (h eq 31) * {v(31)} + (h eq 0) * {v(0)}"
     return [f"let h = held{g}",
-            f"let pred{g} = " + " + ".join(parts),
+            f"let step{g} = {step}",
+            f"let pred{g} = (h ge 16) * ({m(16)} - (h - 16) * step{g}) + (h le 15) * ({m(15)} + (15 - h) * step{g})",
             f"let u{g} = ({HELD_HALF_MV[1]:g} - ({HELD_HALF_MV[1]:g} - {HELD_HALF_MV[0]:g}) * ({at_measured})) * 1m",
             f"let need{g} = 1"]
 
 
-def control(settings):
+def figure_lines(g):
+    """Control lines that print amplifier g's four figures from the test-mode offsets (os, valid) and the held
+    code's search (lo{g}, hi{g}, ok{g}); a search that did not end gives 999 (-999 for the margin)."""
     slot_of = {code: index for index, (code, *_) in enumerate(SLOTS)}
+    lines = []
+
+    def at(code, g=g):
+        return f"os[{slot_of[code] * GROUPS + g}] * 1000"
+
+    def ok(*codes, g=g):
+        return " * ".join(f"valid[{slot_of[code] * GROUPS + g}]" for code in codes)
+    lines += [f"* amplifier {g}",
+              f"let good = {ok(16)}",
+              f"let raw_offset_mv = abs({at(16)}) * good + {FAIL:g} * (1 - good)",
+              "print raw_offset_mv",
+              f"let good = ok{g}",
+              f"let cal_offset_mv = abs(lo{g} + hi{g}) / 2 * 1000 * good + {FAIL:g} * (1 - good)",
+              "print cal_offset_mv",
+              "let trim_step_mv = 0"]
+    for low, high in CARRIES:
+        lines += [f"let value = abs({at(low)} - {at(high)})",
+                  "let trim_step_mv = trim_step_mv + (value - trim_step_mv) * (value gt trim_step_mv)"]
+    lines += ["* and the mean step of the half searched to its end code, the larger (a lower bound of that half's",
+              "* largest step)",
+              f"let positive = os[{g}] gt 0",
+              f"let value = (positive * ({at(16)} - {at(31)}) + (1 - positive) * ({at(0)} - {at(15)})) / 15",
+              "let trim_step_mv = trim_step_mv + (value - trim_step_mv) * (value gt trim_step_mv)",
+              f"let good = {ok(*[code for pair in CARRIES for code in pair])} * (positive * {ok(31)} + (1 - positive) * {ok(0)})",
+              f"let trim_step_mv = trim_step_mv * good + {FAIL:g} * (1 - good)",
+              "print trim_step_mv",
+              f"let good = {ok(16)} * (positive * {ok(31)} + (1 - positive) * {ok(0)})",
+              f"let range_margin_mv = (-({at(31)}) * positive + ({at(0)}) * (1 - positive)) * good - {FAIL:g} * (1 - good)",
+              "print range_margin_mv"]
+    return lines
+
+
+def control(settings):
     lines = [*begin(400),
              *slots("", settings, plan_indices(SLOTS)),
              "",
@@ -614,31 +673,11 @@ def control(settings):
               "end",
               f"* figures; a search that did not end gives {FAIL:g} (-{FAIL:g} for the margin), which fails its row"]
     for g in range(GROUPS):
-        def at(code, g=g):
-            return f"os[{slot_of[code] * GROUPS + g}] * 1000"
-
-        def ok(*codes, g=g):
-            return " * ".join(f"valid[{slot_of[code] * GROUPS + g}]" for code in codes)
-        lines += [f"* amplifier {g}",
-                  f"let good = {ok(16)}",
-                  f"let raw_offset_mv = abs({at(16)}) * good + {FAIL:g} * (1 - good)",
-                  "print raw_offset_mv",
-                  f"let good = ok{g}",
-                  f"let cal_offset_mv = abs(lo{g} + hi{g}) / 2 * 1000 * good + {FAIL:g} * (1 - good)",
-                  "print cal_offset_mv",
-                  "let trim_step_mv = 0"]
-        for low, high in CARRIES:
-            lines += [f"let value = abs({at(low)} - {at(high)})",
-                      "let trim_step_mv = trim_step_mv + (value - trim_step_mv) * (value gt trim_step_mv)"]
-        lines += [f"let good = {ok(*[code for pair in CARRIES for code in pair])}",
-                  f"let trim_step_mv = trim_step_mv * good + {FAIL:g} * (1 - good)",
-                  "print trim_step_mv",
-                  f"let positive = os[{g}] gt 0",
-                  f"let good = {ok(16)} * (positive * {ok(31)} + (1 - positive) * {ok(0)})",
-                  f"let range_margin_mv = (-({at(31)}) * positive + ({at(0)}) * (1 - positive)) * good - {FAIL:g} * (1 - good)",
-                  "print range_margin_mv"]
+        lines += figure_lines(g)
     lines += ["* the least time from the source cut-off to sae over every read (must be positive for a valid read)",
-              "let cut_lead_ns = lead_min", "print cut_lead_ns", "print cal_cycles", ".endc"]
+              "let cut_lead_ns = lead_min", "print cut_lead_ns", "print cal_cycles",
+              "* the run's length: whole clock cycles simulated (the transient halts 2 ns into the next one)",
+              "let cycles = cyc", "print cycles", ".endc"]
     return lines
 
 

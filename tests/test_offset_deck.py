@@ -56,13 +56,27 @@ def test_first_read_in_cycle_3():
     assert gen.cycle_time("(cyc - 1)", gen.RISE) == "(cyc - 1) * 10n + 5n"
 
 
-def test_code_24_prediction():
-    # code 24 is predicted 8 first-guess steps below code 16: 1.9 mV a step at tt on the far-plate trim
+def test_end_code_and_carry_predictions():
+    # the end codes are predicted 15 (31) or 16 (0) mid-guess steps of 1.7 mV from code 16, on the offset's side;
+    # code 15 one mean step above code 16, the step taken from whichever end code the amplifier searched
     plan = gen.plan_indices(gen.SLOTS)
+    assert [slot[0] for slot in plan] == [16, 31, 0, 15]
     code, terms, const, half, side = plan[1]
-    assert code == 24 and terms == [(0, 1)]
-    assert const == pytest.approx(-15.2)
-    assert half == 3.2 and side == 0
+    assert terms == [(0, 1)] and const == pytest.approx(-25.5) and half == 12.8 and side == 1
+    code, terms, const, half, side = plan[2]
+    assert terms == [(0, 1)] and const == pytest.approx(27.2) and half == 12.8 and side == -1
+    code, terms, const, half, side = plan[3]
+    assert side == 0 and half == 1.6 and const == 0
+    assert terms == [(0, 1), (0, pytest.approx(1 / 15), 1), (1, pytest.approx(-1 / 15), 1),
+                     (0, pytest.approx(-1 / 16), 2), (2, pytest.approx(1 / 16), 2)]
+
+
+def test_only_the_figures_codes_are_searched():
+    # the bench's floor: code 16, the end codes, one carry; nothing else in test mode
+    assert sorted(code for code, *_ in gen.SLOTS) == [0, 15, 16, 31]
+    assert gen.CARRIES == [(15, 16)]
+    deck = open(os.path.join(BENCHES, "offset.sp")).read()
+    assert "print cycles" in deck
 
 
 def test_method_check_decks(tmp_path):

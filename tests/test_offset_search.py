@@ -122,14 +122,18 @@ def test_end_code_follows_the_sign(known):
 
 
 def test_reads_when_the_prediction_holds(known):
-    # predictions within their half-widths end in log2(2u / 0.25 mV) reads: 3.2 mV in 5, 25.6 mV in 8
+    # predictions within their half-widths end in log2(2u / 0.2 mV) reads: 25.6 mV in 8, 12.8 mV in 7, 1.6 mV in 4
     _, reads = known
     assert reads[(16, 0)] == 8
-    assert reads[(24, 0)] == 5
-    assert reads[(15, 0)] == 5
-    assert reads[(15, 1)] == 5
-    # amplifier 2's code 15 lies 3.7 mV beyond its prediction: more reads, still found (first test)
-    assert reads[(15, 2)] > 5
+    assert reads[(31, 0)] == 7
+    assert reads[(0, 1)] == 7
+    assert reads[(15, 0)] == 4
+    assert reads[(15, 1)] == 4
+    # amplifier 2's code 15 lies 4 mV beyond its prediction (the carry's jump): more reads, still found (first test)
+    assert reads[(15, 2)] > 4
+
+
+READS_WHEN_PREDICTED = {16: 8, 31: 7, 0: 7, 15: 4}
 
 
 def test_searches_end_with_a_history_shift():
@@ -137,10 +141,64 @@ def test_searches_end_with_a_history_shift():
     # search in a cycle of reads that land outside its window: every slot ends, at the right offset
     found, reads = run(deck(history_mv=0.1))
     test_offsets_at_every_slot((found, reads))
-    # amplifiers 0 and 1 lie inside every window: at most two reads over log2(2u / 0.25 mV)
+    # amplifiers 0 and 1 lie inside every window: at most two reads over log2(2u / 0.2 mV)
     for (code, g), count in reads.items():
         if g in (0, 1):
-            assert count <= (8 if code == 16 else 5) + 2, (code, g, count)
+            assert count <= READS_WHEN_PREDICTED[code] + 2, (code, g, count)
+
+
+def held(os_mv, valid, codes):
+    """pred (mV) and u (mV) of the held code's search for each amplifier, from ngspice, with the test-mode
+    offsets os_mv[slot][g] and validity valid[slot][g] in the order of gen.SLOTS and the held codes given."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    flat = [os_mv[slot][g] / 1000 for slot in range(len(gen.SLOTS)) for g in range(gen.GROUPS)]
+    flags = [valid[slot][g] for slot in range(len(gen.SLOTS)) for g in range(gen.GROUPS)]
+    lines = ["held prediction test", "v1 a 0 1", "r1 a 0 1k", ".control", "op",
+             "compose os values " + " ".join(f"({value:.6g})" for value in flat),
+             "compose valid values " + " ".join(str(flag) for flag in flags),
+             *[f"let held{g} = {codes[g]}" for g in range(gen.GROUPS)]]
+    for g in range(gen.GROUPS):
+        lines += gen.held_prediction(g)
+        lines += [f"let e1 = pred{g} * 1000", f"let e2 = u{g} * 1000", f"echo \"held {g}: $&e1 $&e2\""]
+    lines += [".endc", ".end"]
+    out = subprocess.run(["ngspice", "-b"], input="\n".join(lines), capture_output=True, text=True, timeout=60).stdout
+    found = {int(m.group(1)): (float(m.group(2)), float(m.group(3))) for m in re.finditer(r"held (\d): (\S+) (\S+)", out)}
+    if len(found) != gen.GROUPS:
+        raise RuntimeError(out[-800:])
+    return found
+
+
+def test_held_prediction_follows_the_searched_half():
+    # the known amplifiers' offsets at the slots' codes; amplifier 1 is negative (code 0 searched, not 31)
+    slots = [code for code, *_ in gen.SLOTS]
+    os_mv = [[offset_mv(g, code) for g in range(gen.GROUPS)] for code in slots]
+    valid = [[1] * gen.GROUPS for _ in slots]
+    valid[slots.index(31)][1] = 0
+    valid[slots.index(0)] = [0, 1, 0, 0]
+    codes = [20, 9, 16, 12]
+    found = held(os_mv, valid, codes)
+    # amplifier 0 (step 1.9) at 20: 3.3 - 4 x 1.9; amplifier 1 (step 2.1, from codes 0 and 15) at 9: -12.05 + 7 x 2.1;
+    # amplifier 2 at a measured code; amplifier 3 (step 2.3, from 16 and 31) below 15: os(15) + 3 x 2.3
+    assert found[0][0] == pytest.approx(3.3 - 4 * 1.9, abs=1e-3)
+    assert found[1][0] == pytest.approx(-12.05 + 7 * 2.1, abs=1e-3)
+    assert found[2][0] == pytest.approx(0.02, abs=1e-3)
+    assert found[3][0] == pytest.approx(offset_mv(3, 15) + 3 * 2.3, abs=1e-3)
+    # the smaller half-width at a measured code only
+    assert [found[g][1] for g in range(4)] == [pytest.approx(gen.HELD_HALF_MV[1]), pytest.approx(gen.HELD_HALF_MV[1]),
+                                              pytest.approx(gen.HELD_HALF_MV[0]), pytest.approx(gen.HELD_HALF_MV[1])]
+
+
+def test_held_prediction_step_sign_in_both_halves():
+    # a positive amplifier held above 16 and a negative one held below 15 lie closer to 0 mV than code 16 did
+    slots = [code for code, *_ in gen.SLOTS]
+    os_mv = [[offset_mv(g, code) for g in range(gen.GROUPS)] for code in slots]
+    valid = [[1] * gen.GROUPS for _ in slots]
+    valid[slots.index(31)][1] = 0
+    valid[slots.index(0)] = [0, 1, 0, 0]
+    found = held(os_mv, valid, [17, 10, 16, 31])
+    assert found[0][0] < 3.3 and found[1][0] > -12.05
+    assert found[3][1] == pytest.approx(gen.HELD_HALF_MV[0])  # code 31 searched for amplifier 3
 
 
 def test_read_after_sae_voids():
@@ -188,3 +246,67 @@ def test_drift_log_readers():
         gen.drift_offsets(reads.replace("2.25 mV valid 1", "2.25 mV valid 0"))
     with pytest.raises(SystemExit):
         gen.drift_offsets(reads.split("drift amplifier 3")[0])
+
+
+def figures(os_mv, valid, held_mv, held_ok):
+    """The four figures of each amplifier from ngspice (gen.figure_lines), with the test-mode offsets and
+    validity in the order of gen.SLOTS and the held code's bracket (mV) and validity."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    flat = [os_mv[slot][g] / 1000 for slot in range(len(gen.SLOTS)) for g in range(gen.GROUPS)]
+    flags = [valid[slot][g] for slot in range(len(gen.SLOTS)) for g in range(gen.GROUPS)]
+    lines = ["figures test", "v1 a 0 1", "r1 a 0 1k", ".control", "op",
+             "compose os values " + " ".join(f"({value:.6g})" for value in flat),
+             "compose valid values " + " ".join(str(flag) for flag in flags)]
+    for g in range(gen.GROUPS):
+        lines += [f"let lo{g} = ({held_mv[g][0]:g}) * 1m", f"let hi{g} = ({held_mv[g][1]:g}) * 1m", f"let ok{g} = {held_ok[g]}"]
+    for g in range(gen.GROUPS):
+        lines += gen.figure_lines(g)
+    lines += [".endc", ".end"]
+    out = subprocess.run(["ngspice", "-b"], input="\n".join(lines), capture_output=True, text=True, timeout=60).stdout
+    found = {}
+    for name in gen.FIGURES:
+        found[name] = [float(value) for value in re.findall(rf"^{name} = (\S+)", out, re.M)]
+        if len(found[name]) != gen.GROUPS:
+            raise RuntimeError(out[-800:])
+    return found
+
+
+def known_figures(valid_override=None):
+    slots = [code for code, *_ in gen.SLOTS]
+    os_mv = [[offset_mv(g, code) for g in range(gen.GROUPS)] for code in slots]
+    valid = [[1] * gen.GROUPS for _ in slots]
+    valid[slots.index(31)][1] = 0  # amplifier 1 is negative: code 0 searched, not 31
+    valid[slots.index(0)] = [0, 1, 0, 0]
+    for (code, g), flag in (valid_override or {}).items():
+        valid[slots.index(code)][g] = flag
+    return figures(os_mv, valid, [(-0.1, 0.1), (0.2, 0.4), (-0.5, -0.3), (1.0, 1.2)], [1, 1, 1, 1])
+
+
+def test_figures_known_answers():
+    found = known_figures()
+    assert found["raw_offset_mv"] == pytest.approx([3.3, 12.05, 0.02, 30.0], abs=1e-3)
+    assert found["cal_offset_mv"] == pytest.approx([0.0, 0.3, 0.4, 1.1], abs=1e-3)
+    # the 15/16 carry or the searched half's mean step, the larger: amplifier 2's carry holds a 4 mV jump
+    assert found["trim_step_mv"] == pytest.approx([1.9, 2.1, 6.5, 2.3], abs=1e-3)
+    # range margin on the offset's side: -os(31) for positive amplifiers, os(0) for the negative one
+    assert found["range_margin_mv"] == pytest.approx([-offset_mv(0, 31), offset_mv(1, 0), -offset_mv(2, 31),
+                                                      -offset_mv(3, 31)], abs=1e-3)
+
+
+def test_mean_step_counts_when_the_carry_is_small():
+    # a carry step smaller than the half's mean step: the mean is the figure
+    slots = [code for code, *_ in gen.SLOTS]
+    os_mv = [[offset_mv(0, code)] * gen.GROUPS for code in slots]
+    os_mv[slots.index(15)] = [offset_mv(0, 16) + 0.5] * gen.GROUPS  # a 0.5 mV carry against 1.9 mV steps
+    valid = [[1] * gen.GROUPS for _ in slots]
+    valid[slots.index(0)] = [0] * gen.GROUPS
+    found = figures(os_mv, valid, [(0, 0.2)] * 4, [1] * 4)
+    assert found["trim_step_mv"] == pytest.approx([1.9] * 4, abs=1e-3)
+
+
+def test_a_void_search_voids_its_figures():
+    found = known_figures({(15, 0): 0, (31, 3): 0, (16, 2): 0})
+    assert found["trim_step_mv"][0] == 999 and found["trim_step_mv"][1] == pytest.approx(2.1, abs=1e-3)
+    assert found["range_margin_mv"][3] == -999
+    assert found["raw_offset_mv"][2] == 999
