@@ -36,7 +36,7 @@ FIRST_SLOT_CYCLE = 3  # test mode: cal_done rises at the fall after edge 2 (30 n
 # reads; it was left spare, reading a split of 0 that no search used, and is now code 16's first read. A read
 # that did not fire voids its search (cut_lead_ns and the valid flags), so a late cal_done cannot pass unseen
 
-# Run time (bench minutes page; convergence page for the profile). A run is one transient of whole cycles,
+# Run time (today's minutes on the bench minutes page; the profile below). A run is one transient of whole cycles,
 # each about 335 time points at reltol 1e-4, set by truncation error in the 2 ns after the clock falls and
 # the 3 ns after it rises; the quiet rest of a cycle holds 12 % of them, so the time is cut by cycles.
 # Entering test mode, the second reset and the controller's 23 calibration cycles (not shortened) take 29;
@@ -63,8 +63,9 @@ FIRST_SLOT_CYCLE = 3  # test mode: cal_done rises at the fall after edge 2 (30 n
 # not judged.
 # Then the bench at its floor (test mode, reset and calibration as before): test mode searches only the codes
 # its figures need, 16, the end code on the offset's side (31 or 0) and the carry 15/16 (SLOTS), and the held
-# code's search predicts from those; the run prints its length in cycles (cycles). At tt with no mismatch the
-# test-mode searches take 19 judged reads where they took 38 (codes 24, 8, 23 and 7 are no longer searched).
+# code's search predicts from those; the run prints its length in cycles (cycles). With no mismatch (no
+# amplifier negative, so code 0 is not searched) a run took 50 cycles at tt (20 judged reads in test mode,
+# 2 at the held code) where it took 70, and 51 at ss, -40 C where it took 79 (bench minutes page).
 
 # Settings of the committed decks (command-line options override them for variant decks)
 RELTOL = 1e-4  # ngspice's reltol (1e-3 voids searches at 0.05 mV; see the page on the offset bench's convergence for the choice)
