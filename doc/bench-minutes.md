@@ -28,8 +28,9 @@ mismatch both end codes are searched, 7 judged reads more.
 ## Runs at a time
 
 CI keeps `signoff run -j 6`: the macro and leak runs stay at 3.6 GB, and six of them (five macro runs
-and the leak run) hold 21.6 GB of the machine's 23 if signoff starts them together; seven would not fit
-beside an access run (2.5 GB) or an offset run (1.0 GB).
+and the leak run) hold 21.6 GB of the machine's 23 if signoff starts them together. A seventh run beside
+them would fit only if it were an offset run or smaller (22.6 GB), not an access run (24.1 GB), and
+signoff does not choose runs by memory.
 
 Why a whole-macro run holds 3.6 GB: ngspice keeps, for each MOSFET instance, its own copy of the kit
 subcircuit's model cards, and the kit's nfet_01v8 subcircuit (libs.tech/combined/continuous) holds 48
@@ -37,10 +38,14 @@ binned cards. Measured with ngspice alone in the compatibility mode signoff sets
 200 instances of a copy of that subcircuit peaked at 175 MB, and 200 instances of the same subcircuit
 holding only the one card they use at 28 MB: about 0.74 MB an instance for the 47 unused cards. The
 access bench's 2.51 GB against the macro's 3.64 GB is the 2,080 MOSFETs of the synthesised controller
-at about 0.54 MB each. Saved vectors are not the cost: the leak run reached 3.59 GB before its first
-time step and ended 11 MB higher, and its `.save` list is already only the nets its figures read (dout,
+at about 0.54 MB each. Saved vectors are not the cost: the leak run held 3.59 GB 1.6 minutes into its
+transient and ended 11 MB higher, and its `.save` list is already only the nets its figures read (dout,
 clk, the supply current and the 512 cell nodes of the mid-rail count). Setting `wnflag`, adding nf=1 or
-other compatibility modes (spe) did not prune the cards. The macro and leak benches keep the
+other compatibility modes (spe) did not prune the cards. ngspice prunes a binned subcircuit's unused cards
+when it expands an instance whose w and l it can read; here it keeps all 48, which fits its comparing the
+instance's w and l as written (0.42, in um under the kit's scale of 1e-6) with the bins' limits in metres
+(4.2e-7): the same instances written in metres were pruned (and then fitted no bin). That is ngspice's
+and the kit's, not the deck's. The macro and leak benches keep the
 synthesised controller (the cal_cycles row judges it on transistors, and the standby current includes
 its leakage), so the plan's 2.8 GB a run needs fewer model cards an instance, which the deck does not
 set.
