@@ -421,7 +421,7 @@ def access():
 
     What is cut, and why: the synthesised controller (2,080 of the macro's 4,700 MOSFETs, hd cells) is
     replaced by its RTL in Icarus through d_cosim, as in the offset bench, so that a run holds about
-    2 GB instead of 3.6 and takes less time. In test mode the controller only holds the codes at tm_code,
+    2.5 GB instead of 3.6 and takes less time. In test mode the controller only holds the codes at tm_code,
     cal low and cal_done high once reset is over; its bridges leave 0.35 ns after a clock edge with 100 ps
     edges into an hd buffer on each net, and its input gates load dout and clk as the synthesised cells
     do. Its static inputs (rst_n, tm_en, tm_code) keep their bench buffers but not the controller's gate
@@ -443,7 +443,14 @@ def access():
     lines = head("pucram access bench: test mode at code 16, opposite words, reads that move every dout both ways;"
                  " the controller as its RTL", pattern, test_code=16, top="pucram_top_rtl",
                  extra_ports=" ".join(CONTROLLER_NETS), options="xtrtol=7")
-    lines += top_rtl() + ["", *access_controller(), ""]
+    lines += ["* What this bench cuts, and why: the synthesised controller (2,080 of the macro's 4,700 MOSFETs) is",
+              "* replaced by its RTL in Icarus through d_cosim, as in the offset bench, so that a run holds about 2.5 GB",
+              "* instead of 3.6 and more runs fit the machine at once. In test mode the controller only holds the codes",
+              "* at tm_code, cal low and cal_done high once reset is over. Its bridges switch 0.35 ns after a clock",
+              "* edge with 100 ps edges into an hd buffer on each net; its input gates on dout and its clock gate on",
+              "* clk are kept as loads; its gates on the static rst_n, tm_en and tm_code are left out (no figure here",
+              "* sees them). The whole-macro bench keeps the synthesised controller.",
+              *top_rtl(), "", *access_controller(), ""]
     # largest step 0.1 ns: at 0.5 ns the four-inverter delayed clock came out 0.13 ns early in one
     # cycle at sf, -40 C, and that read's split at sae was 22 mV against 154 mV at 0.1 ns (160 mV at
     # 0.2 ns), in no more run time (iterations 12127 at 0.5 ns, 10545 at 0.1 ns)
