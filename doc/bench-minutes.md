@@ -13,6 +13,8 @@ clean-clone CI run.
 | access (controller as RTL) | ss, -40 C, 1.62 V | 1.2 | 2.51 GB | | 10 | 2.5 min, about 2 GB |
 | | tt, -40 C, 1.8 V | 2.0 (beside a second access run) | 2.51 GB | | | |
 | | tt, 125 C, 1.8 V | 1.6 | 2.51 GB | | | |
+| | ss, 125 C, 1.62 V | 1.9 | 2.51 GB | | | |
+| | ff, sf and fs at -40 and 125 C (`-j 2`) | 1.9 (six runs in 5.8 minutes, two at a time) | 2.51 GB | | | |
 | offset | tt, 27 C, 1.8 V | 3.3 | 1.00 GB | 50 | 40 | 6 min |
 | | ss, -40 C, 1.62 V | 5.6 | 1.00 GB | 51 | | |
 | | tt, signoff's mismatch sample 1 (`--samples 2`) | 5.4 | 1.00 GB | 58 | | |
