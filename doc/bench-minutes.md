@@ -15,7 +15,7 @@ clean-clone CI run.
 | | tt, 125 C, 1.8 V | 1.6 | 2.51 GB | | | |
 | | ss, 125 C, 1.62 V | 1.9 | 2.51 GB | | | |
 | | ff, sf and fs at -40 and 125 C (`-j 2`) | 1.9 (six runs in 5.8 minutes, two at a time) | 2.51 GB | | | |
-| offset | tt, 27 C, 1.8 V | 3.3 | 1.00 GB | 50 | 40 | 6 min |
+| offset | tt, 27 C, 1.8 V | 3.3 and 5.7 (two runs of the same cycles; the second beside three others' simulations) | 1.00 GB | 50 | 40 | 6 min |
 | | ss, -40 C, 1.62 V | 5.6 | 1.00 GB | 51 | | |
 | | tt, signoff's mismatch sample 1 (`--samples 2`) | 5.4 | 1.00 GB | 58 | | |
 | | tt, signoff's mismatch sample 2 | 5.0 | 1.00 GB | 58 | | |
