@@ -73,7 +73,7 @@ cells/pucram_array.spice: cells/gen_array.py
 cells/pucram_top.spice: cells/gen_top.py
 	$(PYTHON) $<
 
-benches/macro.sp benches/access.sp benches/leak.sp benches/power.sp &: benches/gen_benches.py cells/gen_top.py
+benches/macro.sp benches/access.sp benches/leak.sp benches/power.sp &: benches/gen_benches.py benches/gen_offset.py cells/gen_top.py
 	$(PYTHON) $<
 
 benches/offset.sp benches/curve.sp &: benches/gen_offset.py cells/gen_top.py
