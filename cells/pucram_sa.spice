@@ -8,18 +8,34 @@ XMPDL dl pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436
 XMPDLB dlb pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twin of XMPDL
 XMEDL dl pre_b dlb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equalizes dl/dlb to well under the offset
 * input pass gates, open while saep = 0 (saep follows sae through the local buffer below)
-XMPA dl saep na vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ settles na to dl within the split phase; small to keep its charge kick low
-XMPB dlb saep nb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twin of XMPA
-* latch-node precharge and equalize. Each node carries about 150 fF with the trim; a fire leaves one at vss
-* and the other below vdd, and what the low clock half leaves of that difference is carried into the next
-* read as an offset that follows the last decision. At ss, -40 C, 1.62 V the first sizes (0.84 um precharge,
-* 0.42 um equalizer) left 0.89 mV on na - nb at the end of the low half, against the offset searches' 0.25 mV
-* resolution; these leave under 0.1 uV, the bench's voltage tolerance (amplifier bench, history_uv; design
-* failures, read history on the latch nodes). Their wider gates lift both nodes 10 to 14 mV more above vdd
-* as pre_b rises (lcm_read_mv), alike on both.
-XMPNA na pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ restores the fired node to vdd well within the low clock half at ss, -40 C; L 0.25 for standby leakage
-XMPNB nb pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twin of XMPNA
-XMENA na pre_b nb vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ equalizes na/nb: a difference decays at (1/Rp + 2/Re)/C (Rp, Re: precharge and equalizer), so it counts twice; 0.42 um left 0.89 mV
+XMPA dl saep na vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with the node (about 75 fF) an RC the split waits for; L 0.15: on (saep low) in every standby state
+XMPB dlb saep nb vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of XMPA
+* pass-gate dummies: a pfet on each side of each pass gate, source and drain on its node, gate on saepb
+* (saep's complement, from a local inverter skewed to trip low): as saep rises and the pass gate turns off,
+* the dummies' channels form and draw from dl and na what the pass gate's channel and overlap put on them
+XMSCN saepb saep vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4 x the pull-up: saepb falls early on saep's rise, with the pass gates' turn-off
+XMSCP saepb saep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width: restores saepb at the fire's end; on in standby (saep low), so L 0.15
+XMDA na saepb na vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 0.4 of the pass gate: na rose 6 mV at the pass gate's turn-off at ff, 125 C, 1.98 V (scratch runs of the amplifier's bench)
+XMDB nb saepb nb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twin of XMDA
+XMDDA dl saepb dl vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ the data line's side: dl is light in calibration (selects off), so it took the larger kick (125 mV with no dummy)
+XMDDB dlb saepb dlb vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ twin of XMDDA
+* latch-node precharge and equalize. A fire leaves one node at vss and the other below vdd, and what the low
+* clock half leaves of that difference is carried into the next read as an offset that follows the last
+* decision (design failures, read history on the latch nodes). On the 150 fF node of the first trims the
+* 0.84/0.42 um first sizes left 0.89 mV at ss, -40 C, 1.62 V and 1.68/1.68 um was used; on today's node of
+* about 75 fF 0.84/0.84 um restores it (amplifier bench, history_uv) and lifts the nodes less as pre_b rises.
+XMPNA na pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores the fired node (about 75 fF) to vdd within the low clock half at ss, -40 C; 0.84 um: its turn-off lifts the nodes less than 1.68 um; L 0.25 for standby leakage
+XMPNB nb pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twin of XMPNA
+XMENA na pre_b nb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equalizes na/nb: a difference decays at (1/Rp + 2/Re)/C (Rp, Re: precharge and equalizer), so it counts twice; 0.42 um on 150 fF left 0.89 mV
+* precharge dummies: the precharge and equalizer pfets' turn-off as pre_b rises lifted na, nb, dl and dlb
+* 78 mV over vdd at ff, 125 C, 1.98 V (scratch runs); a pfet on each, source and drain on the node, gate on
+* pre (pre_b's complement from a local inverter skewed to trip low), draws that charge back as pre falls
+XMRIN pre pre_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4 x the pull-up: pre falls early in pre_b's rise, while the precharge pfets release their channels
+XMRIP pre pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width; L 0.25: off in standby if the clock stops high
+XMKA na pre na vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 0.75 of XMPNA and XMENA's 1.68 um on na, the remainder to reach the settled level near vdd
+XMKB nb pre nb vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ twin of XMKA
+XMKDA dl pre dl vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.25 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ as XMKA for XMPDL and XMEDL on dl
+XMKDB dlb pre dlb vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.25 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ twin of XMKDA
 * cross-coupled latch
 * At ss, -40 C, 1.62 V the nfets' threshold (0.71 V at L 0.5) and the pfets' (0.99 V at L 0.25) add to more
 * than the supply, so both nodes fall to near 0.8 V with the pfets still off and the nfet pair alone regenerates

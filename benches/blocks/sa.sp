@@ -23,6 +23,11 @@ pucram sa bench: break-before-make margin, latch float, and a read against a cal
 *   group 2 as pre_b starts to rise at the end of the next low half (a tenth of the supply);
 *   restore_mv is group 1's na or nb, whichever lies farther from vdd then, less vdd (negative: not yet
 *   restored; positive: the start of pre_b's edge coupled through the precharge devices, alike on both).
+* - lcm_diff_mv: the latch nodes' common level at tail on in the read less that in the calibration fire.
+* - ratings (measure/ratings.py, the bench's post script, over every saved time point of amplifiers 0 and 1
+*   and their trims): terminal_span_mv, the widest span between two terminals of one MOSFET;
+*   junction_fwd_mv, the most forward-biased source or drain junction; low_node_mv, the lowest terminal
+*   of any trim MOSFET.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../cells/pucram_sa.spice
@@ -221,6 +226,18 @@ cw_wdlb3 wdlb3 vss 5f
 cw_q3 q3 vss 5f $ as the macro
 cw_qb3 qb3 vss 5f
 
+* the trims' stack middles (MIM on both sides, no DC path in the kit's models) start at the mean of their
+* plates at code 16, cal = 0: enabled stacks (far plate on vss) at vdd / 2, disabled ones (far plate on the
+* node) at vdd; from there each middle follows its plates as in the circuit
+.ic v(xtrim0.mya0)={vdd/2} v(xtrim0.mya1)={vdd/2} v(xtrim0.mya2)={vdd/2} v(xtrim0.mya3)={vdd/2} v(xtrim0.mxb0)={vdd/2} v(xtrim0.mxb1)={vdd/2} v(xtrim0.mxb2)={vdd/2} v(xtrim0.mxb3)={vdd/2} v(xtrim0.mxa4)={vdd/2} v(xtrim0.myb4)={vdd/2} v(xtrim0.mxha)={vdd/2} v(xtrim0.myhb)={vdd/2}
+.ic v(xtrim0.mxa0)={vdd} v(xtrim0.mxa1)={vdd} v(xtrim0.mxa2)={vdd} v(xtrim0.mxa3)={vdd} v(xtrim0.myb0)={vdd} v(xtrim0.myb1)={vdd} v(xtrim0.myb2)={vdd} v(xtrim0.myb3)={vdd} v(xtrim0.mya4)={vdd} v(xtrim0.mxb4)={vdd} v(xtrim0.myha)={vdd} v(xtrim0.mzhb)={vdd}
+.ic v(xtrim1.mya0)={vdd/2} v(xtrim1.mya1)={vdd/2} v(xtrim1.mya2)={vdd/2} v(xtrim1.mya3)={vdd/2} v(xtrim1.mxb0)={vdd/2} v(xtrim1.mxb1)={vdd/2} v(xtrim1.mxb2)={vdd/2} v(xtrim1.mxb3)={vdd/2} v(xtrim1.mxa4)={vdd/2} v(xtrim1.myb4)={vdd/2} v(xtrim1.mxha)={vdd/2} v(xtrim1.myhb)={vdd/2}
+.ic v(xtrim1.mxa0)={vdd} v(xtrim1.mxa1)={vdd} v(xtrim1.mxa2)={vdd} v(xtrim1.mxa3)={vdd} v(xtrim1.myb0)={vdd} v(xtrim1.myb1)={vdd} v(xtrim1.myb2)={vdd} v(xtrim1.myb3)={vdd} v(xtrim1.mya4)={vdd} v(xtrim1.mxb4)={vdd} v(xtrim1.myha)={vdd} v(xtrim1.mzhb)={vdd}
+.ic v(xtrim2.mya0)={vdd/2} v(xtrim2.mya1)={vdd/2} v(xtrim2.mya2)={vdd/2} v(xtrim2.mya3)={vdd/2} v(xtrim2.mxb0)={vdd/2} v(xtrim2.mxb1)={vdd/2} v(xtrim2.mxb2)={vdd/2} v(xtrim2.mxb3)={vdd/2} v(xtrim2.mxa4)={vdd/2} v(xtrim2.myb4)={vdd/2} v(xtrim2.mxha)={vdd/2} v(xtrim2.myhb)={vdd/2}
+.ic v(xtrim2.mxa0)={vdd} v(xtrim2.mxa1)={vdd} v(xtrim2.mxa2)={vdd} v(xtrim2.mxa3)={vdd} v(xtrim2.myb0)={vdd} v(xtrim2.myb1)={vdd} v(xtrim2.myb2)={vdd} v(xtrim2.myb3)={vdd} v(xtrim2.mya4)={vdd} v(xtrim2.mxb4)={vdd} v(xtrim2.myha)={vdd} v(xtrim2.mzhb)={vdd}
+.ic v(xtrim3.mya0)={vdd/2} v(xtrim3.mya1)={vdd/2} v(xtrim3.mya2)={vdd/2} v(xtrim3.mya3)={vdd/2} v(xtrim3.mxb0)={vdd/2} v(xtrim3.mxb1)={vdd/2} v(xtrim3.mxb2)={vdd/2} v(xtrim3.mxb3)={vdd/2} v(xtrim3.mxa4)={vdd/2} v(xtrim3.myb4)={vdd/2} v(xtrim3.mxha)={vdd/2} v(xtrim3.myhb)={vdd/2}
+.ic v(xtrim3.mxa0)={vdd} v(xtrim3.mxa1)={vdd} v(xtrim3.mxa2)={vdd} v(xtrim3.mxa3)={vdd} v(xtrim3.myb0)={vdd} v(xtrim3.myb1)={vdd} v(xtrim3.myb2)={vdd} v(xtrim3.myb3)={vdd} v(xtrim3.mya4)={vdd} v(xtrim3.mxb4)={vdd} v(xtrim3.myha)={vdd} v(xtrim3.mzhb)={vdd}
+
 * dout loads as in the macro: a flop's D pin and 20 fF
 xload0 vss dout0 vss vss vddb vddb lq0 sky130_fd_sc_hd__dfxtp_1
 cload0 dout0 vss 20f
@@ -235,6 +252,18 @@ cload3 dout3 vss 20f
 .save @m.xsa0.xmt.msky130_fd_pr__nfet_01v8[id]
 .save @m.xsa0.xmpa.msky130_fd_pr__pfet_01v8[id] @m.xsa0.xmpb.msky130_fd_pr__pfet_01v8[id]
 .save @m.xsa0.xmpa.msky130_fd_pr__pfet_01v8[vth] @m.xsa0.xmpb.msky130_fd_pr__pfet_01v8[vth]
+* every node of amplifiers 0 and 1 and their trims, for the device ratings (measure/ratings.py reads them
+* from ratings.raw with the devices' terminal lists)
+.save v(xsa0.saex) v(xsa0.saep) v(xsa0.saeb) v(xsa0.saet) v(xsa0.tail) v(xsa0.pre) v(xsa0.saepb) v(dl0) v(dlb0) v(na0) v(nb0) v(q0) v(qb0) v(cal) v(calb) v(vss) v(vdd)
+.save v(xtrim0.c0b) v(xtrim0.c1b) v(xtrim0.c2b) v(xtrim0.c3b) v(xtrim0.c4b) v(xtrim0.calb) v(xtrim0.fxa0) v(xtrim0.fya0) v(xtrim0.fxb0) v(xtrim0.fyb0) v(xtrim0.fxa1) v(xtrim0.fya1) v(xtrim0.fxb1) v(xtrim0.fyb1) v(xtrim0.fxa2) v(xtrim0.fya2)
+.save v(xtrim0.fxb2) v(xtrim0.fyb2) v(xtrim0.fxa3) v(xtrim0.fya3) v(xtrim0.fxb3) v(xtrim0.fyb3) v(xtrim0.fxa4) v(xtrim0.fya4) v(xtrim0.fxb4) v(xtrim0.fyb4) v(xtrim0.fxha) v(xtrim0.fyha) v(xtrim0.fyhb) v(xtrim0.fzhb) v(xtrim0.mxa0) v(xtrim0.mya0)
+.save v(xtrim0.mxb0) v(xtrim0.myb0) v(xtrim0.mxa1) v(xtrim0.mya1) v(xtrim0.mxb1) v(xtrim0.myb1) v(xtrim0.mxa2) v(xtrim0.mya2) v(xtrim0.mxb2) v(xtrim0.myb2) v(xtrim0.mxa3) v(xtrim0.mya3) v(xtrim0.mxb3) v(xtrim0.myb3) v(xtrim0.mxa4) v(xtrim0.mya4)
+.save v(xtrim0.mxb4) v(xtrim0.myb4) v(xtrim0.mxha) v(xtrim0.myha) v(xtrim0.myhb) v(xtrim0.mzhb)
+.save v(xsa1.saex) v(xsa1.saep) v(xsa1.saeb) v(xsa1.saet) v(xsa1.tail) v(xsa1.pre) v(xsa1.saepb) v(dl1) v(dlb1) v(na1) v(nb1) v(q1) v(qb1) v(cal) v(calb)
+.save v(xtrim1.c0b) v(xtrim1.c1b) v(xtrim1.c2b) v(xtrim1.c3b) v(xtrim1.c4b) v(xtrim1.calb) v(xtrim1.fxa0) v(xtrim1.fya0) v(xtrim1.fxb0) v(xtrim1.fyb0) v(xtrim1.fxa1) v(xtrim1.fya1) v(xtrim1.fxb1) v(xtrim1.fyb1) v(xtrim1.fxa2) v(xtrim1.fya2)
+.save v(xtrim1.fxb2) v(xtrim1.fyb2) v(xtrim1.fxa3) v(xtrim1.fya3) v(xtrim1.fxb3) v(xtrim1.fyb3) v(xtrim1.fxa4) v(xtrim1.fya4) v(xtrim1.fxb4) v(xtrim1.fyb4) v(xtrim1.fxha) v(xtrim1.fyha) v(xtrim1.fyhb) v(xtrim1.fzhb) v(xtrim1.mxa0) v(xtrim1.mya0)
+.save v(xtrim1.mxb0) v(xtrim1.myb0) v(xtrim1.mxa1) v(xtrim1.mya1) v(xtrim1.mxb1) v(xtrim1.myb1) v(xtrim1.mxa2) v(xtrim1.mya2) v(xtrim1.mxb2) v(xtrim1.myb2) v(xtrim1.mxa3) v(xtrim1.mya3) v(xtrim1.mxb3) v(xtrim1.myb3) v(xtrim1.mxa4) v(xtrim1.mya4)
+.save v(xtrim1.mxb4) v(xtrim1.myb4) v(xtrim1.mxha) v(xtrim1.myha) v(xtrim1.myhb) v(xtrim1.mzhb)
 .tran 50p 30n
 
 .control
@@ -307,6 +336,9 @@ let restore_mv = (na1_end - vsup) * 1e3
 let restore_mv = restore_mv + ((nb1_end - vsup) * 1e3 - restore_mv) * (abs(nb1_end - vsup) gt abs(na1_end - vsup))
 print pass_at_tail_ua margin_ps float_ps float_read_ps float_cal_ps break_ps resolve_ps read_right
 print lsplit_read_mv lsplit_cal_mv lcm_read_mv lcm_cal_mv isplit_read_mv isplit_cal_mv
-print history_uv restore_mv
+let lcm_diff_mv = abs(lcm_read_mv - lcm_cal_mv)
+print history_uv restore_mv lcm_diff_mv
+set filetype=ascii
+write ratings.raw
 .endc
 .end

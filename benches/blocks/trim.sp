@@ -110,17 +110,33 @@ xsa1 dl1 dlb1 sae pre_b cal calb q1 qb1 na1 nb1 vdd vss pucram_sa
 xsa2 dl2 dlb2 sae pre_b cal calb q2 qb2 na2 nb2 vdd vss pucram_sa
 xsa3 dl3 dlb3 sae pre_b cal calb q3 qb3 na3 nb3 vdd vss pucram_sa
 
-* node capacitance: a second trim on the same code and cal pins, on a supply of its own, its na lowered by
-* 0.1 V through 2 kOhm of poly from 7.5 ns of every cycle (in the precharge half, codes settled) and its nb at
-* vdd through the same; the charge from vnac over the dip, over 0.1 V, is the trim's part of na's capacitance
+* node capacitance: a second amplifier, trim and latch wire on the same code and cal pins, on a supply of
+* their own, na lowered by 0.1 V through 2 kOhm of poly from 7.5 ns of every cycle (codes settled) and nb at
+* vdd through the same. The copy amplifier's precharge is held off (pre_b high) and its sae low, with its data
+* lines tied to its latch nodes: its pass gates are on and shorted, so na carries their channel and the data
+* lines' junctions too, a little more than the floating node of a fire (node_ff errs high). The charge from
+* vnac over the dip, over 0.1 V, is na's capacitance; the charge through the near units of na's twelve
+* stacks (a disabled stack's plates move together and carry none) is that of the trim's enabled units on na
 vddc vddc 0 {vdd}
 vnac nac_src 0 pulse({vdd} {vdd-0.1} 7.5n 0.1n 0.1n 1.0n 10n)
 vnbc nbc_src 0 dc {vdd}
 xr_nac nac_src nac sky130_fd_pr__res_generic_po w=1 l=40
 xr_nbc nbc_src nbc sky130_fd_pr__res_generic_po w=1 l=40
+xsac nac nbc vss vddc vss vddc qc qbc nac nbc vddc vss pucram_sa
 xtrimc nac nbc code0_0 code0_1 code0_2 code0_3 code0_4 tcal vddc vss pucram_trim
+cw_nac nac vss 9f $ as the slice
+cw_nbc nbc vss 9f $ as the slice
+
+* the trims' stack middles (MIM on both sides, no DC path in the kit's models) start at the mean of their
+* plates at code 16, cal = 0: enabled stacks (far plate on vss) at vdd / 2, disabled ones (far plate on the
+* node) at vdd; from there each middle follows its plates as in the circuit
+.ic v(xtrim0.mya0)={vdd/2} v(xtrim0.mya1)={vdd/2} v(xtrim0.mya2)={vdd/2} v(xtrim0.mya3)={vdd/2} v(xtrim0.mxb0)={vdd/2} v(xtrim0.mxb1)={vdd/2} v(xtrim0.mxb2)={vdd/2} v(xtrim0.mxb3)={vdd/2} v(xtrim0.mxa4)={vdd/2} v(xtrim0.myb4)={vdd/2} v(xtrim0.mxha)={vdd/2} v(xtrim0.myhb)={vdd/2}
+.ic v(xtrim0.mxa0)={vdd} v(xtrim0.mxa1)={vdd} v(xtrim0.mxa2)={vdd} v(xtrim0.mxa3)={vdd} v(xtrim0.myb0)={vdd} v(xtrim0.myb1)={vdd} v(xtrim0.myb2)={vdd} v(xtrim0.myb3)={vdd} v(xtrim0.mya4)={vdd} v(xtrim0.mxb4)={vdd} v(xtrim0.myha)={vdd} v(xtrim0.mzhb)={vdd}
+.ic v(xtrimc.mya0)={vdd/2} v(xtrimc.mya1)={vdd/2} v(xtrimc.mya2)={vdd/2} v(xtrimc.mya3)={vdd/2} v(xtrimc.mxb0)={vdd/2} v(xtrimc.mxb1)={vdd/2} v(xtrimc.mxb2)={vdd/2} v(xtrimc.mxb3)={vdd/2} v(xtrimc.mxa4)={vdd/2} v(xtrimc.myb4)={vdd/2} v(xtrimc.mxha)={vdd/2} v(xtrimc.myhb)={vdd/2}
+.ic v(xtrimc.mxa0)={vdd} v(xtrimc.mxa1)={vdd} v(xtrimc.mxa2)={vdd} v(xtrimc.mxa3)={vdd} v(xtrimc.myb0)={vdd} v(xtrimc.myb1)={vdd} v(xtrimc.myb2)={vdd} v(xtrimc.myb3)={vdd} v(xtrimc.mya4)={vdd} v(xtrimc.mxb4)={vdd} v(xtrimc.myha)={vdd} v(xtrimc.mzhb)={vdd}
 
 .save v(vdd) v(sae) v(dl0) v(dlb0) v(dout0) i(vdda) i(vnac)
+.save @c.xtrimc.xcxa0n.c1[i] @c.xtrimc.xcya0n.c1[i] @c.xtrimc.xcxa1n.c1[i] @c.xtrimc.xcya1n.c1[i] @c.xtrimc.xcxa2n.c1[i] @c.xtrimc.xcya2n.c1[i] @c.xtrimc.xcxa3n.c1[i] @c.xtrimc.xcya3n.c1[i] @c.xtrimc.xcxa4n.c1[i] @c.xtrimc.xcya4n.c1[i] @c.xtrimc.xcxhan.c1[i] @c.xtrimc.xcyhan.c1[i]
 
 .control
 set num_threads=1
@@ -186,6 +202,7 @@ let centre = 0 * vector(14)
 let os = 0 * vector(14)
 let valid = 0 * vector(14)
 let cna = 0 * vector(14)
+let cen = 0 * vector(14)
 let st = 3e-3
 let code = 16
 let res_end = 0.1e-3
@@ -319,11 +336,15 @@ while si lt nslot
     let dn = cl * ch * (((shi - slo) le res_end) + ((hi - lo) le res_end) gt 0)
     let r = r + 1
   end
-  * the trim's part of na's capacitance at this slot's code, over the last cycle's dip
+  * na's capacitance and the trim's enabled part of it at this slot's code, over the last cycle's dip
   let t_ca = cyc * 10n + 7.4n
   let t_cb = cyc * 10n + 8.6n
   meas tran qc integ i(vnac) from=$&t_ca to=$&t_cb
   let cna[si] = qc / 0.1 * 1e15
+  let ien = @c.xtrimc.xcxa0n.c1[i] + @c.xtrimc.xcya0n.c1[i] + @c.xtrimc.xcxa1n.c1[i] + @c.xtrimc.xcya1n.c1[i] + @c.xtrimc.xcxa2n.c1[i] + @c.xtrimc.xcya2n.c1[i]
+  let ien = ien + @c.xtrimc.xcxa3n.c1[i] + @c.xtrimc.xcya3n.c1[i] + @c.xtrimc.xcxa4n.c1[i] + @c.xtrimc.xcya4n.c1[i] + @c.xtrimc.xcxhan.c1[i] + @c.xtrimc.xcyhan.c1[i]
+  meas tran qe integ ien from=$&t_ca to=$&t_cb
+  let cen[si] = qe / 0.1 * 1e15
   let centre[si] = (lo + hi) / 2
   let os[si] = (slo + shi) / 2 * 1000
   let valid[si] = dn * (bad eq 0)
@@ -374,16 +395,26 @@ let order_mv = abs(order_signed_mv)
 let held_drift_mv = abs(held_signed_mv)
 let cal_offset_mv = abs(os[12])
 let fire_energy_fj = -qa * vsup * 1e15
-* na's capacitance from the trim at codes 16, 0 (na light) and 31 (na heavy), fF
-let cna16_ff = cna[0]
-let cna0_ff = cna[7]
-let cna31_ff = cna[8]
+* na's capacitance (amplifier, trim and wire) and the trim's enabled units on na at codes 16, 0 (na
+* light) and 31 (na heavy), fF; node_ff and enabled_ff the largest of the three
+let node16_ff = cna[0]
+let node0_ff = cna[7]
+let node31_ff = cna[8]
+let en16_ff = cen[0]
+let en0_ff = cen[7]
+let en31_ff = cen[8]
+let node_ff = node16_ff
+let node_ff = node_ff + (node0_ff - node_ff) * (node0_ff gt node_ff)
+let node_ff = node_ff + (node31_ff - node_ff) * (node31_ff gt node_ff)
+let enabled_ff = en16_ff
+let enabled_ff = enabled_ff + (en0_ff - enabled_ff) * (en0_ff gt enabled_ff)
+let enabled_ff = enabled_ff + (en31_ff - enabled_ff) * (en31_ff gt enabled_ff)
 print search_failures
 print os0_mv os7_mv os8_mv os15_mv os16_mv os17_mv os23_mv os24_mv os31_mv
 print mean_step_mv step_7_8_mv step_15_16_mv step_16_17_mv step_23_24_mv
 print ratio_7_8 ratio_15_16 ratio_23_24 carry_dev trim_step_mv range_down_mv range_up_mv
 print half_step_mv half_ratio order_signed_mv order_mv history_mv cal_code cal_offset_mv
 print held_signed_mv held_drift_mv fire_energy_fj
-print cna16_ff cna0_ff cna31_ff
+print node16_ff node0_ff node31_ff node_ff en16_ff en0_ff en31_ff enabled_ff
 .endc
 .end

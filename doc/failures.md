@@ -194,3 +194,19 @@ Fix: pending; the lighter latch node comes first, then the cycle timing.
 - Steered-pair searches that could not close at ss: replaced by ratio steps from the last read.
 - Trapezoidal against gear at ss moving offsets on the 3.0 um pair: folded into the tolerance entry.
 - The ss curve following the code searched before it: fixed by the 6.0/0.5 um latch pair.
+
+## Latch nodes and data lines above vdd at 1.98 V (review ratings)
+
+Symptom: at ff, 125 C, 1.98 V na and dl sat 78 mV over vdd after pre_b rose and dl reached 2.15 V at the
+pass gates' turn-off (amplifier bench, scratch runs). Cause: the precharge and equalizer pfets release
+their channels onto the nodes as pre_b rises (through their own on-resistance, so it starts at pre_b near
+0.4 V), and the pass gates onto dl and na as saep rises; dl is light in calibration. Fix (first cut):
+precharge and equalizer 0.84 um on the lighter node, dummy pfets on na, nb, dl, dlb gated by local
+complements of pre_b and saep; the nodes still rise up to about 30 mV over vdd for tens of ps (open).
+
+## Sense-enable inverter output kicked over vdd
+
+Symptom: saeb rose 157 mV over vdd at ff, 125 C, 1.98 V as saep rose (terminal span 2.14 V on the
+inverter's nfet; ratings post script). Cause: saep's fast edge couples through the inverter's gate-drain
+overlap into saeb, which lost the gate load of the first cut's dummies. Not fixed (XMTD1P at 0.84 um
+left 129 mV).
