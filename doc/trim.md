@@ -47,12 +47,12 @@ its trim over a read and its precharge.
 | tt, 1.80 V, 27 C | 85.0 | 30.9 | 470 | 1.09 | 1.04 | 16.6 / 15.6 | 16 | 0.48 | 0.03 | 0.03 | 0.03 |
 | ss, 1.62 V, -40 C | 91.7 | 37.3 | 374 | 0.85 | 0.82 | 13.0 / 12.3 | 16 | 0.48 | 0.04 | 0.04 | 1.02 |
 | ff, 1.98 V, 125 C | 80.0 | 25.3 | 580 | 1.23 | 1.21 | 19.2 / 18.2 | 16 | 0.49 | 0.04 | 0.03 | -0.03 |
-| ff_cap_high | FFCH |
+| ff_cap_high (1.98 V, 125 C, cap and res high) | 91.3 | 37.1 | 610 | 1.44 | 1.43 | 22.8 / 21.5 | 16 | 0.49 | 0.03 | 0.03 | -0.03 |
 
 With d = 0.1075 fF the steps are a third of the 3.0 mV budget and the range misses its 17 mV at tt
 and ss. The next change is d doubled (0.10 um of width per d at the same 2.00 um length): the steps
-scale with d, so about 2.2 mV at tt and 1.7 at ss, range about 25 mV at ss; to be run at
-ff_cap_high against the 3.0 mV budget.
+scale with d, so about 2.2 mV at tt, 1.7 at ss and 2.9 at ff_cap_high (1.44 mV there today, the
+largest), range about 25 mV at ss. Not run yet.
 
 Amplifier bench (`signoff sim signoff/pucram.toml sa --corner C --samples 0 -j 1`; ratings from
 measure/ratings.py over amplifiers 0 and 1 and their trims):
