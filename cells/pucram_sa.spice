@@ -37,14 +37,14 @@ XMKB nb pre nb vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=
 XMKDA dl pre dl vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.25 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ as XMKA for XMPDL and XMEDL on dl
 XMKDB dlb pre dlb vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.25 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ twin of XMKDA
 * cross-coupled latch
-* At ss, -40 C, 1.62 V the nfets' threshold (0.71 V at L 0.5) and the pfets' (0.99 V at L 0.25) add to more
-* than the supply, so both nodes fall to near 0.8 V with the pfets still off and the nfet pair alone regenerates
-* there, at gm / C; at 3.0 um a split of under 0.75 mV was not resolved within sae (trim bench, 1.5 mV of read
-* history; design failures, the latch's dead zone at the cold low-supply corners)
+* At ss, -40 C, 1.62 V the nfets' threshold (0.71 V at L 0.5) and a standard pfet's (0.99 V at L 0.25) add to
+* more than the supply: both nodes fell to near 0.7 V with the pfets off and the nfet pair alone regenerated,
+* so a split under about 1 mV was not decided before dlat closed and dout kept the last read's data (trim bench,
+* 1.02 mV of read history; design failures, the latch's dead zone). Low-threshold latch pfets close the gap.
 XMNA na nb tail vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6.0 um: twice the gm at that level for about 12 fF more gate on the other node (estimate from the added 1.5 um2 of gate) (read history at ss, -40 C 0.17 mV, resolve 1.03 ns against 1.34); area 3.0 um2, half the first cut's offset variance
 XMNB nb na tail vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twin of XMNA
-XMLA na nb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the winning node; off until the loser falls
-XMLB nb na vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twin of XMLA
+XMLA na nb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the winning node; low threshold (least L 0.35): it conducts while both nodes are still near 1 V at ss, -40 C, 1.62 V, so the pair regenerates there as CMOS, not on the nfets alone; no standby leakage (na = nb = vdd)
+XMLB nb na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twin of XMLA
 * sense enable, break before make. sae's own edge is slow (about 0.5 ns at ss, -40 C), and the pass gates
 * turn off at a point on it that moves with |Vtp| and with the latch nodes' lift above vdd (below mid-rail
 * at ss, -40 C, near 0.8 of the supply at ff, 125 C), so no inverter on sae itself can follow them.
@@ -56,7 +56,7 @@ XMSAP saex sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436
 XMSBN saep saex vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width: only reopens the pass gates at the fire's end
 XMSBP saep saex vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.25 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ closes both pass gates (about 8 fF with the next gate) in about 0.1 ns at ss, -40 C; L 0.25 off in standby
 XMTD1N saeb saep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width: a weak pull-down against the wide pull-up, so saeb falls late in the saep rise
-XMTD1P saeb saep vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4 x n: trips high on the saep rise, after the pass gates turn off; L 0.25 as the others
+XMTD1P saeb saep vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the first cut's 1.68/0.25 um strength (4 x n): trips high on the saep rise, after the pass gates turn off; L 0.15 (on in standby, saep low): a third of the channel charge that saep's fast edge threw onto saeb (157 mV over vdd at ff, 125 C, 1.98 V with 1.68/0.25 um)
 XMTD2N saet saeb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the 4 um tail gate only; ends the fire with sae
 XMTD2P saet saeb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2 x n: raises the tail gate; L 0.25 off in standby
 XMPT tail pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width: sets the tail to vdd in every precharge, so the latch starts each fire alike, however long since its last; L 0.25 as the others

@@ -27,7 +27,10 @@ import numpy as np
 
 MOSFETS = {
     "sky130_fd_pr__nfet_01v8": "n",
+    "sky130_fd_pr__nfet_01v8_lvt": "n",
     "sky130_fd_pr__pfet_01v8": "p",
+    "sky130_fd_pr__pfet_01v8_lvt": "p",
+    "sky130_fd_pr__pfet_01v8_hvt": "p",
 }
 GROUND = {"0", "gnd"}
 
@@ -77,6 +80,10 @@ def read_subckts(lines):
             nets = [f for f in fields[1:] if "=" not in f]
             if len(nets) >= 5 and nets[4] in MOSFETS:
                 current[2].append((fields[0], MOSFETS[nets[4]], tuple(nets[:4])))
+            elif any("fet" in net for net in nets):
+                # a transistor this script has no kind for would go unchecked: marked, and refused
+                # if a checked instance holds it
+                current[2].append((fields[0], None, tuple(nets[:4])))
     return subckts
 
 
@@ -157,6 +164,9 @@ def device_terminals(instance, instances, subckts):
     if cell not in subckts:
         raise RatingsError(f"subcircuit {cell} of {instance} not in the netlist")
     ports, devices = subckts[cell]
+    for name, kind, _ in devices:
+        if kind is None:
+            raise RatingsError(f"{name} in {cell}: transistor model not known")
     if len(ports) != len(nets):
         raise RatingsError(f"{instance}: {len(nets)} nets for {len(ports)} ports of {cell}")
     if not devices:

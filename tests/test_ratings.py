@@ -134,3 +134,35 @@ def test_unknown_instance_fails(tmp_path, capsys):
     write_case(tmp_path, rows)
     code, _ = run(tmp_path, capsys, "--check", "x9")
     assert code == 1
+
+
+def test_low_threshold_pfet_checked(tmp_path, capsys):
+    # the pfet as a low-threshold device: its source na 0.25 V over its body still counts as forward
+    cells = CELLS.replace("a vdd sky130_fd_pr__pfet_01v8 ", "a vdd sky130_fd_pr__pfet_01v8_lvt ")
+    rows = [(0.0, 1.8, 1.8, 1.8, 1.8), (1e-9, 2.05, 1.8, 1.8, 1.8)]
+    write_case(tmp_path, rows, cells=cells)
+    code, fig = run(tmp_path, capsys, "--check", "x1")
+    assert code == 0
+    assert fig["junction_fwd_mv"] == pytest.approx(250.0)
+
+
+def test_unknown_transistor_fails(tmp_path, capsys):
+    # a transistor model the script has no kind for must not pass unchecked
+    cells = CELLS.replace("a vdd sky130_fd_pr__pfet_01v8 ", "a vdd sky130_fd_pr__pfet_g5v0d10v5 ")
+    rows = [(0.0, 1.8, 1.8, 1.8, 1.8), (1e-9, 1.8, 1.8, 1.8, 1.8)]
+    write_case(tmp_path, rows, cells=cells)
+    code, fig = run(tmp_path, capsys, "--check", "x1")
+    assert code == 1 and not fig
+
+
+def test_unknown_transistor_outside_checked_cells(tmp_path, capsys):
+    # a kit cell with a transistor model of its own, not among the checked instances, is left alone
+    cells = CELLS + """.subckt other a
+XQ1 a a 0 0 sky130_fd_pr__special_nfet_01v8 w=1 l=0.15
+.ends other
+"""
+    rows = [(0.0, 1.8, 1.8, 0.0, 1.8), (1e-9, 2.05, 1.0, 0.0, 1.8)]
+    write_case(tmp_path, rows, cells=cells)
+    code, fig = run(tmp_path, capsys, "--check", "x1")
+    assert code == 0
+    assert fig["terminal_span_mv"] == pytest.approx(2050.0)

@@ -259,9 +259,11 @@ while si lt nslot
       stop when time > $&t_stop
       resume
       if r eq 50
-        * supply charge of the amplifier and its trim over this cycle: a read (dlb low) and its precharge
-        let t_a = cyc * 10n + 1n
-        let t_b = t_a + 10n
+        * supply charge of the amplifier and its trim over one whole cycle, from the halt in the last
+        * precharge to this one: a read (dlb low) and the precharges around it. The run stands at 9 ns of
+        * this cycle, so a window that ran on to 11 ns missed the last 2 ns of the precharge (91 fJ at tt)
+        let t_a = cyc * 10n - 1n
+        let t_b = cyc * 10n + 9n
         meas tran qa integ i(vdda) from=$&t_a to=$&t_b
       end
       let r = r + 1

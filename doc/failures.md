@@ -202,11 +202,40 @@ pass gates' turn-off (amplifier bench, scratch runs). Cause: the precharge and e
 their channels onto the nodes as pre_b rises (through their own on-resistance, so it starts at pre_b near
 0.4 V), and the pass gates onto dl and na as saep rises; dl is light in calibration. Fix (first cut):
 precharge and equalizer 0.84 um on the lighter node, dummy pfets on na, nb, dl, dlb gated by local
-complements of pre_b and saep; the nodes still rise up to about 30 mV over vdd for tens of ps (open).
+complements of pre_b and saep; the nodes still rise over vdd for tens of ps (open): na 26 mV as pre_b
+rises (the coupling current through the precharge pfets' rising resistance, before the local pre inverter
+switches), na 30 mV and dl 60 mV as saep rises (saepb falls one inverter later than the pass gates release).
 
 ## Sense-enable inverter output kicked over vdd
 
 Symptom: saeb rose 157 mV over vdd at ff, 125 C, 1.98 V as saep rose (terminal span 2.14 V on the
-inverter's nfet; ratings post script). Cause: saep's fast edge couples through the inverter's gate-drain
-overlap into saeb, which lost the gate load of the first cut's dummies. Not fixed (XMTD1P at 0.84 um
-left 129 mV).
+inverter's nfet; ratings post script). Cause: saep's fast edge throws XMTD1P's channel charge and overlap
+onto saeb as the pfet turns off. Fix: XMTD1P 1.0/0.15 um (same strength, a third of the channel): 78 mV
+(amplifier bench). The widest span is now the tail: after pre_b rises the tail floats (XMPT off) about
+40 mV over vdd with na and nb, and saet's rise through XMT's 4.0 um overlap lifts it to 125 mV over vdd
+(2105 mV across XMNA at ff, 125 C, 1.98 V): open.
+
+## Read history from dout at the cold 1.62 V corners
+
+Symptom: 1.02 mV of read history at ss, -40 C, 1.62 V in the trim bench (code 16 searched after reads
+dlb won against after reads dl won), with order and held drift at 0.04 mV. Cause: not the latch nodes:
+two scratch runs (a conditioning read either way, then the same split) agree on every node of the
+amplifier and trim to 10 nV before the fire, and na - nb differs by 1 % through the decision. Near zero
+split the latch sat with both nodes near 0.7 V (Vtn 0.71 V plus |Vtp| 0.99 V over 1.62 V) and q, qb
+under 0.07 V 2.3 ns after sae, so dout's keeper, holding the last read's data, won when dlat closed
+(searches read dout at 6.8 ns values of 0.03 to 1.6 V). Fix: latch pfets pfet_01v8_lvt 1.0/0.35 um:
+0.038 mV (trim bench, ss). Checks: measure/ratings.py knows the low-threshold devices.
+
+## Energy of a read measured short
+
+Symptom: the trim bench gave 470 fJ a read at tt on the first far-plate cut. Cause: it integrated from 1 ns
+to 11 ns of a cycle while the run stood at 9 ns, so the last 2 ns of the precharge were missing (a
+scratch run of the whole cycle: 554 fJ against 463 fJ to 9 ns). Fix: one whole cycle, 9 ns to 9 ns.
+
+## Pass-gate and precharge dummies on earlier signals
+
+Symptom: with the pass-gate dummies on saex and no precharge dummies, na and dl sat 65 mV over vdd
+after pre_b rose and the latch started 68 mV over vdd at ff, 125 C, 1.98 V (lcm_read 13 mV before).
+Cause: without dummies the precharge pfets' release stays on the nodes; saex's dummies take their
+charge while the pass gates still conduct, and the pass gates' own release then lands uncompensated.
+Kept: saepb and pre inverters with their dummies.

@@ -18,59 +18,84 @@ fs 1.62 V -40 C.
 
 Every weight is a stack of two equal cap_mim_m3_1 units in series (near unit's bottom plate on the
 latch node, the far unit's top plate switched). Enabled (its bit or complement high): an nfet holds the
-far plate on vss, straight to vss with no feet (0.84/0.15 um, about 1.1 kOhm at ss, -40 C, 1.62 V),
-and the stack loads its node with half a unit. Disabled: a 0.42/0.25 um pfet ties the far plate to
-its own node and the stack carries no charge. X and Y stacks differ only in width at the common
-2.00 um length, so a pair differs by Ca (2.00 + dw) (wX - 2.00) / 2, linear at every MIM corner:
-d = 0.1075 fF typical per 0.05 um. Four stacks a bit (X and Y on each node). Bits 0 to 3 weigh 2^k d
-(X 2.05, 2.10, 2.20, 2.40 um wide); bit 4 is 14 d on na (2.70 um) and 18 d on nb (2.90 um); a
-cal-switched set (XHA 2.05 um on na in reads, Y stacks elsewhere) adds 1 d on na in reads, so
-D = d (2 code - 32) in reads and d (2 code - 33) in calibration. No fixed pair, no feet. Every unit is
-one the kit's generator draws (2.00 um and more, 0.05 um steps). Far-plate nfets 0.84 um plus 0.02 um
-per d, so every stack has the same R C. A stack's middle is metal between two MIM plates with no
+far plate on vss, straight to vss with no feet, and the stack loads its node with half a unit. Disabled:
+a 0.42/0.25 um pfet ties the far plate to its own node and the stack carries no charge. X and Y stacks
+differ only in width at the common 2.00 um length, so a pair differs by Ca (2.00 + dw) (wX - 2.00) / 2,
+linear at every MIM corner: d = 0.215 fF typical per 0.10 um of width (0.183 cap low, 0.250 cap high).
+Four stacks a bit (X and Y on each node). Bits 0 to 3 weigh 2^k d (X 2.10, 2.20, 2.40, 2.80 um wide);
+bit 4 is 14 d on na (3.40 um) and 18 d on nb (3.80 um); a cal-switched set (XHA 2.10 um on na in reads,
+Y stacks elsewhere) adds 1 d on na in reads, so D = d (2 code - 32) in reads and d (2 code - 33) in
+calibration. No fixed pair, no feet. Every unit is one the kit's generator draws (2.00 um and more, on
+the 0.05 um grid); d is twice the first cut's 0.05 um, so the range covers the untrimmed offsets with
+room at ss. Far-plate nfets: Y's 0.84 um times (wX + 0.15) / 2.15 (the stack's capacitance over Y's), on
+the 0.01 um grid: 0.88, 0.92, 1.00, 1.15 um for bits 0 to 3, 1.39 and 1.54 um for bit 4, 0.88 um for
+XHA, so every stack has the same R C. A stack's middle is metal between two MIM plates with no
 junction; the block benches start each middle at the mean of its plates by `.ic` (the kit's models give
 it no DC path, and an operating point without it fails over to a transient start).
 
-The amplifier (cells/pucram_sa.spice) now has 2.0/0.15 um pass gates, dummy pfets on na, nb, dl and
-dlb gated by local complements of saep and pre_b, and 0.84/0.25 um latch-node precharge and equalizer.
+The amplifier (cells/pucram_sa.spice) has 2.0/0.15 um pass gates, dummy pfets on na, nb, dl and dlb
+gated by local complements of saep (saepb) and pre_b (pre), 0.84/0.25 um latch-node precharge and
+equalizer, the 6.0/0.5 um nfet pair and low-threshold latch pfets (pfet_01v8_lvt 1.0/0.35 um): with
+standard pfets (|Vtp| 0.99 V at ss, -40 C) both nodes sat near 0.7 V at 1.62 V and a split under about
+1 mV was still undecided when dout's latch closed, which kept the last read's data (1.02 mV of read
+history; design failures). The sense-enable inverter XMTD1P is 1.0/0.15 um (the 1.68/0.25 um strength
+with a third of the channel charge).
 
 ## Results: block benches, no mismatch (schematic)
 
-Trim bench: `signoff sim signoff/pucram.toml trim --corner C --samples 0 -j 1` (ss and ff at their own
-1.62 V, -40 C and 1.98 V, 125 C); ff with high capacitors: `signoff sim benches/crossings.toml trim
---corner ff_cap_high --samples 0`. Node: na's capacitance (amplifier with its pass gates on, trim,
-wire), largest of codes 0, 16, 31; enabled: the trim's enabled stacks on na; energy: one amplifier with
-its trim over a read and its precharge.
+Trim bench: `signoff sim signoff/pucram.toml trim --corner C --samples 0 -j 1` (ss at 1.62 V, -40 C);
+ff with high capacitors: `signoff sim benches/crossings.toml trim --corner ff_cap_high --samples 0 -j 1`.
+Node: na's capacitance (amplifier with its pass gates on, trim, wire), largest of codes 0, 16, 31;
+enabled: the trim's enabled stacks on na; energy: one amplifier with its trim over one whole 10 ns
+cycle of alternating reads of 150 mV (a read and its precharge). Until this round the bench integrated
+from 1 ns to 11 ns of a cycle while the run stood at 9 ns, so it left out the last 2 ns of the
+precharge: the first cut's 470 fJ at tt was about 560 fJ by the whole cycle.
 
 | corner | node fF | enabled fF | energy fJ | step (largest) mV | mean step | range below / above 16 mV | cal code | half | order | held | history |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 85.0 | 30.9 | 470 | 1.09 | 1.04 | 16.6 / 15.6 | 16 | 0.48 | 0.03 | 0.03 | 0.03 |
-| ss, 1.62 V, -40 C | 91.7 | 37.3 | 374 | 0.85 | 0.82 | 13.0 / 12.3 | 16 | 0.48 | 0.04 | 0.04 | 1.02 |
-| ff, 1.98 V, 125 C | 80.0 | 25.3 | 580 | 1.23 | 1.21 | 19.2 / 18.2 | 16 | 0.49 | 0.04 | 0.03 | -0.03 |
-| ff_cap_high (1.98 V, 125 C, cap and res high) | 91.3 | 37.1 | 610 | 1.44 | 1.43 | 22.8 / 21.5 | 16 | 0.49 | 0.03 | 0.03 | -0.03 |
+| tt, 1.80 V, 27 C | 88.1 | 34.1 | 554 | 2.02 | 1.98 | 31.5 / 29.8 | 16 | 0.50 | 0.03 | 0.03 | -0.03 |
+| ss, 1.62 V, -40 C | 95.2 | 40.9 | 437 | 1.58 | 1.57 | 25.0 / 23.6 | 16 | 0.51 | 0.04 | 0.04 | 0.04 |
+| ff_cap_high (1.98 V, 125 C, cap and res high) | 96.9 | 40.5 | 743 | 2.72 | 2.66 | 42.4 / 40.2 | 16 | 0.48 | 0.03 | 0.02 | -0.03 |
 
-With d = 0.1075 fF the steps are a third of the 3.0 mV budget and the range misses its 17 mV at tt
-and ss. The next change is d doubled (0.10 um of width per d at the same 2.00 um length): the steps
-scale with d, so about 2.2 mV at tt, 1.7 at ss and 2.9 at ff_cap_high (1.44 mV there today, the
-largest), range about 25 mV at ss. Not run yet.
+Steps and range scale with d as planned: the largest step is ff with high capacitors, within the 3.0 mV
+budget, and the narrowest range is ss, about 24 mV each side (untrimmed offsets on CI's draws reach about
+12 mV). ff at 1.98 V, 125 C with the kit's nominal capacitors was not run this round.
+
+Energy at tt is 554 fJ against 450 (row trim_energy, missed). Where it goes, from a scratch copy of the
+bench at tt with an ammeter on each pfet source group (one whole cycle, this round's cells): the latch
+nodes' precharge (XMPNA/B and, through the reopened pass gate, XMPDL/B) 274 fJ, about C_node vdd^2 for the
+losing node; the latch pfets 96 fJ (the winning node's dip before they restore it, and the crowbar while
+the pair regenerates); the sense-enable chain 109 fJ (saex 26, saep 39: the pass gates' and dummies'
+inverter gates, saeb 17, saet 28: the 4.0 um tail gate); the tail's precharge 26 fJ; the pre inverter and
+its dummies 21 fJ; the saepb inverter and its dummies 16 fJ; the output inverters 13 fJ. Removing the pre
+and saepb inverters and their dummies (dummies on saex) saved about 40 fJ and the node 7 fF but left na
+65 mV over vdd after pre_b rose and the latch starting 68 mV over vdd at ff, 125 C, 1.98 V (amplifier bench,
+scratch run), so both were kept. A lighter latch pair would raise the step at ff with high capacitors
+over 3.0 mV with this d. Reaching 450 fJ needs the node or the sense-enable chain cut by about a fifth: not
+done this round.
 
 Amplifier bench (`signoff sim signoff/pucram.toml sa --corner C --samples 0 -j 1`; ratings from
 measure/ratings.py over amplifiers 0 and 1 and their trims):
 
-| corner | margin ps | float ps | pass at tail uA | lcm read / cal mV | history uV | terminal span mV | junction fwd mV | lowest trim node mV |
+| corner | margin ps | pass at tail uA | lcm read / cal mV | start match mV | history uV | terminal span mV | junction fwd mV | lowest trim node mV |
 |---|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, -40 C | 171 | 171 | 2e-11 | 9.1 / -3.2 | -1.4e-4 | 1805 | 185 | -29 |
-| ff, 1.98 V, 125 C | 47 | 48 | 0.008 | 13.5 / -9.1 | 4.5e-4 | 2137 | 157 | -36 |
+| ff, 1.98 V, 125 C | 43 | 0.009 | 13.0 / -7.9 | 20.8 | 4.7e-4 | 2105 | 125 | -36 |
+| ff, 1.98 V, -40 C | 55 | 3e-8 | 10.5 / -10.3 | 20.8 | -4.9e-4 | not read | not read | not read |
 
-At ff, 1.98 V the widest span is saeb's overshoot on its inverter (157 mV over vdd as saep rises,
-design failures), and the nodes still rise over vdd for tens of ps as pre_b and saep rise (about
-30 mV on na and 45 mV on dl in scratch runs of the amplifier bench at ff): terminal_span misses 1980 mV.
-The reads' and calibration's starting levels differ by 22.7 mV at ff (row sa_start_match, 20 mV):
-in reads the bitline's own precharge adds its lift through the column mux.
+At ff, 1.98 V, 125 C the widest span is the tail: it floats about 40 mV over vdd with na and nb once pre_b
+has risen, and saet's rise through XMT's overlap lifts it to 125 mV over vdd (XMNA 2105 mV, terminal_span
+misses 1980 mV; design failures). saeb's overshoot is 78 mV (157 with the first cut's XMTD1P). na still
+rises 26 mV over vdd as pre_b rises and 30 mV as saep rises, dl 60 mV (the dummies' inverters lag the
+edges they answer). The reads' and calibration's starting levels differ by 20.8 mV at both ff ends
+(row sa_start_match, 20 mV): in reads the bitline's own precharge adds its lift through the column mux,
+and in calibration the light dl takes more of its dummies' draw. The ratings of ff at -40 C were not read
+(its post script stopped on a kit flop's transistor model, since fixed; the 125 C row is from the second 125 C, 1.98 V run of the same command, read with the fixed script).
 
 ## Not run
 
-- Mismatch draws; sf and fs; the offset, curve, access and macro benches (the offset and curve benches
-  start from an operating point, and need the stack middles' `.ic` as the block benches have).
+- Mismatch draws; sf and fs; ff at nominal capacitors in the trim bench; the offset, curve, access and
+  macro benches (the offset and curve benches start from an operating point, and need the stack middles'
+  `.ic` as the block benches have), so the low-threshold latch pfets' effect on access time and the
+  untrimmed offset spread is not known yet.
 - The transfer (na - nb over dl - dlb at sae) at ss, -40 C: the access bench, not run here.
 - A drawn stack and its middle's parasitic (the kit's models have none).
