@@ -55,11 +55,12 @@ precharge: the first cut's 470 fJ at tt was about 560 fJ by the whole cycle.
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt, 1.80 V, 27 C | 88.1 | 34.1 | 554 | 2.02 | 1.98 | 31.5 / 29.8 | 16 | 0.50 | 0.03 | 0.03 | -0.03 |
 | ss, 1.62 V, -40 C | 95.2 | 40.9 | 437 | 1.58 | 1.57 | 25.0 / 23.6 | 16 | 0.51 | 0.04 | 0.04 | 0.04 |
+| ff, 1.98 V, 125 C | 85.2 | 27.9 | 719 | 2.25 | 2.25 | 35.8 / 33.9 | 16 | 0.53 | 0.03 | 0.03 | 0.03 |
 | ff_cap_high (1.98 V, 125 C, cap and res high) | 96.9 | 40.5 | 743 | 2.72 | 2.66 | 42.4 / 40.2 | 16 | 0.48 | 0.03 | 0.02 | -0.03 |
 
 Steps and range scale with d as planned: the largest step is ff with high capacitors, within the 3.0 mV
 budget, and the narrowest range is ss, about 24 mV each side (untrimmed offsets on CI's draws reach about
-12 mV). ff at 1.98 V, 125 C with the kit's nominal capacitors was not run this round.
+12 mV).
 
 Energy at tt is 554 fJ against 450 (row trim_energy, missed). Where it goes, from a scratch copy of the
 bench at tt with an ammeter on each pfet source group (one whole cycle, this round's cells): the latch
@@ -80,11 +81,15 @@ measure/ratings.py over amplifiers 0 and 1 and their trims):
 | corner | margin ps | pass at tail uA | lcm read / cal mV | start match mV | history uV | terminal span mV | junction fwd mV | lowest trim node mV |
 |---|---|---|---|---|---|---|---|---|
 | ff, 1.98 V, 125 C | 43 | 0.009 | 13.0 / -7.9 | 20.8 | 4.7e-4 | 2105 | 125 | -36 |
+| ss, 1.62 V, -40 C | 158 | 2e-11 | 8.7 / -3.3 | 12.0 | 2.5e-5 | 1759 | 135 | -28 |
+| ss, 1.62 V, 125 C | 124 | 2e-4 | 9.8 / -4.8 | 14.6 | 3.3e-4 | 1732 | 112 | -34 |
+| ss, 1.98 V, 125 C | 77 | 4e-4 | 12.0 / -7.2 | 19.2 | 8.3e-4 | 2102 | 122 | -47 |
 | ff, 1.98 V, -40 C | 55 | 3e-8 | 10.5 / -10.3 | 20.8 | -4.9e-4 | not read | not read | not read |
 
 At ff, 1.98 V, 125 C the widest span is the tail: it floats about 40 mV over vdd with na and nb once pre_b
 has risen, and saet's rise through XMT's overlap lifts it to 125 mV over vdd (XMNA 2105 mV, terminal_span
-misses 1980 mV; design failures). saeb's overshoot is 78 mV (157 with the first cut's XMTD1P). na still
+misses 1980 mV; design failures). In the ss runs at 1.98 V, 125 C the widest is saepb, 122 mV over vdd
+in amplifier 1's calibration fire (XMSCN 2102 mV): the same kick from saep's edge as saeb's. saeb's overshoot is 78 mV (157 with the first cut's XMTD1P). na still
 rises 26 mV over vdd as pre_b rises and 30 mV as saep rises, dl 60 mV (the dummies' inverters lag the
 edges they answer). The reads' and calibration's starting levels differ by 20.8 mV at both ff ends
 (row sa_start_match, 20 mV): in reads the bitline's own precharge adds its lift through the column mux,
@@ -93,7 +98,7 @@ and in calibration the light dl takes more of its dummies' draw. The ratings of 
 
 ## Not run
 
-- Mismatch draws; sf and fs; ff at nominal capacitors in the trim bench; the offset, curve, access and
+- Mismatch draws; sf and fs; the offset, curve, access and
   macro benches (the offset and curve benches start from an operating point, and need the stack middles'
   `.ic` as the block benches have), so the low-threshold latch pfets' effect on access time and the
   untrimmed offset spread is not known yet.
