@@ -192,6 +192,44 @@ def controller():
     return lines
 
 
+def stack_middles(trim=Path(__file__).resolve().parent.parent / "cells" / "pucram_trim.spice", code=16, cal=0):
+    """.ic of the trim's stack middles at the mean of their plates, read from the trim's netlist: a stack
+    whose far plate is on vss at this code (its nfet's gate high) at vdd / 2, one whose far plate is tied
+    to its node at vdd. The middles are metal between two MIM plates with no DC path in the kit's models,
+    so the operating point needs them set; a middle's charge moves no offset (the plates are linear)."""
+    high = {f"code{bit}": bool(code >> bit & 1) for bit in range(5)}
+    high.update({f"c{bit}b": not high[f"code{bit}"] for bit in range(5)})
+    high.update({"cal": bool(cal), "calb": not cal, "vdd": True, "vss": False})
+    near, far, gate = {}, {}, {}
+    for line in trim.read_text().splitlines():
+        words = line.split()
+        if len(words) < 4 or not words[0].upper().startswith("X"):
+            continue
+        if words[-1].startswith("sky130_fd_pr__cap_mim_m3_1") or "sky130_fd_pr__cap_mim_m3_1" in words[:4]:
+            top, bottom = words[1], words[2]
+            if bottom in ("na", "nb"):
+                near[top] = bottom
+            else:
+                far[bottom] = top
+        elif "sky130_fd_pr__nfet_01v8" in words[:6] and words[3] == "vss":
+            gate[words[1]] = words[2]
+    if not near or set(near) - set(far):
+        raise SystemExit(f"gen_offset: stack middles of {trim} not read")
+    levels = {}
+    for middle in sorted(near):
+        plate = far[middle]
+        if plate not in gate or gate[plate] not in high:
+            raise SystemExit(f"gen_offset: far plate {plate} of {trim} has no switch this script knows")
+        levels[middle] = "{vdd/2}" if high[gate[plate]] else "{vdd}"
+    return levels
+
+
+def middles_ic(instances):
+    """.ic lines for every trim instance path given (e.g. xslice0.xtrim)."""
+    levels = stack_middles()
+    return [".ic " + " ".join(f"v({path}.{middle})={level}" for middle, level in levels.items()) for path in instances]
+
+
 def netlist(control_lines, settings, cells="../cells"):
     vdd = "{vdd}"
     options = f".option klu bypass={settings.bypass} method={getattr(settings, 'method', METHOD)} xtrtol={settings.xtrtol:g}"
@@ -284,6 +322,8 @@ def netlist(control_lines, settings, cells="../cells"):
     for g in range(GROUPS):
         lines += [f"xload{g} 0 dout{g} 0 0 vddb vddb load_q{g} sky130_fd_sc_hd__dfxtp_1", f"cload{g} dout{g} 0 20f"]
     lines += ["xload_done cal_done 0 0 vddb vddb load_done sky130_fd_sc_hd__inv_1", "cload_done cal_done 0 10f", ""]
+    lines += ["* the trims' stack middles at the mean of their plates at code 16 (the test-mode code at the start)",
+              *middles_ic([f"xslice{g}.xtrim" for g in range(GROUPS)]), ""]
     saves = ["v(vdd)", "v(sae)", "v(cut)", "v(cal_done)", *[f"v(dout{g})" for g in range(GROUPS)],
              *[f"v(xslice{g}.dl) v(xslice{g}.dlb)" for g in range(GROUPS)],
              *[f"v(code{g}_{b})" for g in range(GROUPS) for b in range(5)]]

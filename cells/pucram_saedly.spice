@@ -1,6 +1,6 @@
 * pucram_saedly: sense-enable delay chain; out = in AND (in delayed), so out rises late and falls with in
 * The first four stages copy the row decoder's path from wlen to a word line (same gates, same loads),
-* so sae follows the word line across corners; two inverters then give the cell time to split the pair.
+* so sae follows the word line across corners; the gate and driver then give the cell time to split the pair.
 * A pulse on in shorter than the chain gives no out.
 .subckt pucram_saedly in out vdd vss
 
@@ -24,16 +24,17 @@ XMr4p r4 r3 vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.25 ad=1.16 as=1.16 pd=8.58
 XMr4n r4 r3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as the word-line driver
 XMr4l vss r4 vss vss sky130_fd_pr__nfet_01v8 w=19.0 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ dummy load: 32 access gates (13.4 um) and about 8 fF of word-line wire
 
-* split time: two inverters after the replica word line
-XMd1n d1 r4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width
-XMd1p d1 r4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2 x n; L 0.25 off in standby
-XMd2n d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least size, as XMd1n: the shorter split time, 93 mV at sae at ff, 125 C where the split is least (failures page, sense enable)
-XMd2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2 x n; L 0.25 off in standby
+* split time: the replica word line reaches the gate through poly. An inverter pair here gave 92.6 mV at ss,
+* -40 C against 63.6 mV at ff, 125 C, and none 45.9 against 13.6 mV (access bench): at ff, hot, the cell
+* splits the pair fastest once its word line is up but the inverters are quickest, so a delay that does not
+* speed up with the transistors (poly into the gate's input, R C about 45 ps) gives the hot fast corner
+* its split at the least cost in access time at the slow cold one
+XRd r4 rd sky130_fd_pr__res_generic_po w=0.35 l=70 $ about 9.6 kOhm into the gate's 4.6 fF (estimate); the poly's own 2.5 fF to the substrate (estimate) is not in the kit's model
 
-* gate: NAND2(in, d2), the late input d2 nearest the output
+* gate: NAND2(in, rd), the late input rd nearest the output
 XMgp1 g in vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND2 pull-up; L 0.25 off in standby
-XMgp2 g d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND2 pull-up
-XMgn1 g d2 gm vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stack of 2 into the driver's gate
+XMgp2 g rd vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND2 pull-up
+XMgn1 g rd gm vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stack of 2 into the driver's gate
 XMgn2 gm in vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stack of 2
 
 * driver: four amplifier tails (4 um each), their pass gates, ctrl and 60 fF of wire
