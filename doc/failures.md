@@ -211,9 +211,11 @@ switches), na 30 mV and dl 60 mV as saep rises (saepb falls one inverter later t
 Symptom: saeb rose 157 mV over vdd at ff, 125 C, 1.98 V as saep rose (terminal span 2.14 V on the
 inverter's nfet; ratings post script). Cause: saep's fast edge throws XMTD1P's channel charge and overlap
 onto saeb as the pfet turns off. Fix: XMTD1P 1.0/0.15 um (same strength, a third of the channel): 78 mV
-(amplifier bench). The widest span is now the tail: after pre_b rises the tail floats (XMPT off) about
+(amplifier bench). The widest span was then the tail: after pre_b rises the tail floats (XMPT off) about
 40 mV over vdd with na and nb, and saet's rise through XMT's 4.0 um overlap lifts it to 125 mV over vdd
-(2105 mV across XMNA at ff, 125 C, 1.98 V): open.
+(2105 mV across XMNA at ff, 125 C, 1.98 V). Fix: dummies on the tail, a 0.42/0.18 um pfet on pre (XMPT's
+channel) and a 1.5/0.15 um nfet on saex (the 3.0 um XMT's drain overlap; saex falls before saet rises):
+21 mV over vdd (amplifier bench, ff, 125 C, 1.98 V).
 
 ## Read history from dout at the cold 1.62 V corners
 
@@ -223,8 +225,15 @@ two scratch runs (a conditioning read either way, then the same split) agree on 
 amplifier and trim to 10 nV before the fire, and na - nb differs by 1 % through the decision. Near zero
 split the latch sat with both nodes near 0.7 V (Vtn 0.71 V plus |Vtp| 0.99 V over 1.62 V) and q, qb
 under 0.07 V 2.3 ns after sae, so dout's keeper, holding the last read's data, won when dlat closed
-(searches read dout at 6.8 ns values of 0.03 to 1.6 V). Fix: latch pfets pfet_01v8_lvt 1.0/0.35 um:
-0.038 mV (trim bench, ss). Checks: measure/ratings.py knows the low-threshold devices.
+(searches read dout at 6.8 ns values of 0.03 to 1.6 V). First fix, withdrawn: latch pfets pfet_01v8_lvt
+1.0/0.35 um gave 0.038 mV, but the amplifier is specified on nfet_01v8 and pfet_01v8; with pfet_01v8
+1.0/0.25 um the history is 0.89 mV again (trim bench, ss, -40 C, 1.62 V): open. Scratch runs (one
+amplifier with its trim, splits near its offset, ss, -40 C, 1.62 V): the decision time grows by a time
+constant of about 0.87 ns per e-fold of smaller split (0.20 ns with the low-threshold pfets); near zero
+split the loser sits near 0.55 V and the winner near 0.74 V for over 1 ns, both pfets barely on. Not
+enough: latch pfets 2.0 and 4.0 um (history 1.09 and 1.08 mV), nfet pair 12/0.5 um (4 % faster, 12 fF
+more node), 0.42 um pfet fingers (2 %), 3.0 um output pfets (7 %), nfet pair 6.0/1.0 um (slower). It needs
+a change of circuit (or more time before dlat closes), not sizes.
 
 ## Energy of a read measured short
 
@@ -239,3 +248,34 @@ after pre_b rose and the latch started 68 mV over vdd at ff, 125 C, 1.98 V (lcm_
 Cause: without dummies the precharge pfets' release stays on the nodes; saex's dummies take their
 charge while the pass gates still conduct, and the pass gates' own release then lands uncompensated.
 Kept: saepb and pre inverters with their dummies.
+
+## Energy of a read, third attempt: the tail cut once q or qb rises
+
+Symptom: 551 fJ a read at tt with the standard latch pfets, 562 fJ with the tail dummies (trim bench;
+limit 450). Tried: saet from a
+three-input NOR of saeb, q and qb (1.68/0.25 um pfets in series, 0.42/0.15 um nfets on q and qb), so the
+tail turns off once the decision reaches an output and the loser stops part way: 556 fJ (trim bench, tt,
+with the tail dummies below). Cause: q rises only once the loser is under the output inverter's trip,
+about 0.5 V at tt, and by the time saet has fallen the loser is at 43 mV (scratch run at tt), so nothing
+is saved and the NOR costs its gates; a detector with a higher trip would cut the tail at ss, -40 C,
+1.62 V, where both nodes pass 0.7 V together before they part. Not kept. Kept: a 3.0 um tail with XMTD2
+0.64/1.26 um: 541 fJ, margin 36 ps at ff, 125 C, 1.98 V. Also with XMSBP 2.0 um and XMSAN 1.0 um: 526 fJ,
+but the break-before-make margin fell to 28 ps there (limit 30): not kept. Where the energy goes is the
+loser's swing (C_node vdd times its fall) and the winner's dip: 450 fJ needs the node lighter. Open.
+
+## Read and calibration start levels at 1.98 V
+
+Symptom: the latch nodes started a calibration fire 22.7 mV below a read's at ff, 125 C, 1.98 V
+(sa_start_match, limit 20; amplifier bench). Cause: the whole difference is set as pre_b rises (the
+saep edge adds 7 mV to both): the data-line precharge dummies XMKDA/B (0.75/0.25 um) draw their charge
+from dl and, through the open pass gate, na; in a read dl lies on a bitline whose own precharge lifts it,
+in calibration dl is light. 0.42/0.18 um dummies: 20.4 mV. Fix: no data-line precharge dummies: 18.1 mV;
+the read starts 32 mV over vdd and dl peaks 84 mV over vdd (was 57).
+
+## Inverter outputs kicked over vdd at 1.98 V
+
+Symptom: terminal span 2094 mV at ff, 125 C, 1.98 V (limit 1980), widest on saepb's inverter
+(XMSCN), 114 mV over vdd; saet 106, saeb 83, saex 63, pre 47 mV over vdd (amplifier bench). Cause: each local
+inverter's input edge is faster than its output's response, and the gate-drain overlap and channel charge
+of the turning-off device land on the output before the other device pulls it; at a 1.98 V supply any
+rise over vdd exceeds the 1.98 V rating. Open: slower input edges, or dummies as on the latch nodes.
