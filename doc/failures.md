@@ -279,3 +279,17 @@ Symptom: terminal span 2094 mV at ff, 125 C, 1.98 V (limit 1980), widest on saep
 inverter's input edge is faster than its output's response, and the gate-drain overlap and channel charge
 of the turning-off device land on the output before the other device pulls it; at a 1.98 V supply any
 rise over vdd exceeds the 1.98 V rating. Open: slower input edges, or dummies as on the latch nodes.
+
+## Read access over 3.3 ns at ss, -40 C
+
+Symptom: 3.73 ns at ss, -40 C, 1.62 V once the pass gates transferred the split (transfer 0.71; access
+bench, schematic, no mismatch), against 3.3 ns on the schematic; sae_split 92.6 mV there and 63.6 mV at
+ff, 125 C, far over the 30 to 40 mV the chain aims at. Attempts, each one access run at ss, -40 C and
+ff, 125 C: (1) the split-time inverter pair of pucram_saedly removed: 3.55 ns, but 13.6 mV at ff, 125 C
+(not kept); (2) poly of 9.6 kOhm from the replica word line into the gate in their place, a delay that
+does not speed up with the transistors: 3.55 ns, 56.4 mV at ss, -40 C, 34.0 mV at ff, 125 C, least split
+over the ten runs (kept); (3) dout's set stacks 3.0 um and driver 7.0/3.0 um: 3.65 ns, q rose later under
+the larger stack gate (not kept). Cause of the rest: at ss, -40 C clk to wlen is 1.09 ns (plan 1.0, the
+input flop that ckd must trail), sae to tail 0.41 (0.3), tail to q 0.46 (0.35) and q to dout 0.64 (0.45).
+Open: the faster input flops of the cycle-timing work, and the amplifier's local buffers.
+
