@@ -725,22 +725,14 @@ signoff/pending with its reason.
      - every trim switch has L = 0.25 um; the plan's rule reads "no trim node floats from one
        cycle to the next"; the leak bench on the steered trim is left to CI
    * - V1 feet drag the far plates below vss
-     - trim block bench decks with the feet and far plates saved
-     - shown, open: least foot and far-plate voltage -0.58 V at ss, -40 C and -0.44 V at ff, 125 C
-       (2.20 and 2.42 V from gate to source on the enabled far-plate nfets); a tie of each foot to
-       its node through an inverter of the node was tried and not kept (-0.51 V at ss); a foot for each
-       unit was weighed and not run (it moves the stress to the tie pfets); the 6.0 um latch pair still
-       needs the feet (2.10 mV of history without them); a shed by time is the way left (failures page)
+     - amplifier block bench, ratings script
+     - repaired with J1: the series-stack trim has no feet; least trim node -32 mV (ff, 125 C, 1.98 V)
    * - V2 step at ff against the limit
      - trim_step at every corner and sample
-     - with no mismatch the mean step at ff is 2.37 mV on the 6.0/0.5 um latch pair (2.65 mV on the
-       3.0 um pair; trim bench); over signoff's eight samples at ff trim_step is at most 3.25 mV (CI run
-       of 4602a0a)
+     - see J5: at most 2.80 mV on CI's draws
    * - V3 node over 90 fF, energy
-     - power by block; access at the cold corners
-     - 622 fJ an amplifier a fire at tt on the 6.0/0.5 um latch pair (584 fJ on the 3.0 um pair; trim
-       bench); p_rw_uw 712 uW at tt, access 3.78 ns at ss, -40 C and 3.03 ns at fs, -40 C (CI run of
-       4602a0a); not repaired (the cycle-timing work ends sae in writes and the bitline swing)
+     - trim bench; power by block
+     - see J2 and K2: node 85.1 fF, 542 fJ a read, 678 uW (pending trim_energy, power_rw)
    * - V4 far-plate net matching
      - extraction of the drawn slice
      - not built (the drawn slice is later work)
@@ -756,3 +748,83 @@ signoff/pending with its reason.
      - the amplifier and dout netlists; leak bench
      - every pfet of the amplifier and of the dout latch has L 0.25 um (netlists read); standby_leakage from this
        round's CI run (results table)
+   * - J1 feet and far plates below vss
+     - amplifier block bench, rows trim_node_low and sa_junction_forward (ratings script)
+     - repaired: no feet, far-plate nfets straight to vss; least trim node -32 mV at ff, 125 C, 1.98 V
+       and -25 mV at ss, -40 C, 1.62 V; most forward junction 114 to 141 mV (`signoff sim ... sa`,
+       trim page)
+   * - J2 node 126 fF, 0.62 pJ a read
+     - trim block bench at tt, rows trim_node, trim_enabled, trim_energy
+     - node 85.3 fF and enabled units 34.1 fF at tt (met); 541 fJ a read (limit 450) after three
+       recorded attempts (failures page): pending trim_energy
+   * - J3 transfer 0.17 to 0.2
+     - access bench, rows sa_transfer and read_access_3p3
+     - transfer 0.58 to 0.67 over the ten access runs, 0.65 at ss, -40 C (met); access 3.58 ns at ss,
+       -40 C after three recorded attempts: pending read_access_3p3
+   * - J4 CI time
+     - bench minutes from the clean-clone CI run
+     - offset bench at 50 to 58 cycles (1.0 GB), access bench with the controller as RTL (2.5 GB);
+       whole-macro runs stay 3.6 GB (ngspice keeps every binned model card per MOSFET), so six runs at
+       a time; CI took 75 minutes (clean-clone run of 9f6f846): pending ci_time (bench minutes page)
+   * - J5 step at ff
+     - trim bench at ff with high passives; trim_step on CI's draws
+     - largest step 2.61 mV at ff_cap_high (trim bench, no mismatch); trim_step at most 2.80 mV on
+       CI's draws (ff, sample 5; clean-clone CI run of 9f6f846)
+   * - J6 documents
+     - the doc folder
+     - failures a short note each, superseded ones a line; convergence page the rule and today's table
+   * - K1 energy against the node
+     - trim bench energy at tt
+     - see J2: the loser's swing and the winner's dip are about 370 fJ of the 541
+   * - K2 power table by net
+     - make power at tt
+     - 684 uW by block at tt (power page); pending power_rw
+   * - K3 latch nodes over vdd
+     - amplifier block bench, rows sa_lift_read, sa_lift_cal, sa_start_match, sa_terminal_span
+     - lift 32 mV in reads and 14 mV in calibration at ff, 125 C, 1.98 V, start match 18.1 mV (met);
+       terminal span 2094 mV there (local inverter outputs over vdd): pending sa_terminal_span
+   * - K4 binary widths on a stack
+     - trim bench carry rows; every stack two equal units
+     - equal units widened together: the 15/16 carry within 0.05 to 0.07 of the mean step at every
+       corner run (trim page)
+   * - K5 offset floor
+     - offset bench cycles
+     - 50 to 58 cycles a run (offset.cycles), the plan's floor of about 55
+   * - M1 range against the step's spread
+     - trim bench codes 0 and 31; range_margin on CI's draws
+     - d doubled: range 23.3 / 22.2 mV at ss, -40 C with no mismatch, largest step 2.61 mV at
+       ff_cap_high (trim bench); on CI's draws the least range margin is 15.5 mV (fs, sample 6) over
+       untrimmed offsets of at most 6.86 mV (clean-clone CI run of 9f6f846)
+   * - M2 step cap against the node
+     - trim bench at ff_cap_high and tt
+     - 2.61 mV at ff_cap_high on a 91.7 fF node; node 85.3 fF at tt
+   * - M3 switch R C
+     - far-plate nfets scaled with each stack; carry rows
+     - every stack has the same R C (trim page); carries within 0.07 of the mean
+   * - M4 ratings at 1.98 V
+     - ratings script on the amplifier bench
+     - see J1 and K3: pending sa_terminal_span
+   * - M5 calibrate at one end, read at the other
+     - make drift
+     - not run on this round's trim (pending drift_run)
+   * - M6 calibration and reads alike
+     - trim bench half_ratio and cal_code; offset bench
+     - the calibration set exchanges two stacks on na; codes change while the nodes are precharged;
+       search ends on 16 with no mismatch at tt, ss and ff (trim bench) and held codes 16 at tt and ff
+       (offset bench, no mismatch)
+   * - M7 standby through the switches
+     - leak bench at ff, 125 C, 1.98 V
+     - 0.47 uA at the most (clean-clone CI run of 9f6f846)
+   * - M8 sae in writes
+     - macro bench p_rw_uw
+     - the cycle-timing work (pending power_rw, timing_order)
+   * - M9 stack middles in simulation
+     - trim bench order and held-drift rows
+     - middles started by `.ic` at the mean of their plates (block, offset and curve decks; the
+       whole-macro decks start from zero with uic); order and held drift within 0.04 mV
+   * - M10 MIM mismatch
+     - the kit's MIM model
+     - the kit's cap_mim_m3_1 has mismatch of 2.8 % um over the square root of the area (model file
+       read), about 1 % of a stack of two 2 x 2 um units; signoff's mismatch samples set
+       MC_MM_SWITCH = 1 (run decks read), which that term reads, so trim_step and offset_calibrated
+       on CI's draws include it

@@ -1,31 +1,27 @@
 # Bench minutes
 
-Minutes and memory of one run of each bench, today's benches and cells (schematic). Each figure is from
-one run of `signoff sim signoff/pucram.toml BENCH --corner C [--at temp=T] --samples 0 -j 1` in a
-working tree (no mismatch unless a sample is named; one ngspice thread), not from CI: wall minutes from
-signoff's start to its end, with two to four other simulations on the eight cores, and the peak
-resident memory of the ngspice process (VmHWM, read every 2 s). The CI figures are added from the next
-clean-clone CI run.
+Minutes of each bench in the clean-clone CI run of commit 9f6f846 (`.ci/run` with an empty HOME,
+`signoff run -j 6`, six runs at a time on the eight cores): 75 minutes of wall time, 425 CPU-minutes
+of user time. A run's minutes are read from its run folder's file times (deck written to last file
+written), so they include signoff's own start of the run. Peak memory is from single runs in a
+working tree (VmHWM of the ngspice process, read every 2 s), not from CI.
 
-| bench | run | minutes a run | peak memory | cycles | runs in CI | plan's budget a run |
+| bench | runs in CI | minutes a run in CI | CPU-minutes in CI | peak memory | cycles | plan's budget a run |
 |---|---|---|---|---|---|---|
-| macro | tt, 27 C, 1.8 V | 20.2 | 3.64 GB | | 5 | 20 min, 2.8 GB |
-| access (controller as RTL) | ss, -40 C, 1.62 V | 1.2 | 2.51 GB | | 10 | 2.5 min, about 2 GB |
-| | tt, -40 C, 1.8 V | 2.0 (beside a second access run) | 2.51 GB | | | |
-| | tt, 125 C, 1.8 V | 1.6 | 2.51 GB | | | |
-| | ss, 125 C, 1.62 V | 1.9 | 2.51 GB | | | |
-| | ff, sf and fs at -40 and 125 C (`-j 2`) | 1.9 (six runs in 5.8 minutes, two at a time) | 2.51 GB | | | |
-| offset | tt, 27 C, 1.8 V | 3.3 and 5.7 (two runs of the same cycles; the second beside three others' simulations) | 1.00 GB | 50 | 40 | 6 min |
-| | ss, -40 C, 1.62 V | 5.6 | 1.00 GB | 51 | | |
-| | tt, signoff's mismatch sample 1 (`--samples 2`) | 5.4 | 1.00 GB | 58 | | |
-| | tt, signoff's mismatch sample 2 | 5.0 | 1.00 GB | 58 | | |
-| leak | ff, 125 C, 1.98 V | 4.4 | 3.60 GB | | 1 | 4 min |
-| snm | tt, 27 C, 1.8 V, nominal | under 0.1 (two runs in 2 s) | not read (under the 2 s sampling) | | 300 | 0.1 min |
-| sa (amplifier block bench) | tt at -40 C, 125 C, and 125 C with 1.98 V | 1.0 | 0.67 GB | | 12 | 1.3 min |
-| trim (block bench) | tt, 27 C, 1.8 V | 3.2 | 0.30 GB | | 4 | 4 min |
+| offset | 40 (5 corners x 8 samples) | 4.6 to 10.6 (longest at fs and ss) | 248 | 1.00 GB | 50 to 58 | 6 min |
+| macro | 5 | 19.8 to 21.9 | 104 | 3.64 GB | | 20 min, 2.8 GB |
+| sa (amplifier block bench) | 14 | 2.1 to 2.8 | 33 | 0.67 GB | | 1.3 min |
+| trim (block bench) | 4 | 5.8 to 6.4 | 25 | 0.30 GB | | 4 min |
+| access (controller as RTL) | 10 | 1.3 to 2.2 | 16 | 2.51 GB | | 2.5 min, about 2 GB |
+| leak | 1 | 5.9 | 6 | 3.60 GB | | 4 min |
+| snm | 300 | under 0.1 | 4 | | | 0.1 min |
+| flow | 1 | 2.9 | 3 | | | 10 min |
+| logic | 1 | under 0.1 | 0 | | | 2 min |
 
-The offset runs without mismatch search no code 0 (no amplifier's untrimmed offset is negative); with
-mismatch both end codes are searched, 7 judged reads more.
+The offset runs are 58 % of CI's CPU-minutes. With mismatch they search both end codes (7 judged reads
+more than a run without), so they sit at the top of their 50 to 58 cycles. The whole CI is over the
+60 minutes it must stay under (pending ci_time): at six runs at a time its 440 CPU-minutes cannot
+take less than about 73 minutes.
 
 ## Runs at a time
 
@@ -52,5 +48,3 @@ synthesised controller (the cal_cycles row judges it on transistors, and the sta
 its leakage), so the plan's 2.8 GB a run needs fewer model cards an instance, which the deck does not
 set.
 
-Not run here: the curve (`make curve`, 64 searches at five corners), power, drift and convergence runs
-(outside CI), and the whole-macro benches at corners other than those above.

@@ -6,27 +6,26 @@ of its own, in test mode at code 16 (the held codes, without the search), then t
 16 alternating read and write cycles on the stated cell pattern. No row reads it, so CI leaves it
 out.
 
-Figures from the schematic: one `make power` run at tt, 1.8 V, 27 C, on the tree of the commit
-that adds this page; averages over the alternating window:
+Figures from the schematic: one `make power` run at tt, 1.8 V, 27 C, on the tree of commit 9f6f846
+(series-stack trim, 2.0/0.15 um pass gates with their dummies, 3.0 um tail, the sense-enable chain's
+poly delay); averages over the alternating window:
 
 | block | uW | share |
 |---|---|---|
-| slices (precharge, colmux, sense amplifier, trim, x4) | 177.2 | 31 % |
-| ctrl (cycle timing; drives pre_b, wlen, wen, dlat, calb) | 146.1 | 26 % |
-| input flops (x12) | 91.2 | 16 % |
-| saedly (sense-enable chain) | 38.7 | 7 % |
-| coldec | 32.3 | 6 % |
-| rowdec | 31.1 | 6 % |
-| wdrv (x4) | 26.4 | 5 % |
-| dout (x4) | 18.7 | 3 % |
-| array (cell supply only; the bitline charge comes through the precharge) | 1.3 | 0 % |
+| slices (precharge, colmux, sense amplifier, trim, x4) | 274.3 | 40 % |
+| ctrl (cycle timing; drives pre_b, wlen, wen, dlat, calb) | 161.2 | 24 % |
+| input flops (x12) | 91.1 | 13 % |
+| wdrv (x4) | 36.7 | 5 % |
+| saedly (sense-enable chain) | 34.4 | 5 % |
+| coldec | 33.7 | 5 % |
+| rowdec | 31.1 | 5 % |
+| dout (x4) | 18.8 | 3 % |
+| array (cell supply only; the bitline charge comes through the precharge) | 1.7 | 0 % |
 | controller (hd cells, clock gated) | 1.2 | 0 % |
-| total (sum of the blocks; the macro's own supply gives the same) | 564.0 | |
+| total (sum of the blocks) | 684.1 | |
 
-The macro bench's p_rw_uw at tt was 560 uW in the clean-clone CI run of commit e2ca3fa, on the
-same ctrl as this table, so the test-mode start does not move the figure. The wen delay added to
-ctrl afterwards (six inverters toggling every cycle) raised it to 581 uW in the CI run of commit
-d8381d3; this table was not rerun. The limit is 250 uW and the plan's budget 160 uW; the
-bitlines and pre_b (slices and ctrl, 57 % together) are where the repairs of the review's F5
-start: precharge sized for the bitline it has, a word line ended early in reads and writes, and
-fewer gates on pre_b.
+The limit is 250 uW. The amplifiers with their trims take about 108 uW of the slices' 274 (541 fJ a
+read at tt in the trim bench, four amplifiers every other cycle), the rest of the slices is the
+bitlines and their precharge. The previous far-plate trim drew 305 uW in the slices (716 uW in all).
+The next repairs are the cycle timing's: a word line ended early in reads and writes, precharge sized
+for the bitline it has, fewer gates on pre_b, shared clock phases for the input flops.
