@@ -147,16 +147,22 @@ def test_searches_end_with_a_history_shift():
             assert count <= READS_WHEN_PREDICTED[code] + 2, (code, g, count)
 
 
-def held(os_mv, valid, codes):
-    """pred (mV) and u (mV) of the held code's search for each amplifier, from ngspice, with the test-mode
-    offsets os_mv[slot][g] and validity valid[slot][g] in the order of gen.SLOTS and the held codes given."""
+def slot_vectors(title, os_mv, valid):
+    """The start of an ngspice control run that holds os_mv[slot][g] (as V) and valid[slot][g] as the
+    vectors os and valid, in the order of gen.SLOTS."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     flat = [os_mv[slot][g] / 1000 for slot in range(len(gen.SLOTS)) for g in range(gen.GROUPS)]
     flags = [valid[slot][g] for slot in range(len(gen.SLOTS)) for g in range(gen.GROUPS)]
-    lines = ["held prediction test", "v1 a 0 1", "r1 a 0 1k", ".control", "op",
-             "compose os values " + " ".join(f"({value:.6g})" for value in flat),
-             "compose valid values " + " ".join(str(flag) for flag in flags),
+    return [title, "v1 a 0 1", "r1 a 0 1k", ".control", "op",
+            "compose os values " + " ".join(f"({value:.6g})" for value in flat),
+            "compose valid values " + " ".join(str(flag) for flag in flags)]
+
+
+def held(os_mv, valid, codes):
+    """pred (mV) and u (mV) of the held code's search for each amplifier, from ngspice, with the test-mode
+    offsets os_mv[slot][g] and validity valid[slot][g] in the order of gen.SLOTS and the held codes given."""
+    lines = [*slot_vectors("held prediction test", os_mv, valid),
              *[f"let held{g} = {codes[g]}" for g in range(gen.GROUPS)]]
     for g in range(gen.GROUPS):
         lines += gen.held_prediction(g)
@@ -169,13 +175,18 @@ def held(os_mv, valid, codes):
     return found
 
 
-def test_held_prediction_follows_the_searched_half():
-    # the known amplifiers' offsets at the slots' codes; amplifier 1 is negative (code 0 searched, not 31)
+def known_slots():
+    """The known amplifiers' offsets at the slots' codes; amplifier 1 is negative (code 0 searched, not 31)."""
     slots = [code for code, *_ in gen.SLOTS]
     os_mv = [[offset_mv(g, code) for g in range(gen.GROUPS)] for code in slots]
     valid = [[1] * gen.GROUPS for _ in slots]
     valid[slots.index(31)][1] = 0
     valid[slots.index(0)] = [0, 1, 0, 0]
+    return os_mv, valid
+
+
+def test_held_prediction_follows_the_searched_half():
+    os_mv, valid = known_slots()
     codes = [20, 9, 16, 12]
     found = held(os_mv, valid, codes)
     # amplifier 0 (step 1.9) at 20: 3.3 - 4 x 1.9; amplifier 1 (step 2.1, from codes 0 and 15) at 9: -12.05 + 7 x 2.1;
@@ -191,11 +202,7 @@ def test_held_prediction_follows_the_searched_half():
 
 def test_held_prediction_step_sign_in_both_halves():
     # a positive amplifier held above 16 and a negative one held below 15 lie closer to 0 mV than code 16 did
-    slots = [code for code, *_ in gen.SLOTS]
-    os_mv = [[offset_mv(g, code) for g in range(gen.GROUPS)] for code in slots]
-    valid = [[1] * gen.GROUPS for _ in slots]
-    valid[slots.index(31)][1] = 0
-    valid[slots.index(0)] = [0, 1, 0, 0]
+    os_mv, valid = known_slots()
     found = held(os_mv, valid, [17, 10, 16, 31])
     assert found[0][0] < 3.3 and found[1][0] > -12.05
     assert found[3][1] == pytest.approx(gen.HELD_HALF_MV[0])  # code 31 searched for amplifier 3
@@ -251,13 +258,7 @@ def test_drift_log_readers():
 def figures(os_mv, valid, held_mv, held_ok):
     """The four figures of each amplifier from ngspice (gen.figure_lines), with the test-mode offsets and
     validity in the order of gen.SLOTS and the held code's bracket (mV) and validity."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    flat = [os_mv[slot][g] / 1000 for slot in range(len(gen.SLOTS)) for g in range(gen.GROUPS)]
-    flags = [valid[slot][g] for slot in range(len(gen.SLOTS)) for g in range(gen.GROUPS)]
-    lines = ["figures test", "v1 a 0 1", "r1 a 0 1k", ".control", "op",
-             "compose os values " + " ".join(f"({value:.6g})" for value in flat),
-             "compose valid values " + " ".join(str(flag) for flag in flags)]
+    lines = slot_vectors("figures test", os_mv, valid)
     for g in range(gen.GROUPS):
         lines += [f"let lo{g} = ({held_mv[g][0]:g}) * 1m", f"let hi{g} = ({held_mv[g][1]:g}) * 1m", f"let ok{g} = {held_ok[g]}"]
     for g in range(gen.GROUPS):
