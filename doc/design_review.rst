@@ -667,12 +667,9 @@ signoff/pending with its reason.
        converged (pending offset_convergence); on the 3.0/0.5 um pair a held code at ss had moved a step
    * - G2 trim memory
      - trim block bench, row trim_order; make curve in both orders
-     - far-plate trim, no node floating from one cycle to the next: code 16 re-searched after codes 31
-       and 0 within 0.04 mV at tt, ss, ff and sf (trim bench). make curve in both orders on the
-       6.0/0.5 um latch pair: 0.135 mV at tt, 0.170 mV at ss (0.1 mV searches), 0.122 mV at fs, 0.254 mV
-       at ff and sf (0.1 mV searches), every step within 0.81 to 1.19 of the mean (trim curve page;
-       pending trim_nodes for ff and sf). The 3.0/0.5 um pair's ss curve lay 1.36 mV apart: the
-       latch's dead zone at the cold 1.62 V corners (failures page)
+     - series-stack trim: code 16 re-searched after codes 31 and 0 within 0.032 mV at tt and ss (CI run of
+       9f6f846); make curve in both orders within 0.154 mV at tt but 0.926 mV apart at ss, -40 C, where
+       the read history pairs adjacent steps (trim curve page; pending trim_nodes, read_history_ss)
    * - G3 calibration and read fire different amplifiers
      - offset bench at tt with no mismatch, search path of amplifier 0
      - shown on the far-plate trim (offset bench, no mismatch, `signoff sim ... offset --corner tt` and

@@ -65,6 +65,27 @@ re-sends; their figures are void and the run prints 999 for the step figures.
 | 31 | -38.48 | -29.55 | -36.19 | -34.24 | -25.35 |
 
 
+## Series-stack trim (today's), tt and ss, in two orders
+
+`signoff sim signoff/pucram.toml curve --corner tt,ss --samples 0 -j 2` on the tree of commit 9f6f846
+(series-stack trim with d doubled, 2.0/0.15 um pass gates, standard latch pfets; schematic, no mismatch,
+0.25 mV searches; about 45 minutes for ss with two simulations on the machine). Amplifier 0; the other
+three read the same at every code.
+
+| corner | conditions | mean step | smallest step / mean | largest step / mean | orders apart (largest) |
+|---|---|---|---|---|---|
+| tt | 1.8 V, 27 C | 1.94 mV | 0.92 | 1.11 | 0.154 mV |
+| ss | 1.62 V, -40 C | 1.52 mV | 0.60 | 1.47 | 0.926 mV |
+
+At tt the two orders agree within the 0.25 mV the budget allows. At ss they do not: order A (16 down to
+0, then 17 up to 31) and order B (the reverse) read alternate codes high and low, so adjacent steps
+pair up (about 0.9 and 2.0 mV) with opposite pairing in the two orders. That is the read history at
+the cold 1.62 V corner (design failures, read history from dout): near zero split the latch is still
+undecided when dout's latch closes and dout keeps the last read's data, so a search's result depends on
+the side it came from. The trim bench's own order row (code 16 searched again after codes 31 and 0)
+stays within 0.04 mV because it compares searches that end on the same side. Pending (trim_nodes,
+read_history_ss); the far-plate trim's curves below were made on the low-history amplifier of that round.
+
 ## Far-plate trim at tt, in two orders
 
 `signoff sim signoff/pucram.toml curve --corner tt,ss --samples 0 -j 2` on the committed cells of this
