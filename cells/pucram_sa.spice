@@ -8,7 +8,7 @@ XMPDL dl pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436
 XMPDLB dlb pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twin of XMPDL
 XMEDL dl pre_b dlb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equalizes dl/dlb to well under the offset
 * input pass gates, open while saep = 0 (saep follows sae through the local buffer below)
-XMPA dl saep na vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with the node (about 75 fF) an RC the split waits for; L 0.15: on (saep low) in every standby state
+XMPA dl saep na vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with the node (85 fF at tt, trim bench) an RC the split waits for; L 0.15: on (saep low) in every standby state
 XMPB dlb saep nb vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of XMPA
 * pass-gate dummies: a pfet on each side of each pass gate, source and drain on its node, gate on saepb
 * (saep's complement, from a local inverter skewed to trip low): as saep rises and the pass gate turns off,
@@ -23,8 +23,8 @@ XMDDB dlb saepb dlb vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.217
 * clock half leaves of that difference is carried into the next read as an offset that follows the last
 * decision (design failures, read history on the latch nodes). On the 150 fF node of the first trims the
 * 0.84/0.42 um first sizes left 0.89 mV at ss, -40 C, 1.62 V and 1.68/1.68 um was used; on today's node of
-* about 75 fF 0.84/0.84 um restores it (amplifier bench, history_uv) and lifts the nodes less as pre_b rises.
-XMPNA na pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores the fired node (about 75 fF) to vdd within the low clock half at ss, -40 C; 0.84 um: its turn-off lifts the nodes less than 1.68 um; L 0.25 for standby leakage
+* 85 fF at tt 0.84/0.84 um restores it (amplifier bench, history_uv) and lifts the nodes less as pre_b rises.
+XMPNA na pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores the fired node (85 fF at tt) to vdd within the low clock half at ss, -40 C; 0.84 um: its turn-off lifts the nodes less than 1.68 um; L 0.25 for standby leakage
 XMPNB nb pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twin of XMPNA
 XMENA na pre_b nb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equalizes na/nb: a difference decays at (1/Rp + 2/Re)/C (Rp, Re: precharge and equalizer), so it counts twice; 0.42 um on 150 fF left 0.89 mV
 * precharge dummies: the precharge and equalizer pfets' turn-off as pre_b rises lifted na, nb, dl and dlb
@@ -41,7 +41,7 @@ XMKB nb pre nb vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=
 * At ss, -40 C, 1.62 V the nfets' threshold (0.70 V at L 0.5) and the pfets' (0.98 V at L 0.25) add to more than
 * the supply: both nodes fall to near 0.7 V with the pfets off and the nfet pair alone regenerates, in weak
 * inversion, so a split under about 0.5 mV is not decided before dlat closes and dout keeps the last read's data
-* (read history 0.89 mV in the trim bench at ss, -40 C; design failures, read history from dout): open
+* (read history 0.72 mV in the trim bench at ss, -40 C in the CI run of 9f6f846; design failures, read history from dout): open
 XMNA na nb tail vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6.0 um: twice the gm at that level for about 12 fF more gate on the other node (estimate from the added 1.5 um2 of gate) (read history at ss, -40 C 0.17 mV, resolve 1.03 ns against 1.34); area 3.0 um2, half the first cut's offset variance
 XMNB nb na tail vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twin of XMNA
 XMLA na nb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the winning node; L 0.25: off with the full supply across it while a decided latch is held with the clock stopped high; 2.0 and 4.0 um left the ss read history at 1.09 and 1.08 mV (the dead zone is the pair's thresholds, not the width)

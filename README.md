@@ -86,9 +86,12 @@ round made the trim series stacks of equal MIM units on a lighter latch node, wi
 with dummies for their charge, gave the sense-enable chain a poly delay, and added the controller's
 reset test and flow (trim page, logic page). Everything that failed stands in `signoff/pending`.
 
-The offset bench runs at reltol 1e-4, shown within 0.06 mV of 1e-5 at tt and 0.12 mV at ss on the
-previous trim (convergence page); the run is not repeated on the series stacks (pending
-offset_convergence).
+Tolerance: the offset bench runs at reltol 1e-4, shown within 0.06 mV of 1e-5 at tt and 0.12 mV at
+ss on the previous trim only (convergence page). Its three-tolerance run is not repeated on the
+series stacks, so offset_calibrated, trim_step, trim_range and offset_untrimmed below are not shown
+converged on today's cells (pending offset_convergence). The trim's block bench is: at tt and ss its
+1e-4 figures lie within 0.054 mV of 1e-5 (convergence page, a run after CI); its ff and sf rows, the
+amplifier's block bench and the curve are not shown converged.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|

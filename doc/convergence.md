@@ -56,6 +56,25 @@ Integration method at 1e-4, no mismatch, searches to 0.05 mV (`make convergence`
 The methods agree within 0.091 mV, inside the 0.25 mV rule but not the 0.05 mV asked before the
 bench leaves gear, so it stays on gear.
 
-The trim's block bench at reltol 1e-4 lies within 0.053 mV of 1e-5 at tt and ss (trim page); it
-was not run at three tolerances at ff and sf, and the amplifier's block bench has no three-tolerance
-run.
+This table was made on the far-plate trim. The offset bench has not been run at three tolerances on
+today's series-stack trim and amplifier, so its figures in the CI run of 9f6f846 (offset_calibrated,
+trim_step, trim_range, offset_untrimmed) are not shown converged on these cells (pending
+offset_convergence).
+
+## The trim's block bench on the series-stack trim
+
+The trim bench (benches/blocks/trim.sp, reltol 1e-4) was run at reltol 1e-3, 1e-4 and 1e-5 on the cells
+of commit 9f6f846, from three scratch clones whose deck differed only in its reltol line (`signoff sim
+signoff/pucram.toml trim --corner tt,ss --samples 0 -j 2`, schematic, no mismatch, searches to 0.1 mV).
+Largest difference from 1e-5 over the offsets at codes 0, 15, 16, 17 and 31, the step, the ranges, the
+half step, order, history and held drift, in mV:
+
+| corner | 1e-3 | 1e-4 | cal_code at each |
+|---|---|---|---|
+| tt, 27 C, 1.8 V | 0.41 (os0) | 0.054 (trim_step 1.882 against 1.936) | 16 |
+| ss, -40 C, 1.62 V | 4.87 (os31) | 0.019 (os0, range_down) | 16 |
+
+Reltol 1e-4 is within the rule at tt and ss, so the trim bench's figures at tt and ss count; its ff
+and sf runs were not made at three tolerances, and the amplifier's block bench and the curve bench on
+this trim have no three-tolerance run. At ss 1e-4 and 1e-5 both read 0.72 mV of read history (1e-3:
+0.25 mV), so the history is the circuit's, not the solver's.

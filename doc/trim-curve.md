@@ -69,7 +69,9 @@ re-sends; their figures are void and the run prints 999 for the step figures.
 
 `signoff sim signoff/pucram.toml curve --corner tt,ss --samples 0 -j 2` on the tree of commit 9f6f846
 (series-stack trim with d doubled, 2.0/0.15 um pass gates, standard latch pfets; schematic, no mismatch,
-0.25 mV searches; about 45 minutes for ss with two simulations on the machine). Amplifier 0; the other
+0.25 mV searches; about 45 minutes for ss with two simulations on the machine). The curve bench runs at
+the offset bench's reltol 1e-4, which has no three-tolerance run on this trim: these curves are not
+shown converged (the trim bench, at the same reltol, is within 0.054 mV of 1e-5 at tt and ss). Amplifier 0; the other
 three read the same at every code.
 
 | corner | conditions | mean step | smallest step / mean | largest step / mean | orders apart (largest) |

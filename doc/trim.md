@@ -69,7 +69,7 @@ precharge: the first cut's 470 fJ at tt was about 560 fJ by the whole cycle.
 Steps and range scale with d as planned: the largest step is ff with high capacitors, within the 3.0 mV
 budget, and the narrowest range is ss, about 24 mV each side (untrimmed offsets on CI's draws reach about
 12 mV). The node is 3 fF lighter than the last round's (no data-line precharge dummies: the node copy ties
-dl to na). The read history at ss, -40 C, 1.62 V is 0.89 mV, over the 0.25 mV that the budget gives the
+dl to na). The read history at ss, -40 C, 1.62 V is 0.72 mV (clean-clone CI run of 9f6f846; 0.89 mV in an earlier run of this round), over the 0.25 mV that the budget gives the
 trim's memory (the order and held rows' limit; design failures, read history from dout): it is the
 standard latch pfets' dead zone above.
 
