@@ -81,7 +81,7 @@ trial bit when sa_q = 0.
 
 Every figure below comes from the schematic (no block is drawn yet), from the clean-clone CI run of
 commit 9f6f846 (`.ci/run`, empty HOME; `signoff run -j 6 signoff/pucram.toml`), which ended SIGNOFF
-OPEN with exit 0 in 75 minutes. Commits after it change documents, pending reasons and one test file's shared setup (no circuit, deck or row). This
+OPEN with exit 0 in 75 minutes. Commits after it change documents, pending reasons, comments in the amplifier's netlist and one test file's shared setup (no device, deck or row). This
 round made the trim series stacks of equal MIM units on a lighter latch node, widened the pass gates
 with dummies for their charge, gave the sense-enable chain a poly delay, and added the controller's
 reset test and flow (trim page, logic page). Everything that failed stands in `signoff/pending`.
